@@ -1,0 +1,73 @@
+# ---------------------------------------------------------------------------
+# Makefile   Zamlo build, tests and sign-off
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := closedloop loop step noise thd offset power startup function
+
+LEAVES  := bias stage1 stage2 follower divider
+XSCHEM  := $(LEAVES:%=build/xschem/%.spice)
+CELLS   := $(addprefix build/cells/,bias.spice core.spice follower.spice divider.spice)
+
+.PHONY: all cells schematics gmid test signoff tt check pending clean
+.SECONDARY:
+
+all: cells
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+
+build/xschem/%.spice: xschem/%.sch scripts/netlist_xschem.sh
+	bash scripts/netlist_xschem.sh $<
+
+build/cells/core.spice: netlist/core.spice build/xschem/stage1.spice build/xschem/stage2.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+build/cells/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+cells: $(CELLS)
+
+# sheets typed out by their generators; a test holds the committed ones to them
+schematics:
+	$(PYTHON) xschem/gen/bias_follower.py xschem
+	$(PYTHON) xschem/gen/stages.py xschem
+
+# ---------------------------------------------------------------------------
+# Sizing tables
+# ---------------------------------------------------------------------------
+
+gmid:
+	$(PYTHON) scripts/gmid.py --out build/gmid
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# every bench once at the typical corner
+tt: cells
+	@for bench in $(BENCHES); do \
+	    signoff sim signoff/zamlo.toml $$bench --corner tt || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: cells gmid test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+Zamlo bias start-up from a 10 us supply ramp
+* ---------------------------------------------------------------------------
+* startup.sp   start time of the reference current
+* ---------------------------------------------------------------------------
+* Every node starts at 0 V. The post script reads the current across the
+* bias resistor and prints a start time only when the final current lies
+* inside its band.
+.include netlist/opamp.spice
+.include netlist/zamlo.spice
+.include benches/fixture.spice
+
+vdd  vdd 0 pwl(0 0 10u {vdd})
+vsrc src vcm dc 0
+xdut vdd 0 inp out vcm zamlo
+
+.options method=gear reltol=1e-4
+.control
+save v(xdut.xl.xo.xb.nr) v(xdut.xl.xo.xb.nsu) v(out)
+tran 10n 40u uic
+set filetype=binary
+write startup.raw v(xdut.xl.xo.xb.nr) v(xdut.xl.xo.xb.nsu) v(out)
+.endc
+.end

@@ -1,0 +1,81 @@
+========================
+Zamlo design failures
+========================
+
+Each design failure met while building the channel is kept here with its cause
+and fix.
+
+1 Divider unit sized from the rsil symbol
+-----------------------------------------
+
+The 1 kOhm unit of the divider was first sized from the value expression of
+the rsil symbol in the PDK. With w = 1 um and b = 0 that expression gives
+1.000 kOhm at l = 143.0 um. An operating point of one unit in ngspice, with
+the typical resistor models at 27 C, gave 990.4 Ohm. That is 0.96% low, and
+the unit must be within 0.2% of 1 kOhm.
+
+The model adds its own width offset (xw = 0.01 um) to the effective width
+that the symbol already uses, so the body of a 1 um unit is computed at
+1.02 um instead of 1.01 um. The end resistance of 4.5e-6 Ohm m per end over w
+agrees with the symbol. The expression 9 Ohm + 7 Ohm x l / 1.02 um reproduces
+every simulated value below to within 0.01 Ohm.
+
+The unit length was set from a sweep of l in the same deck. The following
+table gives the resistance that ngspice returned for each length.
+
+======== ===========
+l (um)   R (Ohm)
+======== ===========
+143.0     990.37
+144.0     997.24
+144.4     999.98
+144.5    1000.67
+145.0    1004.10
+======== ===========
+
+The divider uses l = 144.4 um. The R label that the symbol draws in the
+schematic still reads 1.010 kOhm and must not be used to check the unit.
+
+2 Input pair in strong inversion at the planned size
+----------------------------------------------------
+
+The first pair was sized from the plan's estimate of 240 uA in the tail and
+gm1 of 1.8 mS, with 96 um by 4 um a side. An operating point at tt, 27 C gave
+gm/ID of 2.4 /V in the pair, because the sg13_hv_pmos carries only about
+0.1 uA/um at gm/ID of 10 and L of 4 um (build/gmid tables). The thick-oxide
+PMOS is about four times weaker than the plan assumed.
+
+The pair was made 720 um by 2 um a side, four units of 180 um, at 150 uA a
+side. It now works near gm/ID of 10, which gives gm1 of about 1.5 mS.
+
+3 Supply power over the limit with the first bias
+-------------------------------------------------
+
+The first beta multiplier had NMOS devices of 4 um and 16 um at 1 um and a
+5 kOhm rppd, and gave 34 uA in each branch. With the first mirror ratios the
+channel drew 2.18 mA at tt, which is 7.2 mW against the specification's
+6 mW.
+
+The bias NMOS were made 10 um and 40 um wide at 1 um, the ratios were set
+to 15 (tail), 18 (second stage) and 30 (follower sink), and the bias
+resistor was set to 4.98 kOhm for 21 uA. The channel now draws 1.41 mA at
+tt, 4.65 mW.
+
+4 Mirror flicker noise near the 1 kHz limit
+-------------------------------------------
+
+With the NMOS mirror at 15 um by 4 um a unit, .noise at tt, 27 C gave
+37.7 nV/rtHz at 1 kHz, against 40 nV/rtHz. The device-by-device summary of
+the same run showed the four mirror devices ahead of the eight pair units.
+
+The mirror units were made 30 um by 8 um, four times the area at the same
+W/L, so its gm and the o1 level stay where they were. The 1 kHz figure fell
+to 25.9 nV/rtHz at tt, and the mirror's pole-zero pair moved from about
+90 MHz to about 22 MHz, which still leaves over 80 degrees of phase margin.
+
+5 Start-up pull-up above 1 uA
+-----------------------------
+
+The first weak pull-up of the start-up branch, 0.5 um by 40 um, carried
+1.15 uA once the bias ran at tt, above the 1 uA allowed for the start-up
+branch. It was lengthened to 100 um, and now carries 0.46 uA.

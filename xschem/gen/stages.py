@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# stages.py   types out the stage1 and stage2 schematics
+# ---------------------------------------------------------------------------
+# Usage: python3 xschem/gen/stages.py xschem
+# The sheets in xschem/ are this script's output. Change sizes here and
+# rerun it (make schematics); a test holds the committed sheets to it.
+import sys
+
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+
+class Sheet:
+    def __init__(self):
+        self.texts, self.lines, self.wires, self.cells = [], [], [], []
+        self.labels = 0
+
+    def text(self, body, x, y, size=0.25):
+        self.texts.append(f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def wire(self, x1, y1, x2, y2, net):
+        self.wires.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
+
+    def label(self, x, y, net, right=False):
+        self.labels += 1
+        flip = 1 if right else 0
+        self.cells.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} "
+                          f"{{name=l{self.labels} sig_type=std_logic lab={net}}}")
+
+    def port(self, kind, x, y, net, number):
+        flip = 1 if kind == "iopin" else 0
+        self.cells.append(f"C {{devices/{kind}.sym}} {x} {y} 0 {flip} "
+                          f"{{name=p{number} lab={net} sim_pinnumber={number}}}")
+
+    def mos(self, kind, x, y, name, w, l, ng, top, gate, bottom, bulk,
+            top_wire=False, bottom_wire=False):
+        # top pin is D for nmos, S for pmos
+        self.cells.append(f"C {{sg13g2_pr/sg13_hv_{kind}.sym}} {x} {y} 0 0 "
+                          f"{{name={name} l={l} w={w} ng={ng} m=1 "
+                          f"model=sg13_hv_{kind} spiceprefix=X}}")
+        self.wire(x + 20, y - 30, x + 20, y - 50, top)
+        if not top_wire:
+            self.label(x + 20, y - 50, top)
+        self.wire(x + 20, y + 30, x + 20, y + 50, bottom)
+        if not bottom_wire:
+            self.label(x + 20, y + 50, bottom)
+        self.wire(x - 20, y, x - 40, y, gate)
+        self.label(x - 40, y, gate)
+        self.wire(x + 20, y, x + 100, y, bulk)
+        self.label(x + 100, y, bulk, right=True)
+
+    def rail(self, xs, y, net):
+        self.wire(xs[0] + 20, y, xs[-1] + 20, y, net)
+        self.label(xs[0] + 20, y, net)
+
+    def write(self, path):
+        with open(path, "w") as handle:
+            handle.write(HEADER)
+            for line in self.lines + self.texts + self.wires + self.cells:
+                handle.write(line + "\n")
+
+
+def ports(sheet, entries, x=-520, y=-60, step=40):
+    for number, (kind, net) in enumerate(entries, start=1):
+        sheet.port(kind, x, y + (number - 1) * step, net, number)
+
+
+def stage1(path):
+    s = Sheet()
+    s.lines.append("L 4 -560 -260 1500 -260 {}")
+    s.text("stage1.sch  PMOS input pair with NMOS mirror load", -560, -300, 0.4)
+    s.text("typed out by xschem/gen/stages.py", -560, -240, 0.2)
+    ports(s, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"),
+              ("ipin", "inn"), ("ipin", "vbp"), ("opin", "o1")])
+
+    # tail source
+    s.mos("pmos", 400, -120, "MT", "300u", "1u", 30, "vdd", "vbp", "tail", "vdd",
+          bottom_wire=True)
+    s.wire(420, -70, 420, 70, "tail")
+    s.text("tail, 15 x bias PMOS, 300 uA", 560, -140)
+
+    # input pair, A side
+    xs = [0, 280, 560, 840]
+    y = 120
+    s.rail(xs, y - 50, "tail")
+    s.rail(xs, y + 50, "o1")
+    for index, x in enumerate(xs, start=1):
+        s.mos("pmos", x, y, f"MA{index}", "180u", "2u", 18, "tail", "inp", "o1", "tail",
+              top_wire=True, bottom_wire=True)
+    s.text("pair unit, 4 a side, common centroid ABBA/BAAB.\n"
+           "720 um a side at 0.2 uA/um, gm/ID about 10\n"
+           "(moderate inversion), 1440 um2 a side for low 1/f.\n"
+           "Bulk at tail (own n-well).", 1040, 60)
+
+    # input pair, B side
+    y = 360
+    s.rail(xs, y - 50, "tail")
+    s.rail(xs, y + 50, "d1")
+    for index, x in enumerate(xs, start=1):
+        s.mos("pmos", x, y, f"MB{index}", "180u", "2u", 18, "tail", "inn", "d1", "tail",
+              top_wire=True, bottom_wire=True)
+    s.text("pair unit, as MA1 to MA4", 1040, 340)
+
+    # mirror load
+    y = 600
+    s.wire(xs[0] + 20, y - 50, xs[1] + 20, y - 50, "d1")
+    s.label(xs[0] + 20, y - 50, "d1")
+    s.wire(xs[2] + 20, y - 50, xs[3] + 20, y - 50, "o1")
+    s.label(xs[2] + 20, y - 50, "o1")
+    s.rail(xs, y + 50, "vss")
+    devices = [("MC1", "d1"), ("MC2", "d1"), ("MD1", "o1"), ("MD2", "o1")]
+    for x, (name, drain) in zip(xs, devices):
+        s.mos("nmos", x, y, name, "30u", "8u", 2, drain, "d1", "vss", "vss",
+              top_wire=True, bottom_wire=True)
+    s.text("mirror unit, 2 a side, interdigitated.\n"
+           "Strong inversion keeps gm3/gm1 near 0.3,\n"
+           "480 um2 a side for low 1/f.", 1040, 560)
+    s.write(path)
+
+
+def stage2(path):
+    s = Sheet()
+    s.lines.append("L 4 -560 -260 1500 -260 {}")
+    s.text("stage2.sch  NMOS gain stage with Miller compensation", -560, -300, 0.4)
+    s.text("typed out by xschem/gen/stages.py", -560, -240, 0.2)
+    ports(s, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "o1"),
+              ("ipin", "vbp"), ("opin", "o2")])
+
+    # load and driver
+    s.mos("pmos", 200, -60, "M6", "360u", "1u", 36, "vdd", "vbp", "o2", "vdd",
+          bottom_wire=True)
+    s.mos("nmos", 200, 240, "M7", "20u", "1u", 4, "o2", "o1", "vss", "vss",
+          top_wire=True)
+    s.wire(220, -10, 220, 90, "o2")
+    s.wire(220, 90, 220, 190, "o2")
+    s.label(220, 90, "o2")
+    s.text("load, 18 x bias PMOS, 360 uA.\n"
+           "1 uA/um keeps Vsd,sat near 0.2 V\n"
+           "for the top of the swing.", 360, -100)
+    s.text("current at the mirror's Vgs\n"
+           "matches the load (systematic offset)", 360, 200)
+
+    # Miller compensation
+    s.wire(220, 90, 800, 90, "o2")
+    s.cells.append("C {sg13g2_pr/cap_cmim.sym} 800 120 0 0 "
+                   "{name=CC model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}")
+    s.wire(800, 150, 800, 200, "nz")
+    s.label(800, 200, "nz")
+    s.wire(800, 200, 800, 250, "nz")
+    s.cells.append("C {sg13g2_pr/rppd.sym} 800 280 0 0 "
+                   "{name=RZ w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}")
+    s.wire(800, 310, 800, 340, "o1")
+    s.label(800, 340, "o1")
+    s.text("Cc about 5 pF,\n"
+           "GBW = gm1/(2 pi Cc) near 45 MHz", 980, 100)
+    s.text("Rz 1.63 kOhm, above 1/gm7 (0.75 kOhm)\n"
+           "for a left-half-plane zero.\n"
+           "Same rppd as the bias resistor.", 980, 240)
+    s.write(path)
+
+
+if __name__ == "__main__":
+    folder = sys.argv[1]
+    stage1(f"{folder}/stage1.sch")
+    stage2(f"{folder}/stage2.sch")

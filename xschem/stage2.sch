@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+L 4 -560 -260 1500 -260 {}
+T {stage2.sch  NMOS gain stage with Miller compensation} -560 -300 0 0 0.4 0.4 {}
+T {typed out by xschem/gen/stages.py} -560 -240 0 0 0.2 0.2 {}
+T {load, 18 x bias PMOS, 360 uA.
+1 uA/um keeps Vsd,sat near 0.2 V
+for the top of the swing.} 360 -100 0 0 0.25 0.25 {}
+T {current at the mirror's Vgs
+matches the load (systematic offset)} 360 200 0 0 0.25 0.25 {}
+T {Cc about 5 pF,
+GBW = gm1/(2 pi Cc) near 45 MHz} 980 100 0 0 0.25 0.25 {}
+T {Rz 1.63 kOhm, above 1/gm7 (0.75 kOhm)
+for a left-half-plane zero.
+Same rppd as the bias resistor.} 980 240 0 0 0.25 0.25 {}
+N 220 -90 220 -110 {lab=vdd}
+N 220 -30 220 -10 {lab=o2}
+N 180 -60 160 -60 {lab=vbp}
+N 220 -60 300 -60 {lab=vdd}
+N 220 210 220 190 {lab=o2}
+N 220 270 220 290 {lab=vss}
+N 180 240 160 240 {lab=o1}
+N 220 240 300 240 {lab=vss}
+N 220 -10 220 90 {lab=o2}
+N 220 90 220 190 {lab=o2}
+N 220 90 800 90 {lab=o2}
+N 800 150 800 200 {lab=nz}
+N 800 200 800 250 {lab=nz}
+N 800 310 800 340 {lab=o1}
+C {devices/iopin.sym} -520 -60 0 1 {name=p1 lab=vdd sim_pinnumber=1}
+C {devices/iopin.sym} -520 -20 0 1 {name=p2 lab=vss sim_pinnumber=2}
+C {devices/ipin.sym} -520 20 0 0 {name=p3 lab=o1 sim_pinnumber=3}
+C {devices/ipin.sym} -520 60 0 0 {name=p4 lab=vbp sim_pinnumber=4}
+C {devices/opin.sym} -520 100 0 0 {name=p5 lab=o2 sim_pinnumber=5}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -60 0 0 {name=M6 l=1u w=360u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 -110 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 160 -60 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 300 -60 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 240 0 0 {name=M7 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 290 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 160 240 0 0 {name=l5 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 300 240 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 90 0 0 {name=l7 sig_type=std_logic lab=o2}
+C {sg13g2_pr/cap_cmim.sym} 800 120 0 0 {name=CC model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 200 0 0 {name=l8 sig_type=std_logic lab=nz}
+C {sg13g2_pr/rppd.sym} 800 280 0 0 {name=RZ w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 340 0 0 {name=l9 sig_type=std_logic lab=o1}
