@@ -3,8 +3,8 @@ Zamlo bias start-up from a 10 us supply ramp
 * startup.sp   start time of the reference current
 * ---------------------------------------------------------------------------
 * Every node starts at 0 V. The post script reads the current across the
-* bias resistor and prints a start time only when the final current lies
-* inside its band.
+* bias resistor. When the final current lies outside its band the bias has
+* not started, and the post prints the record's length, which fails the row.
 .include netlist/opamp.spice
 .include netlist/zamlo.spice
 .include benches/fixture.spice

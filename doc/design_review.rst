@@ -36,9 +36,12 @@ Row names are those of the locked limits.
        dead bias reads an offset of 0 mV, which lowers the sigma.
      - Serious, blocks the check of the planted faults
      - The startup and offset benches require the final reference current to
-       lie in a band around its design value, fixed in the deck, and print no
-       figure outside it. The current is read as the voltage across the bias
-       resistor on an inner net.
+       lie in a band around its design value, fixed in the deck and the post
+       script (10 uA to 40 uA). The current is read as the voltage across the
+       bias resistor on an inner net. Outside the band the offset bench prints
+       no figure, so the sample's run fails, and the startup post prints the
+       record's length (40 us) as the start time, a lower bound that fails
+       the row.
      - startup at every corner at -40 C and 85 C, the planted start-up fault
        (must fail startup), offset_sigma
    * - R2

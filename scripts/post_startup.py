@@ -17,8 +17,10 @@ PROBE    = "v(xdut.xl.xo.xb.nr)"
 R_BIAS = 4.98e3
 
 # The final reference current must lie in this band around its designed
-# 21 uA, so that a bias left in its zero state settles at its leakage and
-# gets no start time instead of a short one.
+# 21 uA. A bias left in its zero state settles at its leakage, so outside
+# the band it has not started within the record, and the record's length is
+# printed as its start time: a lower bound that fails the row, where a
+# settling time would read short and pass.
 I_REF_MIN = 10e-6
 I_REF_MAX = 40e-6
 
@@ -31,12 +33,16 @@ def main() -> None:
         raise ValueError("SIGNOFF_DIR is not set")
     plot = read_plot(Path(folder) / RAW_NAME, "transient")
     current = plot[PROBE] / R_BIAS
+    time = plot["time"]
     final = current[-1]
-    if not I_REF_MIN < final < I_REF_MAX:
-        raise ValueError(f"final reference current {final * 1e6:.4g} uA lies outside "
-                         f"{I_REF_MIN * 1e6:g} to {I_REF_MAX * 1e6:g} uA")
-    start = settling_time(plot["time"], current, TOLERANCE)
-    print(f"i_ref_ua = {final * 1e6:.3f}")
+    if I_REF_MIN < final < I_REF_MAX:
+        start = settling_time(time, current, TOLERANCE)
+    else:
+        print(f"post_startup: final reference current {final * 1e6:.4g} uA lies outside "
+              f"{I_REF_MIN * 1e6:g} to {I_REF_MAX * 1e6:g} uA, so the bias did not start",
+              file=sys.stderr)
+        start = time[-1]
+    print(f"i_ref_ua = {final * 1e6:.6g}")
     print(f"t_start_us = {start * 1e6:.3f}")
 
 

@@ -134,8 +134,13 @@ def test_startup_known_rise(root, cases, tmp_path):
     assert float(figures["i_ref_ua"]) == pytest.approx(105e-3 / 4.98e3 * 1e6, rel=0.001)
 
 
-def test_startup_dead_bias_gets_no_time(root, cases, tmp_path):
-    assert_refused(run_post(root, "post_startup.py", stage(cases, tmp_path, "startup_dead.raw", "startup.raw")))
+def test_startup_dead_bias_reads_whole_record(root, cases, tmp_path):
+    result = run_post(root, "post_startup.py", stage(cases, tmp_path, "startup_dead.raw", "startup.raw"))
+    assert result.returncode == 0, result.stderr
+    figures = dict(FIGURE.match(line).groups() for line in result.stdout.splitlines())
+    # a dead bias must never get the short settling time of its leakage
+    assert float(figures["t_start_us"]) == pytest.approx(40, rel=1e-6)
+    assert "did not start" in result.stderr
 
 
 def test_startup_truncated_raw(root, cases, tmp_path):
