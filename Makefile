@@ -51,11 +51,14 @@ gmid:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# sign-off, then the corners, devices and raw files that kind models leaves open
 signoff: cells
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
+	    $(PYTHON) scripts/check_runs.py $$config || exit 1; \
 	done
+	$(PYTHON) scripts/bench_times.py
 
 # every bench once at the typical corner
 tt: cells

@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# check_runs.py   corners, devices and raw files of a sign-off's runs
+# ---------------------------------------------------------------------------
+# Usage: python3 scripts/check_runs.py [signoff/zamlo.toml]
+# Sign-off of kind models leaves three things to the project: that every
+# corner of a row was run with its own models, supply and temperature, that
+# the blocks are kit devices only, and that a post script's figure comes from
+# the run's own simulation. This script reads the runs of the last
+# `signoff run` under build/signoff/NAME/spec and checks those three.
+
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "cap_cmim", "cparasitic"}
+OWN_CELLS   = {"bias", "stage1", "stage2", "core", "follower", "divider", "opamp", "zamlo_loop"}
+NETLISTS    = ["netlist/core.spice", "netlist/opamp.spice", "netlist/zamlo.spice"]
+RES_DEFAULT = "typ"
+
+
+def load(config: Path) -> tuple[dict, dict]:
+    settings = tomllib.loads(config.read_text())
+    limits = tomllib.loads(Path(settings["include"]).read_text())
+    return settings, limits
+
+
+# ---------------------------------------------------------------------------
+# Expected runs
+# ---------------------------------------------------------------------------
+
+def expected_runs(settings: dict, limits: dict) -> dict[tuple[str, str], dict]:
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    benches = {bench["name"]: bench for bench in settings.get("bench", [])}
+    runs = {}
+    for row in limits["spec"]:
+        bench = row["figure"].split(".")[0]
+        if bench not in benches:
+            continue
+        # a mismatch row runs at the typical corner unless it names others
+        default = ["tt"] if row.get("samples") else list(corners)
+        for name in row.get("corners", default):
+            corner = dict(corners[name])
+            temps = row.get("at", {}).get("temp")
+            if row.get("samples"):
+                for sample in range(1, row["samples"] + 1):
+                    runs[bench, f"{name}_sample_{sample}"] = dict(corner, mismatch=True)
+            elif temps:
+                for temp in temps:
+                    runs[bench, f"{name}_temp_{temp}"] = dict(corner, temp=temp)
+            else:
+                runs[bench, name] = corner
+    return runs
+
+
+# ---------------------------------------------------------------------------
+# One run
+# ---------------------------------------------------------------------------
+
+def check_deck(deck: Path, corner: dict) -> list[str]:
+    text = deck.read_text()
+    problems = []
+    suffix = "_mismatch" if corner.get("mismatch") else ""
+    wanted = {
+        "cornerMOShv.lib": f"mos_{corner['process']}{suffix}",
+        "cornerRES.lib": f"res_{corner.get('res', RES_DEFAULT)}{suffix}",
+        "cornerCAP.lib": f"cap_{corner.get('cap', RES_DEFAULT)}{suffix}",
+    }
+    for library, section in wanted.items():
+        found = re.findall(rf"^\.lib \S*/{re.escape(library)} (\S+)$", text, re.M)
+        if found != [section]:
+            problems.append(f"{library} section {found}, expected [{section!r}]")
+
+    temp = re.findall(r"^\.temp (\S+)$", text, re.M)
+    if len(temp) != 1 or float(temp[0]) != float(corner["temp"]):
+        problems.append(f".temp {temp}, expected {corner['temp']}")
+    supply = re.findall(r"^\.param vdd=(\S+)$", text, re.M)
+    if not supply or any(float(value) != float(corner["vdd"]) for value in supply):
+        problems.append(f"vdd {supply}, expected {corner['vdd']}")
+    return problems
+
+
+def check_devices(path: Path) -> list[str]:
+    problems = []
+    inside = None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1]
+        elif keyword == ".ends":
+            inside = None
+        elif inside is not None:
+            if keyword.startswith("+"):
+                continue
+            if not keyword.startswith("x"):
+                problems.append(f"{path}:{number}: element {words[0]} in {inside} is not a kit device")
+                continue
+            model = next((word for word in reversed(words[1:]) if "=" not in word), "")
+            if model not in KIT_DEVICES | OWN_CELLS:
+                problems.append(f"{path}:{number}: {words[0]} in {inside} uses {model!r}")
+    return problems
+
+
+def main() -> None:
+    config = Path(sys.argv[1] if len(sys.argv) > 1 else "signoff/zamlo.toml")
+    settings, limits = load(config)
+    spec = Path("build/signoff") / settings.get("name", config.stem) / "spec"
+    benches = {bench["name"]: bench for bench in settings.get("bench", [])}
+
+    problems = []
+    runs = expected_runs(settings, limits)
+    for (bench, run), corner in sorted(runs.items()):
+        folder = spec / bench / run
+        deck = folder / "run.sp"
+        if not deck.is_file():
+            problems.append(f"{folder}: no run at this corner")
+            continue
+        problems += [f"{folder}: {problem}" for problem in check_deck(deck, corner)]
+        problems += check_devices(folder / "cells.spice")
+        if "post" in benches[bench] and not any(
+                raw.stat().st_mtime >= deck.stat().st_mtime for raw in folder.glob("*.raw")):
+            problems.append(f"{folder}: the post script has no raw file written by this run")
+    for netlist in NETLISTS:
+        problems += check_devices(Path(netlist))
+
+    for problem in problems:
+        print(f"check_runs: {problem}", file=sys.stderr)
+    print(f"check_runs: {len(runs)} runs read, {len(problems)} problems")
+    sys.exit(1 if problems else 0)
+
+
+if __name__ == "__main__":
+    main()

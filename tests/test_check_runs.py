@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# test_check_runs.py
+# Corner and device checks of the run reader
+# ---------------------------------------------------------------------------
+
+import importlib.util
+
+import pytest
+
+
+@pytest.fixture
+def check(root):
+    spec = importlib.util.spec_from_file_location("check_runs", root / "scripts" / "check_runs.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SLOW = {"name": "slow", "process": "ss", "vdd": 3.0, "temp": -40, "res": "wcs", "cap": "wcs"}
+
+DECK = """* run at ss, 3 V, 85 C
+.lib /kit/cornerMOShv.lib {mos}
+.lib /kit/cornerRES.lib res_wcs
+.lib /kit/cornerCAP.lib cap_wcs
+.temp {temp}
+.param vdd={vdd}
+"""
+
+
+def write(tmp_path, text, name="run.sp"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_deck_at_its_corner(check, tmp_path):
+    deck = write(tmp_path, DECK.format(mos="mos_ss", temp=85, vdd=3.0))
+    assert check.check_deck(deck, dict(SLOW, temp=85)) == []
+
+
+@pytest.mark.parametrize("mos, temp, vdd", [("mos_ff", 85, 3.0), ("mos_ss", -40, 3.0), ("mos_ss", 85, 3.3)])
+def test_deck_at_a_wrong_corner(check, tmp_path, mos, temp, vdd):
+    deck = write(tmp_path, DECK.format(mos=mos, temp=temp, vdd=vdd))
+    assert len(check.check_deck(deck, dict(SLOW, temp=85))) == 1
+
+
+def test_mismatch_deck_needs_mismatch_models(check, tmp_path):
+    deck = write(tmp_path, DECK.format(mos="mos_ss", temp=85, vdd=3.0))
+    assert len(check.check_deck(deck, dict(SLOW, temp=85, mismatch=True))) == 3
+
+
+def test_kit_devices_pass(check, tmp_path):
+    cells = write(tmp_path, ".subckt follower vdd vss o2 vbn out\n"
+                            "XM8 vdd o2 out vss sg13_hv_nmos w=120u l=0.6u ng=12 m=1\n"
+                            "xc out vss cparasitic C=40f\n.ends\n", "cells.spice")
+    assert check.check_devices(cells) == []
+
+
+@pytest.mark.parametrize("line", ["E1 out vss o2 vss 1", "R1 out vss 1k", "x1 out vss ideal_switch"])
+def test_ideal_element_in_a_block_fails(check, tmp_path, line):
+    cells = write(tmp_path, f".subckt follower vdd vss o2 vbn out\n{line}\n.ends\n", "cells.spice")
+    assert len(check.check_devices(cells)) == 1
