@@ -70,8 +70,10 @@ the same run showed the four mirror devices ahead of the eight pair units.
 
 The mirror units were made 30 um by 8 um, four times the area at the same
 W/L, so its gm and the o1 level stay where they were. The 1 kHz figure fell
-to 25.9 nV/rtHz at tt, and the mirror's pole-zero pair moved from about
-90 MHz to about 22 MHz, which still leaves over 80 degrees of phase margin.
+to 25.9 nV/rtHz at tt. The larger gate area brings the mirror's pole-zero
+pair down by about four times (an estimate from gm3 and the gate
+capacitance), and the loop bench still reads over 80 degrees of phase
+margin at every corner.
 
 5 Start-up pull-up above 1 uA
 -----------------------------

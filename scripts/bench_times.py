@@ -10,6 +10,8 @@
 import sys
 from pathlib import Path
 
+from zamlo.post import run
+
 
 def run_seconds(folder: Path) -> float:
     deck = folder / "run.sp"
@@ -46,8 +48,4 @@ def main() -> None:
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"bench_times: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "bench_times")

@@ -3,10 +3,7 @@
 # Gain of the fundamentals after the function bench
 # ---------------------------------------------------------------------------
 
-import os
-import sys
-from pathlib import Path
-
+from zamlo.post import run, run_file
 from zamlo.rawfile import read_plot
 from zamlo.signals import gain_db
 
@@ -16,10 +13,7 @@ RAW_NAME  = "function.raw"
 
 
 def main() -> None:
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ValueError("SIGNOFF_DIR is not set")
-    plot = read_plot(Path(folder) / RAW_NAME, "transient")
+    plot = read_plot(run_file(RAW_NAME), "transient")
     common = plot["v(vcm)"]
     value = gain_db(plot["time"], plot["v(inp)"] - common, plot["v(out)"] - common,
                     TEST_FREQ, periods=PERIODS)
@@ -27,8 +21,4 @@ def main() -> None:
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"post_function: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "post_function")

@@ -3,10 +3,9 @@
 # Bias start time after the startup bench
 # ---------------------------------------------------------------------------
 
-import os
 import sys
-from pathlib import Path
 
+from zamlo.post import run, run_file
 from zamlo.rawfile import read_plot
 from zamlo.settle import settling_time
 
@@ -28,10 +27,7 @@ TOLERANCE = 0.05
 
 
 def main() -> None:
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ValueError("SIGNOFF_DIR is not set")
-    plot = read_plot(Path(folder) / RAW_NAME, "transient")
+    plot = read_plot(run_file(RAW_NAME), "transient")
     current = plot[PROBE] / R_BIAS
     time = plot["time"]
     final = current[-1]
@@ -47,8 +43,4 @@ def main() -> None:
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"post_startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "post_startup")

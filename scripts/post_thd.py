@@ -3,10 +3,7 @@
 # THD of the output after the thd bench
 # ---------------------------------------------------------------------------
 
-import os
-import sys
-from pathlib import Path
-
+from zamlo.post import run, run_file
 from zamlo.rawfile import read_plot
 from zamlo.signals import thd_dbc
 
@@ -17,10 +14,7 @@ RAW_NAME  = "thd.raw"
 
 
 def main() -> None:
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ValueError("SIGNOFF_DIR is not set")
-    plot = read_plot(Path(folder) / RAW_NAME, "transient")
+    plot = read_plot(run_file(RAW_NAME), "transient")
     output = plot["v(out)"]
     if "v(vcm)" in plot:
         output = output - plot["v(vcm)"]
@@ -29,8 +23,4 @@ def main() -> None:
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"post_thd: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "post_thd")
