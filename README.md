@@ -93,9 +93,9 @@ Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spic
 | startup | .tran from 0 V with uic, 10 us supply ramp | 3 corners x 2 temperatures | 1.25 to 1.30 | 7.6 |
 | function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 3 corners | 2.68 to 2.70 | 8.1 |
 
-The simulations add up to 58 s of one core. The sign-off run took 16 s of wall time on 8 cores, and the planted fault reruns the startup bench at six corners. On 2 cores the simulations alone would take about 30 s, so CI is expected to stay within a few minutes there.
+The simulations add up to 58 s of one core, and the planted fault reruns the startup bench at its six corners. The whole of `.ci/run` took 26 s on 8 cores in a clean clone. On 2 cores the simulations alone would take about 30 s, so CI is expected to stay within a few minutes there.
 
-The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
+The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV/rtHz at 27 C, which is 4kTR, in a deck outside sign-off. The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
 
 ## 5 Files
 
