@@ -116,6 +116,9 @@ Row names are those of the locked limits.
      - gain_1k, function_tt and function, since a reversed polarity fails
        both the closed-loop and the function benches
 
+The crossing ff, 3.0 V, 85 C and the planted Cc fault are not built yet.
+Both stand in signoff/pending.
+
 3 Rejected finding
 ------------------
 
@@ -133,8 +136,8 @@ One finding was rejected. The following table gives its claim and the reason.
        lock check, because only the limits of the channel
        (signoff/zamlo.limits.toml) are locked and they are of kind models.
      - A configuration of kind analog that includes no locked file passes
-       the lock check with the note "its limits are its own", as
-       ``signoff run --only lock`` on a scratch copy shows. A locked file is
+       the lock check with the note "its limits are its own", as a run of
+       ``signoff run --only lock`` on a scratch copy showed in the review. A locked file is
        required only for a configuration of the same name. The configuration
        of the core keeps its own row, unlocked.
 
