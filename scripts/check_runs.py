@@ -14,10 +14,12 @@ import sys
 import tomllib
 from pathlib import Path
 
+from zamlo.post import run
+
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "cap_cmim", "cparasitic"}
 OWN_CELLS   = {"bias", "stage1", "stage2", "core", "follower", "divider", "opamp", "zamlo_loop"}
 NETLISTS    = ["netlist/core.spice", "netlist/opamp.spice", "netlist/zamlo.spice"]
-RES_DEFAULT = "typ"
+PASSIVE_DEFAULT = "typ"
 
 
 def load(config: Path) -> tuple[dict, dict]:
@@ -30,9 +32,8 @@ def load(config: Path) -> tuple[dict, dict]:
 # Expected runs
 # ---------------------------------------------------------------------------
 
-def expected_runs(settings: dict, limits: dict) -> dict[tuple[str, str], dict]:
+def expected_runs(benches: dict, limits: dict) -> dict[tuple[str, str], dict]:
     corners = {corner["name"]: corner for corner in limits["corner"]}
-    benches = {bench["name"]: bench for bench in settings.get("bench", [])}
     runs = {}
     for row in limits["spec"]:
         bench = row["figure"].split(".")[0]
@@ -64,8 +65,8 @@ def check_deck(deck: Path, corner: dict) -> list[str]:
     suffix = "_mismatch" if corner.get("mismatch") else ""
     wanted = {
         "cornerMOShv.lib": f"mos_{corner['process']}{suffix}",
-        "cornerRES.lib": f"res_{corner.get('res', RES_DEFAULT)}{suffix}",
-        "cornerCAP.lib": f"cap_{corner.get('cap', RES_DEFAULT)}{suffix}",
+        "cornerRES.lib": f"res_{corner.get('res', PASSIVE_DEFAULT)}{suffix}",
+        "cornerCAP.lib": f"cap_{corner.get('cap', PASSIVE_DEFAULT)}{suffix}",
     }
     for library, section in wanted.items():
         found = re.findall(rf"^\.lib \S*/{re.escape(library)} (\S+)$", text, re.M)
@@ -112,7 +113,7 @@ def main() -> None:
     benches = {bench["name"]: bench for bench in settings.get("bench", [])}
 
     problems = []
-    runs = expected_runs(settings, limits)
+    runs = expected_runs(benches, limits)
     for (bench, run), corner in sorted(runs.items()):
         folder = spec / bench / run
         deck = folder / "run.sp"
@@ -134,4 +135,4 @@ def main() -> None:
 
 
 if __name__ == "__main__":
-    main()
+    run(main, "check_runs")
