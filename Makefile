@@ -2,6 +2,9 @@
 # Makefile   Zamlo build, tests and sign-off
 # ---------------------------------------------------------------------------
 
+# the set-up's virtual environment comes first, for the post scripts too
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := closedloop loop step noise thd offset power startup function
@@ -72,5 +75,6 @@ pending:
 
 check: cells gmid test signoff pending
 
+# keeps the set-up's virtual environment
 clean:
-	rm -rf build
+	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +

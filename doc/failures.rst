@@ -81,3 +81,21 @@ margin at every corner.
 The first weak pull-up of the start-up branch, 0.5 um by 40 um, carried
 1.15 uA once the bias ran at tt, above the 1 uA allowed for the start-up
 branch. It was lengthened to 100 um, and now carries 0.46 uA.
+
+6 Input pair out of headroom at the skew corner
+-----------------------------------------------
+
+A grid of every process, passive, supply and temperature corner on the
+first circuit read -47.2 dBc of THD at sf, bcs, 3.6 V, 85 C, against the
+specification's -60 dBc, nearly all second harmonic. The pair had its bulk
+at the tail. Slow NMOS raise the mirror's Vgs, fast PMOS and hot, fast
+passives lower the pair's Vsg, so the pair kept only about 0.24 V of Vsd
+at the input's low peak and left saturation. The same bench with the
+common mode 0.1 V higher read -68.6 dBc, so loop gain was not the cause.
+
+The pair's bulk was moved to vdd. A source-to-bulk voltage of 0.85 V to 1.41 V
+raises its Vsg by the body effect, and the pair now keeps 0.81 V to
+0.97 V of Vsd at idle over tt, slow, fast, skew and fs at 3.0 V, 85 C
+(operating point, schematic). THD at skew, 85 C reads -69.3 dBc. The
+closed-loop offset from the mirror's Vgs against M7's stays below
+0.07 mV, and the tail keeps 0.85 V at slow, -40 C.

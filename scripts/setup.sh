@@ -4,9 +4,15 @@
 # ---------------------------------------------------------------------------
 set -euo pipefail
 
-# Python packages
-export PIP_ROOT_USER_ACTION=ignore PIP_DISABLE_PIP_VERSION_CHECK=1
-python3 -m pip install --quiet --no-cache-dir numpy pytest
+# Python packages, in a virtual environment under build/
+# The first python3 on PATH may be externally managed (PEP 668), so nothing
+# is installed into it. The Makefile puts build/venv/bin first on PATH.
+export PIP_DISABLE_PIP_VERSION_CHECK=1
+venv=build/venv
+if [[ ! -x $venv/bin/python3 ]]; then
+    python3 -m venv "$venv"
+fi
+"$venv/bin/python3" -m pip install --quiet --no-cache-dir numpy pytest matplotlib
 
 # Tools of the machine image, which no registry serves
 missing=""

@@ -11,7 +11,8 @@ T {tail, 15 x bias PMOS, 300 uA} 560 -140 0 0 0.25 0.25 {}
 T {pair unit, 4 a side, common centroid ABBA/BAAB.
 720 um a side at 0.2 uA/um, gm/ID about 10
 (moderate inversion), 1440 um2 a side for low 1/f.
-Bulk at tail (own n-well).} 1040 60 0 0 0.25 0.25 {}
+Bulk at vdd: the body effect raises Vsg, so the pair
+keeps its Vsd at the input's low peak (sf, bcs, 85 C).} 1040 60 0 0 0.25 0.25 {}
 T {pair unit, as MA1 to MA4} 1040 340 0 0 0.25 0.25 {}
 T {mirror unit, 2 a side, interdigitated.
 Strong inversion keeps gm3/gm1 near 0.3,
@@ -26,37 +27,37 @@ N 20 170 860 170 {lab=o1}
 N 20 90 20 70 {lab=tail}
 N 20 150 20 170 {lab=o1}
 N -20 120 -40 120 {lab=inp}
-N 20 120 100 120 {lab=tail}
+N 20 120 100 120 {lab=vdd}
 N 300 90 300 70 {lab=tail}
 N 300 150 300 170 {lab=o1}
 N 260 120 240 120 {lab=inp}
-N 300 120 380 120 {lab=tail}
+N 300 120 380 120 {lab=vdd}
 N 580 90 580 70 {lab=tail}
 N 580 150 580 170 {lab=o1}
 N 540 120 520 120 {lab=inp}
-N 580 120 660 120 {lab=tail}
+N 580 120 660 120 {lab=vdd}
 N 860 90 860 70 {lab=tail}
 N 860 150 860 170 {lab=o1}
 N 820 120 800 120 {lab=inp}
-N 860 120 940 120 {lab=tail}
+N 860 120 940 120 {lab=vdd}
 N 20 310 860 310 {lab=tail}
 N 20 410 860 410 {lab=d1}
 N 20 330 20 310 {lab=tail}
 N 20 390 20 410 {lab=d1}
 N -20 360 -40 360 {lab=inn}
-N 20 360 100 360 {lab=tail}
+N 20 360 100 360 {lab=vdd}
 N 300 330 300 310 {lab=tail}
 N 300 390 300 410 {lab=d1}
 N 260 360 240 360 {lab=inn}
-N 300 360 380 360 {lab=tail}
+N 300 360 380 360 {lab=vdd}
 N 580 330 580 310 {lab=tail}
 N 580 390 580 410 {lab=d1}
 N 540 360 520 360 {lab=inn}
-N 580 360 660 360 {lab=tail}
+N 580 360 660 360 {lab=vdd}
 N 860 330 860 310 {lab=tail}
 N 860 390 860 410 {lab=d1}
 N 820 360 800 360 {lab=inn}
-N 860 360 940 360 {lab=tail}
+N 860 360 940 360 {lab=vdd}
 N 20 550 300 550 {lab=d1}
 N 580 550 860 550 {lab=o1}
 N 20 650 860 650 {lab=vss}
@@ -90,30 +91,30 @@ C {devices/lab_pin.sym} 20 70 0 0 {name=l4 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=o1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=MA1 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 120 0 0 {name=l6 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 100 120 0 1 {name=l7 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 100 120 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 120 0 0 {name=MA2 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 240 120 0 0 {name=l8 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 380 120 0 1 {name=l9 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 380 120 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 120 0 0 {name=MA3 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 120 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 660 120 0 1 {name=l11 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 660 120 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 120 0 0 {name=MA4 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 120 0 0 {name=l12 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 940 120 0 1 {name=l13 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 940 120 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l14 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l15 sig_type=std_logic lab=d1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 360 0 0 {name=MB1 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 360 0 0 {name=l16 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 100 360 0 1 {name=l17 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 100 360 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 360 0 0 {name=MB2 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 240 360 0 0 {name=l18 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 380 360 0 1 {name=l19 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 380 360 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 360 0 0 {name=MB3 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 360 0 0 {name=l20 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 660 360 0 1 {name=l21 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 660 360 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 360 0 0 {name=MB4 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 360 0 0 {name=l22 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 940 360 0 1 {name=l23 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 940 360 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l24 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 580 550 0 0 {name=l25 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 20 650 0 0 {name=l26 sig_type=std_logic lab=vss}

@@ -85,19 +85,20 @@ def stage1(path):
     s.rail(xs, y - 50, "tail")
     s.rail(xs, y + 50, "o1")
     for index, x in enumerate(xs, start=1):
-        s.mos("pmos", x, y, f"MA{index}", "180u", "2u", 18, "tail", "inp", "o1", "tail",
+        s.mos("pmos", x, y, f"MA{index}", "180u", "2u", 18, "tail", "inp", "o1", "vdd",
               top_wire=True, bottom_wire=True)
     s.text("pair unit, 4 a side, common centroid ABBA/BAAB.\n"
            "720 um a side at 0.2 uA/um, gm/ID about 10\n"
            "(moderate inversion), 1440 um2 a side for low 1/f.\n"
-           "Bulk at tail (own n-well).", 1040, 60)
+           "Bulk at vdd: the body effect raises Vsg, so the pair\n"
+           "keeps its Vsd at the input's low peak (sf, bcs, 85 C).", 1040, 60)
 
     # input pair, B side
     y = 360
     s.rail(xs, y - 50, "tail")
     s.rail(xs, y + 50, "d1")
     for index, x in enumerate(xs, start=1):
-        s.mos("pmos", x, y, f"MB{index}", "180u", "2u", 18, "tail", "inn", "d1", "tail",
+        s.mos("pmos", x, y, f"MB{index}", "180u", "2u", 18, "tail", "inn", "d1", "vdd",
               top_wire=True, bottom_wire=True)
     s.text("pair unit, as MA1 to MA4", 1040, 340)
 
