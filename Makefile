@@ -13,7 +13,8 @@ LEAVES  := bias stage1 stage2 follower divider
 XSCHEM  := $(LEAVES:%=build/xschem/%.spice)
 CELLS   := $(addprefix build/cells/,bias.spice core.spice follower.spice divider.spice)
 
-.PHONY: all cells schematics gmid test signoff tt check pending clean
+.PHONY: all cells schematics layout layout-png gmid crossings mismatch test signoff tt check \
+        pending clean
 .SECONDARY:
 
 all: cells
@@ -35,10 +36,27 @@ build/cells/%.spice: build/xschem/%.spice
 
 cells: $(CELLS)
 
-# sheets typed out by their generators; a test holds the committed ones to them
+# stage1's regular units are typed out; a test holds the committed sheet to it
 schematics:
-	$(PYTHON) xschem/gen/bias_follower.py xschem
-	$(PYTHON) xschem/gen/stages.py xschem
+	$(PYTHON) xschem/gen/stage1.py xschem
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+# The core's sizes and bulks are read from the netlisted schematic, so a
+# circuit fault reaches the GDS. The PNG is made outside CI, so that no
+# build or fault rewrites a committed file.
+
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py build/xschem/stage1.spice build/xschem/stage2.spice
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) layout/core.py --out $@
+
+layout-png: build/gds/core.gds
+	$(LAYOUT_PYTHON) layout/png.py build/gds/core.gds doc/core_layout.png
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -68,6 +86,15 @@ tt: cells
 	@for bench in $(BENCHES); do \
 	    signoff sim signoff/zamlo.toml $$bench --corner tt || exit 1; \
 	done
+
+# crossing grid and mismatch, outside CI; VIEW=extracted once the core is drawn
+VIEW ?= schematic
+
+crossings: cells
+	$(PYTHON) scripts/crossings.py grid --view $(VIEW)
+
+mismatch: cells
+	$(PYTHON) scripts/crossings.py mismatch --view $(VIEW)
 
 pending:
 	@echo "== signoff/pending"

@@ -8,6 +8,8 @@
 # the blocks are kit devices only, and that a post script's figure comes from
 # the run's own simulation. This script reads the runs of the last
 # `signoff run` under build/signoff/NAME/spec and checks those three.
+# A drawn cell's extracted netlist may also hold the wiring and tie
+# elements that sign-off's extraction writes; a schematic may not.
 
 import re
 import sys
@@ -20,12 +22,21 @@ KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "cap_cmim", "cpar
 OWN_CELLS   = {"bias", "stage1", "stage2", "core", "follower", "divider", "opamp", "zamlo_loop"}
 NETLISTS    = ["netlist/core.spice", "netlist/opamp.spice", "netlist/zamlo.spice"]
 PASSIVE_DEFAULT = "typ"
+EXTRACTED = re.compile(r"^(cw|rtie|rfloat|rsubstrate)\w*$", re.I)
 
 
 def load(config: Path) -> tuple[dict, dict]:
     settings = tomllib.loads(config.read_text())
     limits = tomllib.loads(Path(settings["include"]).read_text())
     return settings, limits
+
+
+def drawn_cells(settings: dict) -> set[str]:
+    library = settings.get("library", {})
+    layouts = {name: library.get("layout", "") for name in library.get("cells", [])}
+    for cell in settings.get("cell", []):
+        layouts[cell["name"]] = cell.get("layout", layouts.get(cell["name"], library.get("layout", "")))
+    return {name for name, layout in layouts.items() if layout}
 
 
 # ---------------------------------------------------------------------------
@@ -82,7 +93,7 @@ def check_deck(deck: Path, corner: dict) -> list[str]:
     return problems
 
 
-def check_devices(path: Path) -> list[str]:
+def check_devices(path: Path, drawn: set[str] = frozenset()) -> list[str]:
     problems = []
     inside = None
     for number, line in enumerate(path.read_text().splitlines(), 1):
@@ -96,6 +107,8 @@ def check_devices(path: Path) -> list[str]:
             inside = None
         elif inside is not None:
             if keyword.startswith("+"):
+                continue
+            if inside in drawn and EXTRACTED.match(keyword):
                 continue
             if not keyword.startswith("x"):
                 problems.append(f"{path}:{number}: element {words[0]} in {inside} is not a kit device")
@@ -111,6 +124,7 @@ def main() -> None:
     settings, limits = load(config)
     spec = Path("build/signoff") / settings.get("name", config.stem) / "spec"
     benches = {bench["name"]: bench for bench in settings.get("bench", [])}
+    drawn = drawn_cells(settings)
 
     problems = []
     runs = expected_runs(benches, limits)
@@ -121,7 +135,7 @@ def main() -> None:
             problems.append(f"{folder}: no run at this corner")
             continue
         problems += [f"{folder}: {problem}" for problem in check_deck(deck, corner)]
-        problems += check_devices(folder / "cells.spice")
+        problems += check_devices(folder / "cells.spice", drawn)
         if "post" in benches[bench] and not any(
                 raw.stat().st_mtime >= deck.stat().st_mtime for raw in folder.glob("*.raw")):
             problems.append(f"{folder}: the post script has no raw file written by this run")

@@ -60,3 +60,40 @@ def test_kit_devices_pass(check, tmp_path):
 def test_ideal_element_in_a_block_fails(check, tmp_path, line):
     cells = write(tmp_path, f".subckt follower vdd vss o2 vbn out\n{line}\n.ends\n", "cells.spice")
     assert len(check.check_devices(cells)) == 1
+
+
+EXTRACTED = """.subckt core vdd vss inp inn vbp o2
+X0 o2 o1 vss vss sg13_hv_nmos w=20u l=1u ng=4 ad=1p as=1p pd=10u ps=10u pre_layout=0
+Cw0 o2 vss 1.5e-15
+Rtie0 vss vss_sub 0.001
+Rfloat0 inp 0 1e12
+Rsubstrate0 vss_sub 0 0.001
+.ends
+"""
+
+
+def test_extraction_elements_pass_in_a_drawn_cell(check, tmp_path):
+    cells = write(tmp_path, EXTRACTED, "cells.spice")
+    assert check.check_devices(cells, {"core"}) == []
+
+
+def test_extraction_elements_fail_in_a_schematic(check, tmp_path):
+    cells = write(tmp_path, EXTRACTED, "cells.spice")
+    assert len(check.check_devices(cells)) == 4
+    assert len(check.check_devices(cells, {"follower"})) == 4
+
+
+def test_ideal_element_fails_in_a_drawn_cell(check, tmp_path):
+    cells = write(tmp_path, ".subckt core vdd vss inp inn vbp o2\nE1 o2 vss inp inn 1e5\n.ends\n",
+                  "cells.spice")
+    assert len(check.check_devices(cells, {"core"})) == 1
+
+
+def test_drawn_cells_from_library_and_cell_entries(check):
+    settings = {"library": {"cells": ["bias", "core"], "layout": ""},
+                "cell": [{"name": "core", "layout": "build/gds/core.gds"}]}
+    assert check.drawn_cells(settings) == {"core"}
+    settings = {"library": {"cells": ["core"], "layout": "build/gds/{cell}.gds"},
+                "cell": [{"name": "core", "layout": ""}]}
+    assert check.drawn_cells(settings) == set()
+    assert check.drawn_cells({"library": {"cells": ["core"], "layout": "x.gds"}}) == {"core"}

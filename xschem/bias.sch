@@ -6,7 +6,6 @@ S {}
 E {}
 L 4 -360 -480 1700 -480 {}
 T {bias.sch  beta-multiplier bias with start-up} -360 -520 0 0 0.4 0.4 {}
-T {typed out by xschem/gen/bias_follower.py} -360 -580 0 0 0.2 0.2 {}
 T {beta multiplier, Ib about 21 uA at tt} -60 -440 0 0 0.3 0.3 {}
 T {start-up branch} 900 -440 0 0 0.3 0.3 {}
 T {PMOS mirror unit, 1 uA/um

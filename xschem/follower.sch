@@ -6,7 +6,6 @@ S {}
 E {}
 L 4 -360 -300 560 -300 {}
 T {follower.sch  NMOS source follower output stage} -360 -340 0 0 0.4 0.4 {}
-T {typed out by xschem/gen/bias_follower.py} -360 -400 0 0 0.2 0.2 {}
 T {follower, bulk at vss. 5 uA/um keeps
 its Vgs low for the top of the swing.
 L 0.6 um for threshold} 150 -190 0 0 0.2 0.2 {}

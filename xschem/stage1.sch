@@ -6,7 +6,7 @@ S {}
 E {}
 L 4 -560 -260 1500 -260 {}
 T {stage1.sch  PMOS input pair with NMOS mirror load} -560 -300 0 0 0.4 0.4 {}
-T {typed out by xschem/gen/stages.py} -560 -240 0 0 0.2 0.2 {}
+T {typed out by xschem/gen/stage1.py} -560 -240 0 0 0.2 0.2 {}
 T {tail, 15 x bias PMOS, 300 uA} 560 -140 0 0 0.25 0.25 {}
 T {pair unit, 4 a side, common centroid ABBA/BAAB.
 720 um a side at 0.2 uA/um, gm/ID about 10

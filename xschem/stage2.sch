@@ -6,7 +6,6 @@ S {}
 E {}
 L 4 -560 -260 1500 -260 {}
 T {stage2.sch  NMOS gain stage with Miller compensation} -560 -300 0 0 0.4 0.4 {}
-T {typed out by xschem/gen/stages.py} -560 -240 0 0 0.2 0.2 {}
 T {load, 18 x bias PMOS, 360 uA.
 1 uA/um keeps Vsd,sat near 0.2 V
 for the top of the swing.} 360 -100 0 0 0.25 0.25 {}

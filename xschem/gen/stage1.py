@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# stages.py   types out the stage1 and stage2 schematics
+# stage1.py   types out the stage1 schematic
 # ---------------------------------------------------------------------------
-# Usage: python3 xschem/gen/stages.py xschem
-# The sheets in xschem/ are this script's output. Change sizes here and
-# rerun it (make schematics); a test holds the committed sheets to it.
+# Usage: python3 xschem/gen/stage1.py xschem
+# xschem/stage1.sch is this script's output. Change sizes here and
+# rerun it (make schematics); a test holds the committed sheet to it.
 import sys
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
@@ -69,7 +69,7 @@ def stage1(path):
     s = Sheet()
     s.lines.append("L 4 -560 -260 1500 -260 {}")
     s.text("stage1.sch  PMOS input pair with NMOS mirror load", -560, -300, 0.4)
-    s.text("typed out by xschem/gen/stages.py", -560, -240, 0.2)
+    s.text("typed out by xschem/gen/stage1.py", -560, -240, 0.2)
     ports(s, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"),
               ("ipin", "inn"), ("ipin", "vbp"), ("opin", "o1")])
 
@@ -119,48 +119,6 @@ def stage1(path):
     s.write(path)
 
 
-def stage2(path):
-    s = Sheet()
-    s.lines.append("L 4 -560 -260 1500 -260 {}")
-    s.text("stage2.sch  NMOS gain stage with Miller compensation", -560, -300, 0.4)
-    s.text("typed out by xschem/gen/stages.py", -560, -240, 0.2)
-    ports(s, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "o1"),
-              ("ipin", "vbp"), ("opin", "o2")])
-
-    # load and driver
-    s.mos("pmos", 200, -60, "M6", "360u", "1u", 36, "vdd", "vbp", "o2", "vdd",
-          bottom_wire=True)
-    s.mos("nmos", 200, 240, "M7", "20u", "1u", 4, "o2", "o1", "vss", "vss",
-          top_wire=True)
-    s.wire(220, -10, 220, 90, "o2")
-    s.wire(220, 90, 220, 190, "o2")
-    s.label(220, 90, "o2")
-    s.text("load, 18 x bias PMOS, 360 uA.\n"
-           "1 uA/um keeps Vsd,sat near 0.2 V\n"
-           "for the top of the swing.", 360, -100)
-    s.text("current at the mirror's Vgs\n"
-           "matches the load (systematic offset)", 360, 200)
-
-    # Miller compensation
-    s.wire(220, 90, 800, 90, "o2")
-    s.cells.append("C {sg13g2_pr/cap_cmim.sym} 800 120 0 0 "
-                   "{name=CC model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}")
-    s.wire(800, 150, 800, 200, "nz")
-    s.label(800, 200, "nz")
-    s.wire(800, 200, 800, 250, "nz")
-    s.cells.append("C {sg13g2_pr/rppd.sym} 800 280 0 0 "
-                   "{name=RZ w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}")
-    s.wire(800, 310, 800, 340, "o1")
-    s.label(800, 340, "o1")
-    s.text("Cc about 5 pF,\n"
-           "GBW = gm1/(2 pi Cc) near 45 MHz", 980, 100)
-    s.text("Rz 1.63 kOhm, above 1/gm7 (0.75 kOhm)\n"
-           "for a left-half-plane zero.\n"
-           "Same rppd as the bias resistor.", 980, 240)
-    s.write(path)
-
-
 if __name__ == "__main__":
     folder = sys.argv[1]
     stage1(f"{folder}/stage1.sch")
-    stage2(f"{folder}/stage2.sch")
