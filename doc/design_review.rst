@@ -116,13 +116,136 @@ Row names are those of the locked limits.
      - gain_1k, function_tt and function, since a reversed polarity fails
        both the closed-loop and the function benches
 
-The crossing ff, 3.0 V, 85 C and the planted Cc fault are not built yet.
-Both stand in signoff/pending.
+The planted compensation fault (R4, now chosen by simulation under R9) lands
+with the model and stands in signoff/pending until then.
 
-3 Rejected finding
-------------------
+3 Later reviews: model, layout, faults and the crossing grid
+------------------------------------------------------------
 
-One finding was rejected. The following table gives its claim and the reason.
+Two further reviews read the plan's sections on the model, the layout, the
+faults and the crossings against the first circuit's figures, and the second
+of them also read a crossing grid of the first circuit (21 corners, 42
+points). No circuit was simulated in those reviews. The following table gives
+each accepted finding, its fix and the test or run that covers it in this
+project. A row whose part is not built yet names its signoff/pending key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 12 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - With Rz tracking 1/gm7, leaving Rz out costs about 10° of the 82°
+       margin, and whether a quarter of Cc fails depends on where the lag at
+       crossover comes from. A compensation fault picked by estimate may
+       fail no row.
+     - Serious, blocks the check of the planted faults
+     - The compensation slip is chosen by simulation at the fast corner at
+       85 C and kept only if its row misses by at least 5° (or 5 points of
+       overshoot), with the margin recorded.
+     - Not built yet. The fault lands with the model (pending key
+       fault_model).
+   * - R10
+     - Once the core has a layout key every row simulates the netlist
+       extracted from the GDS, so a patch to a schematic alone reaches no
+       simulation.
+     - Blocking at the layout landing
+     - layout/core.py reads every size, net and bulk of stage1 and stage2
+       from their netlisted schematics. Each circuit fault's build is
+       ``make cells layout``, so it remakes the cells and the GDS.
+     - Every [[fault]] of signoff/zamlo.toml and signoff/core.toml, rerun
+       in the sign-off of the commit that drew the core
+   * - R11
+     - A fault on the phase_margin row alone shows nothing of the model,
+       and model_bw cannot fail because the model is refitted.
+     - Serious
+     - A second named fault with the same patch runs the model bench as a
+       command and judges the fitted GBW and zero.
+     - Not built yet (pending keys model and fault_model)
+   * - R12
+     - The pair's flicker noise falls more slowly than 1/f, so a 1/f model
+       fitted at 1 kHz and 100 kHz reads 7 dB high at 1 Hz.
+     - Serious for the datasheet
+     - The flicker exponent is a third noise parameter, fitted from a third
+       .noise point at 10 Hz, and the model bench prints the ratio of model
+       to transistors at 10 kHz.
+     - Not built yet (pending key model)
+   * - R13
+     - The model's only nonlinearities are odd, while the channel's THD is
+       HD2 from the follower's body effect.
+     - Serious for the model's THD record
+     - Second- and third-order output terms fitted from a DC sweep of the
+       follower into the rated load and the divider, and compared with the
+       thd row at 100 kHz first.
+     - Not built yet (pending key model)
+   * - R14
+     - A rule script of the project's own for LU.b and the spaces beside
+       wide lines would repeat what sign-off's drc item already runs, since
+       that item runs the kit's whole KLayout deck.
+     - Moderate, a duplicated check
+     - The project writes no rule script. The specification's own
+       measurement of the two rules (the largest distance of N+ active from
+       a substrate tie, and the least space beside a wide line) is not
+       written, because the same deck rules on the same GDS are judged by
+       sign-off's drc item and the project writes no check of what that
+       command checks.
+     - drc of signoff/core.toml, and the layout fault core_no_ties, which
+       leaves the substrate ties out and must fail drc
+   * - R15
+     - At 85 C with fast passives and slow NMOS the thd row missed on the
+       grid (down to -47.2 dBc), because the pair kept about 0.24 V of Vsd
+       at the input's low peak.
+     - Serious, a binding row missed
+     - The pair's bulk moved from tail to vdd, and a fourth locked corner,
+       skew (sf, bcs, 3.6 V, 85 C), was added (Zamlo design failures,
+       section 6).
+     - thd and noise rows at skew; ``make crossings``, recorded in
+       doc/crossings.rst
+   * - R16
+     - With the core extracted, each run's cells hold wiring capacitors,
+       which the run check rejected as non-kit elements. A command bench's
+       run folder has no deck or log for the run check and the timer.
+     - Serious, blocks both landings
+     - scripts/check_runs.py accepts the extraction's own elements (Cw,
+       Rtie, Rfloat, Rsubstrate) only inside a cell that has a layout key.
+       The reading of a command bench's header lands with the model bench,
+       the first command bench.
+     - tests/test_check_runs.py (extraction elements accepted in a drawn
+       cell and rejected in a schematic one, an ideal element rejected in a
+       drawn cell, the drawn cells read from [library] and [[cell]]). The
+       header reading is not built yet (pending key model).
+   * - R17
+     - The model twin fault's window of 40 MHz to 75 MHz GBW does not hold
+       the clean circuit at slow, and no window was given for the zero.
+     - Serious, the model-figure fault
+     - The twin runs at tt and judges GBW (0.6 to 1.6 times the clean
+       figure) and the zero (within a factor of 2) first.
+     - Not built yet (pending key fault_model)
+   * - R18
+     - With cell = "core" the model bench's netlist holds the core alone,
+       and a deck built on opamp.spice stops with an unknown subcircuit.
+     - Serious, model_bw cannot run
+     - The bench's cell lists bias, core, follower and divider, and the
+       command includes nothing from build/cells.
+     - Not built yet (pending key zamlo:spec:model_bw)
+   * - R19
+     - The noise figure includes the divider's own noise, so a model that
+       closes its loop with the kit's divider again reads 16% high at
+       100 kHz.
+     - Moderate, datasheet figures
+     - The model's noise is fitted to the channel's input noise less the
+       divider's contribution, which is said beside the bench.
+     - Not built yet (pending key model)
+
+
+4 Rejected findings
+-------------------
+
+Two findings were rejected. The following table gives each claim and the reason.
 
 .. list-table::
    :header-rows: 1
@@ -138,10 +261,20 @@ One finding was rejected. The following table gives its claim and the reason.
      - A configuration of kind analog that includes no locked file passes
        the lock check with the note "its limits are its own", as a run of
        ``signoff run --only lock`` on a scratch copy showed in the review. A locked file is
-       required only for a configuration of the same name. The configuration
-       of the core keeps its own row, unlocked.
+       required only for a configuration of the same name. The core's row
+       was later locked in signoff/core.limits.toml, so its limit is the
+       specification's and not the project's own.
+   * - X2
+     - Dropping the project's own rule script (R14) drops a requirement. A
+       script that only prints the largest tie distance and the least space
+       beside a wide line would meet it without judging.
+     - Sign-off's drc item runs the kit's deck with both rules on the same
+       GDS, and the project writes no runner, parser, judge or test of what
+       that command checks. A script that measures the same two rules repeats
+       that check whether it prints or judges. The layout fault on drc shows
+       that the rule is held.
 
-4 Items found sound
+5 Items found sound
 -------------------
 
 The following items were worked by hand in the same review and found sound.
