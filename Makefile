@@ -73,7 +73,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # sign-off, then the corners, devices and raw files that kind models leaves open
-signoff: cells
+signoff: cells layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
