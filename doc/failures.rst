@@ -99,3 +99,14 @@ raises its Vsg by the body effect, and the pair now keeps 0.81 V to
 (operating point, schematic). THD at skew, 85 C reads -69.3 dBc. The
 closed-loop offset from the mirror's Vgs against M7's stays below
 0.07 mV, and the tail keeps 0.85 V at slow, -40 C.
+
+7 Pair row too far from its well tie
+------------------------------------
+
+The first drawn core, with an ntap1 ring only round the edge of the vdd
+n-well, failed the kit's LU.a rule in sign-off's drc item: the P+ areas
+in the middle of the upper pair row lay more than 20 um from a well tie,
+since the two pair rows and the load row make the well about 45 um tall.
+An ntap1 strip now crosses the well between the upper pair row and the
+row of MT and M6, joined to the ring at both ends, and drc of
+signoff/core.toml reads no error.
