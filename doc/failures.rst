@@ -106,7 +106,7 @@ closed-loop offset from the mirror's Vgs against M7's stays below
 The first drawn core, with an ntap1 ring only round the edge of the vdd
 n-well, failed the kit's LU.a rule in sign-off's drc item: the P+ areas
 in the middle of the upper pair row lay more than 20 um from a well tie,
-since the two pair rows and the load row make the well about 45 um tall.
+since the two pair rows and the load row make the well 48 um tall.
 An ntap1 strip now crosses the well between the upper pair row and the
 row of MT and M6, joined to the ring at both ends, and drc of
 signoff/core.toml reads no error.
