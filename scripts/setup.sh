@@ -28,3 +28,10 @@ if [[ ! -f $kit/libs.tech/ngspice/models/cornerMOShv.lib ]]; then
     echo "setup: no ihp-sg13g2 kit under PDK_ROOT=${PDK_ROOT:-/opt/pdk}" >&2
     exit 1
 fi
+
+# KLayout's Python module, for the drawn core
+layout_python=${PYTHON_EXE:-/opt/eda/bin/python}
+if ! "$layout_python" -c "import klayout.db" 2>/dev/null; then
+    echo "setup: $layout_python has no klayout module (set PYTHON_EXE)" >&2
+    exit 1
+fi
