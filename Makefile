@@ -90,10 +90,10 @@ tt: cells
 # crossing grid and mismatch, outside CI; VIEW=extracted once the core is drawn
 VIEW ?= schematic
 
-crossings: cells
+crossings: cells $(if $(filter extracted,$(VIEW)),layout)
 	$(PYTHON) scripts/crossings.py grid --view $(VIEW)
 
-mismatch: cells
+mismatch: cells $(if $(filter extracted,$(VIEW)),layout)
 	$(PYTHON) scripts/crossings.py mismatch --view $(VIEW)
 
 pending:
