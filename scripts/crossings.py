@@ -607,7 +607,10 @@ def file_hash(path: str) -> str:
 
 def git_commit() -> str:
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True)
+    # The record itself is left out: each run rewrites it, and the runs
+    # after the first would otherwise name a tree that is clean but for it.
+    status = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{DOC}"],
+                            capture_output=True, text=True)
     if head.returncode or status.returncode:
         raise RunError(f"git can't name the commit: {(head.stderr or status.stderr).strip()}")
     return head.stdout.strip() + " with uncommitted changes" * bool(status.stdout.strip())
