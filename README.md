@@ -23,77 +23,118 @@ The op-amp is the classic two-stage CMOS op-amp with a source-follower buffer, c
                           ref (vcm)
 ```
 
-The cells are listed in the following table. Leaf cells are xschem schematics, and the levels above them are hand-written SPICE.
+The cells are listed in the following table. bias, stage2, follower and divider are xschem sheets kept by hand. The stage1 sheet is typed out by xschem/gen/stage1.py (`make schematics`), since its pair, mirror and dummies are regular units; the script is committed beside its output and a test holds the committed sheet to it. core, opamp and zamlo are hand-written SPICE above the leaves. The core (stage1 and stage2 with Cc and Rz) is also drawn, by layout/core.py, and sign-off simulates its extraction wherever the core appears.
 
 | Cell | Source | Ports |
 |---|---|---|
-| bias | xschem/bias.sch | vdd vss vbp vbn |
-| stage1 | xschem/stage1.sch | vdd vss inp inn vbp o1 |
-| stage2 | xschem/stage2.sch | vdd vss o1 vbp o2 |
-| follower | xschem/follower.sch | vdd vss o2 vbn out |
-| divider | xschem/divider.sch | out fb ref vss |
-| core | netlist/core.spice | vdd vss inp inn vbp o2 |
+| bias | xschem/bias.sch, by hand | vdd vss vbp vbn |
+| stage1 | xschem/stage1.sch, typed out by xschem/gen/stage1.py | vdd vss inp inn vbp o1 |
+| stage2 | xschem/stage2.sch, by hand | vdd vss o1 vbp o2 |
+| follower | xschem/follower.sch, by hand | vdd vss o2 vbn out |
+| divider | xschem/divider.sch, by hand | out fb ref vss |
+| core | netlist/core.spice; drawn by layout/core.py | vdd vss inp inn vbp o2 |
 | opamp | netlist/opamp.spice | vdd vss inp inn out |
 | zamlo_loop | netlist/zamlo.spice | vdd vss inp inn fb out ref |
 | zamlo | netlist/zamlo.spice | vdd vss inp out ref |
 
-The sheets of bias, stage1, stage2 and follower are typed out by the scripts in xschem/gen (`make schematics`), and a test holds the committed sheets to them. The divider sheet is hand-written.
-
 ## 2 Results
 
-The table below comes from `signoff run signoff/zamlo.toml` on 2026-12-25 (the run of the commit that carries this README). Every figure is from the schematic, simulated in ngspice with junction areas and estimated wire loads. Nothing is drawn or extracted yet. "Worst" is the worst value over the corners tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C), with both temperature ends at every corner where the row asks for them.
+The core (stage1 and stage2 with Cc and Rz) is drawn and extracted, and every row below runs on its extracted netlist (capacitance only) with the bias, follower and divider from their schematics. The figures come from `make signoff` on 2026-12-25 at 12:46 UTC, on the tree of the commit that carries this README, which ran `signoff run signoff/core.toml` and `signoff run signoff/zamlo.toml`. Sign-off's own table prints "met on the schematic" for the channel's rows, because not every cell of zamlo.toml is drawn; the core in those runs is its extraction (its cells file holds the extracted core with its wiring capacitors). "Worst" is the worst value over the four locked corners tt (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs, 3.6 V, 85 C) and skew (sf, bcs, 3.6 V, 85 C), with both temperature ends at every corner where the row asks for them.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Closed-loop gain at 1 kHz | 19.9 to 20.1 | 20.006 | dB | fast | met, schematic |
-| Loop phase margin, feedback factor 0.1 | at least 55 | 82.0 | deg | fast, 85 C | met, schematic |
-| Overshoot of a 200 mV output step | at most 15 | 0 | % | all | met, schematic |
-| Input-referred noise at 100 kHz | at most 10 | 8.24 | nV/rtHz | slow, 85 C | met, schematic |
-| Input-referred noise at 1 kHz | at most 40 | 30.2 | nV/rtHz | slow, 85 C | met, schematic |
-| Input-referred noise at 1 kHz, stretch | at most 25 | 30.2 | nV/rtHz | slow, 85 C | missed (stretch, gates nothing) |
-| THD, 1 Vpp at 100 kHz, rated load | at most -60 | -66.5 | dBc | slow, 85 C | met, schematic |
-| THD, stretch | at most -70 | -66.5 | dBc | slow, 85 C | missed (stretch, gates nothing) |
-| Input offset sigma, untrimmed, 30 samples | at most 2 | 0.30 | mV | tt | met, schematic |
-| Supply power | at most 6 | 4.65 | mW | tt | met, schematic |
-| Bias start-up after a 10 us supply ramp | at most 20 | 8.49 | us | fast, -40 C | met, schematic |
-| Whole channel from a supply ramp, 10 kHz, gain at tt | 19.9 to 20.1 | 19.999 | dB | tt | met, schematic |
-| The same at every corner | 19.9 to 20.1 | 20.006 | dB | fast | met, schematic |
-| Model against transistors, closed-loop bandwidth | at most 10 | none | % | | pending, no model yet |
+| Row | Limit | Worst | Unit | Where | View | Status |
+|---|---|---|---|---|---|---|
+| Closed-loop gain at 1 kHz | 19.9 to 20.1 | 19.998 | dB | fast | extracted core | met |
+| Loop phase margin, feedback factor 0.1 | at least 55 | 80.6 | deg | skew, 85 C | extracted core | met |
+| Overshoot of a small output step | at most 15 | 0 | % | all | extracted core | met |
+| Input-referred noise at 100 kHz | at most 10 | 8.01 | nV/rtHz | slow, 85 C | extracted core | met |
+| Input-referred noise at 1 kHz | at most 40 | 30.2 | nV/rtHz | slow, 85 C | extracted core | met |
+| Input-referred noise at 1 kHz, stretch | at most 25 | 30.2 | nV/rtHz | slow, 85 C | extracted core | missed (stretch, gates nothing) |
+| THD, 1 Vpp at 100 kHz, rated load | at most -60 | -67.0 | dBc | slow, 85 C | extracted core | met |
+| THD, stretch | at most -70 | -67.0 | dBc | slow, 85 C | extracted core | missed (stretch, gates nothing) |
+| Input offset sigma, untrimmed, 30 samples | at most 2 | 0.214 | mV | tt | extracted core | met |
+| Supply power | at most 6 | 4.64 | mW | tt | extracted core | met |
+| Bias start-up after a 10 us supply ramp | at most 20 | 8.52 | us | fast, -40 C | extracted core | met |
+| Whole channel from a supply ramp, 10 kHz, gain at tt | 19.9 to 20.1 | 19.998 | dB | tt | extracted core | met |
+| The same at every corner | 19.9 to 20.1 | 19.998 | dB | fast | extracted core | met |
+| Model against transistors, closed-loop bandwidth | at most 10 | none | % | | | pending, no model yet |
 
-The verdict of that run is SIGNOFF OPEN: every check that failed stands in signoff/pending, which lists each unmet row and each part not built yet. The planted start-up fault (tests/faults/startup_drain.patch) is caught by the startup row.
+The verdict of that run of zamlo.toml is SIGNOFF OPEN: every check that failed stands in signoff/pending, which lists each unmet row and each part not built yet. The planted start-up fault (tests/faults/startup_drain.patch) is caught by the startup row.
+
+### 2.1 Drawn core
+
+The core is drawn by layout/core.py from the kit's PCells and measures 195.5 um by 109.7 um (21,444 um2, from sign-off's area figure). The picture below is doc/core_layout.png, drawn from build/gds/core.gds by `make layout-png`.
+
+![Core layout](doc/core_layout.png)
+
+signoff/core.toml ended SIGNOFF PASS in the same run: drc clean on the kit's whole deck, lvs match, capacitance extraction, and the planted layout fault (tests/faults/core_no_ties.patch, the substrate ties left out) caught by drc. Its one row is the loop phase margin at a feedback factor of 0.1 on the extracted core, with the schematic bias, follower and divider. The following table gives its figures.
+
+| Corner | Phase margin at -40 C (deg) | Phase margin at 85 C (deg) |
+|---|---|---|
+| tt | 84.70 | 82.21 |
+| slow | 85.62 | 83.39 |
+| fast | 83.55 | 80.79 |
+| skew | 83.43 | 80.62 |
+
+### 2.2 Crossing grid and mismatch
+
+Beyond the locked corners, the rows are run on a grid of every process corner (tt, ss, ff, sf, fs), both passive corners, both supply ends and both temperature ends (21 corners, 42 points), and mismatch of 30 fixed-seed samples at every locked corner. doc/crossings.rst holds every point, failures too, with the commit and date of each run. The following table gives the worst figure of each row over the grid, from `make crossings` and `make crossings VIEW=extracted` on 2026-12-25 at commit 5efa53f. Every binding row held at every point in both views.
+
+| Row | Limit | Worst, schematic | Worst, extracted core | Where (extracted) |
+|---|---|---|---|---|
+| gain_1k (dB) | 19.9 to 20.1 | 19.998 | 19.998 | ss, bcs, 3.0 V, 85 C |
+| phase_margin (deg) | at least 55 | 80.56 | 80.44 | sf, bcs, 3.0 V, 85 C |
+| step_overshoot (%) | at most 15 | 0 | 0 | all |
+| noise_100k (nV/rtHz) | at most 10 | 8.05 | 8.01 | ss, wcs, 3.0 V, 85 C |
+| noise_1k (nV/rtHz) | at most 40 | 31.27 | 31.26 | ss, bcs, 3.6 V, 85 C |
+| thd (dBc) | at most -60 | -66.10 | -66.07 | fs, wcs, 3.6 V, 85 C |
+| startup (us) | at most 20 | 8.56 | 8.59 | ff, wcs, 3.6 V, -40 C |
+| function (dB) | 19.9 to 20.1 | 19.998 | 19.998 | tt, bcs, 3.0 V, 85 C |
+
+The stretch rows miss at part of the grid in both views (noise_1k_stretch at 21 of 42 points, thd_stretch at 29 of 42). The mismatch runs (`make mismatch`, with and without `VIEW=extracted`) gave an offset sigma of 0.307, 0.284, 0.332 and 0.331 mV on the schematic and 0.214, 0.212, 0.215 and 0.212 mV on the extracted core at tt, slow, fast and skew (limit at most 2 mV), and a closed-loop gain within its limits in every sample (worst 19.984 dB on the extracted core, fast). The extracted netlist holds each finger as a device of its own, and each draws its own mismatch, while the fingers of one schematic instance share one draw. That is the likely cause of the lower sigma on the extracted core; no run has separated it.
 
 ## 3 Set-up and use
 
-Two commands do all of the set-up on a fresh machine of this project's kind and then run the work. The first runs every bench of the channel once at the typical corner (the main job). The second builds everything, runs the tests and the sign-off on every configuration in signoff/, and prints signoff/pending.
+Two commands do all of the set-up on a fresh machine of this project's kind and then run the work. The first runs every bench of the channel once at the typical corner (the main job). The second builds everything, draws the core, runs the tests and the sign-off on every configuration in signoff/, and prints signoff/pending.
 
 ```
 bash scripts/setup.sh && make tt
 bash scripts/setup.sh && make check
 ```
 
-scripts/setup.sh installs the Python packages the project imports (numpy and pytest, from PyPI) and checks that the tools of the machine image are present: ngspice 45, xschem, make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`. CI runs `.ci/run`, which calls the same two steps.
+scripts/setup.sh makes a virtual environment in build/venv and installs into it the Python packages the project imports (numpy and pytest, from PyPI), so that it works with any python3 first on PATH, an externally managed one too; the Makefile puts build/venv/bin first on PATH. It then checks that the tools of the machine image are present: ngspice, xschem, make, `signoff`, the IHP SG13G2 kit under $PDK_ROOT, and KLayout's Python module in $PYTHON_EXE. CI runs it with an empty HOME. CI runs `.ci/run`, which calls `bash scripts/setup.sh` and `make check`.
 
-`signoff` is the project's sign-off tool and is needed to sign off. Its last line is the verdict, and only SIGNOFF PASS is signed off. After it, scripts/check_runs.py checks what sign-off of kind models leaves to the project: that each row ran at each of its corners with that corner's models, supply and temperature, that every block is kit devices only, and that each post script read a raw file written by its own run.
+`signoff` is the project's sign-off tool and is needed to sign off. Its last line is the verdict, and only SIGNOFF PASS is signed off. After each configuration, scripts/check_runs.py checks what sign-off leaves to the project: that each row ran at each of its corners with that corner's models, supply and temperature, that every block is kit devices only (the extraction's own Cw, Rtie, Rfloat and Rsubstrate elements are accepted only in a cell with a layout key), and that each post script read a raw file written by its own run.
 
-The other make targets are `cells` (xschem netlists and the cell files that sign-off reads, in build/cells), `gmid` (gm/ID tables and the follower's threshold at 1.4 V source-to-bulk, in build/gmid), `test` (pytest), `signoff` and `pending`.
+The other make targets are:
+
+| Target | What it does |
+|---|---|
+| `cells` | xschem netlists and the cell files that sign-off reads, in build/cells |
+| `schematics` | types out xschem/stage1.sch from xschem/gen/stage1.py |
+| `layout` | draws the core into build/gds/core.gds with KLayout ($PYTHON_EXE) from the kit's PCells, reading every size from the netlisted schematic |
+| `layout-png` | redraws doc/core_layout.png from that GDS (outside CI) |
+| `gmid` | gm/ID tables and the follower's threshold at 1.4 V source-to-bulk, in build/gmid |
+| `test` | pytest |
+| `signoff`, `pending` | sign-off of every configuration in signoff/, and the pending list |
+| `crossings`, `mismatch` | the crossing grid and the mismatch runs (outside CI), written into doc/crossings.rst; `VIEW=extracted` runs them on the extracted core |
 
 ## 4 Benches
 
-Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spice and netlist/zamlo.spice. The input is fed from a source through 100 Ohm, and the output is loaded with 10 kOhm in parallel with 5 pF to vcm (benches/fixture.spice). The source and load are noiseless, so the noise figure is the channel's own. The following table gives each bench's analysis and its wall time per run in the sign-off of section 2, measured from the write of the deck to the last write of its log with the other runs in parallel on 8 cores (`python3 scripts/bench_times.py`).
+Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spice and netlist/zamlo.spice. The input is fed from a source through 100 Ohm, and the output is loaded with 10 kOhm in parallel with 5 pF to vcm (benches/fixture.spice). The source and load are noiseless, so the noise figure is the channel's own. The core's own loop deck, benches/core_loop.sp, includes the schematic bias, follower and divider from build/cells, since signoff/core.toml supplies the core alone. The following table gives each bench's analysis and its wall time per run in the sign-off of section 2, measured from the write of the deck to the last write of its log with the other runs in parallel on 8 cores (`python3 scripts/bench_times.py`).
 
 | Bench | Analysis | Runs | Time per run (s) | Total (s) |
 |---|---|---|---|---|
-| closedloop | .ac, gain of out over inp at 1 kHz | 3 corners | 0.20 to 0.26 | 0.7 |
-| loop | .ac twice, voltage and current injection between fb and inn, return ratio in scripts/post_loop.py | 3 corners x 2 temperatures | 0.22 to 0.33 | 1.6 |
-| step | .tran, 20 mV input step | 3 corners | 1.93 to 2.10 | 6.0 |
-| noise | .noise at 1 kHz and 100 kHz | 3 corners x 2 temperatures | 0.19 to 0.23 | 1.2 |
-| thd | .tran, 7 periods at 5 ns steps, reltol 1e-4, harmonic fit in scripts/post_thd.py | 3 corners x 2 temperatures | 3.59 to 3.99 | 22.7 |
-| offset | .tran at idle, 30 mismatch samples at tt | 30 | 0.31 to 0.36 | 9.7 |
-| power | .tran at idle, supply current averaged | tt | 0.33 | 0.3 |
-| startup | .tran from 0 V with uic, 10 us supply ramp | 3 corners x 2 temperatures | 1.25 to 1.30 | 7.6 |
-| function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 3 corners | 2.68 to 2.70 | 8.1 |
+| closedloop | .ac, gain of out over inp at 1 kHz | 4 corners | 0.64 to 1.00 | 3.5 |
+| loop | .ac twice, voltage and current injection between fb and inn, return ratio in scripts/post_loop.py | 4 corners x 2 temperatures | 0.75 to 1.48 | 9.8 |
+| step | .tran, 20 mV input step | 4 corners | 18.5 to 19.9 | 77.7 |
+| noise | .noise at 1 kHz and 100 kHz | 4 corners x 2 temperatures | 0.54 to 1.01 | 6.6 |
+| thd | .tran, 7 periods at 5 ns steps, reltol 1e-4, harmonic fit in scripts/post_thd.py | 4 corners x 2 temperatures | 27.8 to 41.2 | 283.5 |
+| offset | .tran at idle, 30 mismatch samples at tt | 30 | 1.61 to 3.26 | 63.5 |
+| power | .tran at idle, supply current averaged | tt | 1.93 | 1.9 |
+| startup | .tran from 0 V with uic, 10 us supply ramp | 4 corners x 2 temperatures | 10.6 to 18.4 | 116.1 |
+| function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 30.5 to 39.7 | 137.9 |
 
-The simulations add up to 58 s of one core, and the planted fault reruns the startup bench at its six corners. The whole of `.ci/run` took 26 s on 8 cores in a clean clone. On 2 cores the simulations alone would take about 30 s, so CI is expected to stay within a few minutes there.
+The simulations add up to 701 s of one core. The extracted core holds every finger as a device of its own and 1,109 fF of wiring capacitance (sign-off's figure core.wiring_fF), so each transient takes several times as long as on the schematic. The whole of `make signoff` took 2 min 27 s on 8 cores (the items of core.toml took 27 s in all, the rows of zamlo.toml 107 s and its planted fault 21 s).
 
 The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV/rtHz at 27 C, which is 4kTR, in a deck outside sign-off. The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
 
@@ -101,12 +142,14 @@ The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics, and in xschem/gen the scripts that type out four of them |
+| xschem/ | leaf schematics, and in xschem/gen the script that types out stage1 |
 | netlist/ | hand-written SPICE above the leaves |
-| benches/ | ngspice decks, one for each bench of the sign-off |
-| scripts/ | netlisting, gm/ID tables, post scripts, run checks and the measurement package scripts/zamlo |
-| signoff/ | the sign-off configuration, the locked limits (a byte-for-byte copy) and the pending list |
-| tests/ | pytest cases, the decks that make their raw inputs (tests/cases) and the planted fault (tests/faults) |
-| doc/ | the review of the plan (design_review.rst) and the design failures met (failures.rst) |
+| layout/ | core.py, which draws the core, and png.py, which draws its picture |
+| benches/ | ngspice decks, one for each bench of the sign-off, and the core's own loop deck |
+| scripts/ | netlisting, gm/ID tables, post scripts, run checks, the crossing runs and the measurement package scripts/zamlo |
+| signoff/ | the sign-off configurations (zamlo.toml for the channel, core.toml for the drawn core), the locked limits (byte-for-byte copies) and the pending list |
+| sweeps/ | the crossing grid and mismatch configurations, outside signoff/ so that CI doesn't run them |
+| tests/ | pytest cases, the decks and files that make their inputs (tests/cases) and the planted faults (tests/faults) |
+| doc/ | the review of the plan (design_review.rst), the design failures met (failures.rst), the crossing and mismatch records (crossings.rst, generated by scripts/crossings.py) and the picture of the drawn core (core_layout.png, generated by layout/png.py) |
 
-Raw files, netlists and sign-off logs are written under build/ and are never committed.
+Raw files, netlists, GDS, extraction output and sign-off logs are written under build/ and are never committed.
