@@ -134,7 +134,7 @@ Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spic
 | startup | .tran from 0 V with uic, 10 us supply ramp | 4 corners x 2 temperatures | 10.6 to 18.4 | 116.1 |
 | function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 30.5 to 39.7 | 137.9 |
 
-The simulations add up to 701 s of one core. The extracted core holds every finger as a device of its own and 1,109 fF of wiring capacitance (sign-off's figure core.wiring_fF), so each transient takes several times as long as on the schematic. The whole of `make signoff` took 2 min 27 s on 8 cores (the items of core.toml took 27 s in all, the rows of zamlo.toml 107 s and its planted fault 21 s).
+The simulations add up to 701 s of one core. The extracted core holds every finger as a device of its own and 1,109 fF of wiring capacitance (sign-off's figure core.wiring_fF), so each transient takes several times as long as on the schematic. The whole of `make signoff` took 2 min 27 s on 8 cores (the items of core.toml took 27 s in all, the rows of zamlo.toml 107 s and its planted fault 21 s). The whole of `.ci/run` took 2 min 11 s on 8 cores in a clean clone with an empty HOME, at commit 57ed247, against the 30 minutes that CI aims at.
 
 The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV/rtHz at 27 C, which is 4kTR, in a deck outside sign-off. The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
 
