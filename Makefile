@@ -13,8 +13,8 @@ LEAVES  := bias stage1 stage2 follower divider
 XSCHEM  := $(LEAVES:%=build/xschem/%.spice)
 CELLS   := $(addprefix build/cells/,bias.spice core.spice follower.spice divider.spice)
 
-.PHONY: all cells schematics layout layout-png gmid crossings mismatch test signoff tt check \
-        pending clean
+.PHONY: all cells schematics layout layout-png gmid crossings mismatch plots follower-whatif \
+        test signoff tt check pending clean
 .SECONDARY:
 
 all: cells
@@ -64,6 +64,21 @@ layout-png: build/gds/core.gds
 
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid
+
+# ---------------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------------
+# Both run outside CI. plots draws the extracted core at the typical corner,
+# and CORNER=slow (or fast, skew) draws another into files named after it.
+
+CORNER ?= tt
+
+plots: cells layout-png
+	$(PYTHON) scripts/plots.py --corner $(CORNER)
+
+# schematic only: the kit has no isolated well for the follower's bulk
+follower-whatif: cells
+	$(PYTHON) scripts/follower_whatif.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -92,6 +92,31 @@ Beyond the locked corners, the rows are run on a grid of every process corner (t
 
 The stretch rows miss at part of the grid in both views (noise_1k_stretch at 21 of 42 points, thd_stretch at 29 of 42). The mismatch runs (`make mismatch`, with and without `VIEW=extracted`) gave an offset sigma of 0.307, 0.284, 0.332 and 0.331 mV on the schematic and 0.214, 0.212, 0.215 and 0.212 mV on the extracted core at tt, slow, fast and skew (limit at most 2 mV), and a closed-loop gain within its limits in every sample (worst 19.984 dB on the extracted core, fast). The extracted netlist holds each finger as a device of its own, and each draws its own mismatch, while the fingers of one schematic instance share one draw. That is the likely cause of the lower sigma on the extracted core; no run has separated it.
 
+### 2.3 Follower bulk
+
+The follower's bulk is at ground, because an NMOS bulk at its source needs an isolated well that the kit does not offer. `make follower-whatif` runs the follower as built against a copy with its bulk on its source, on the schematic at the four locked corners and at -40 C, 27 C and 85 C, and doc/follower_whatif.rst holds every point with the commit and date of its run. The following table gives the range of each cost over those points. The headroom is the rise of the o2 level that puts out at 1.4 V into the rated load and the divider.
+
+| Figure | Bulk at ground | Bulk at source | Cost of the grounded bulk |
+|---|---|---|---|
+| o2 for out at 1.4 V, slow, 85 C (V) | 2.617 | 2.320 | 297 mV of headroom (259 mV to 297 mV over the points) |
+| Follower gain at idle, tt, 27 C | 0.802 | 0.940 | 1.37 dB (1.29 dB to 1.46 dB) |
+| Loop crossover, tt, 27 C (MHz) | 3.84 | 4.48 | 16% to 18% lower |
+| Phase margin, tt, 27 C (deg) | 83.6 | 82.2 | 1.0 deg to 1.9 deg more margin as built |
+| THD, tt, 27 C (dBc) | -69.0 | -76.8 | 6.3 dB to 8.2 dB |
+
+The gain at 1 kHz moves by at most 0.0003 dB.
+
+### 2.4 Curves
+
+The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` at tt on the extracted core, and each names its run. The loop and THD curves come from the sign-off decks themselves.
+
+![Closed-loop response](doc/plots/closedloop.png)
+![Loop gain](doc/plots/loop.png)
+![Input-referred noise](doc/plots/noise.png)
+![Output harmonics](doc/plots/thd.png)
+![Step response](doc/plots/step.png)
+![Start-up](doc/plots/startup.png)
+
 ## 3 Set-up and use
 
 Two commands do all of the set-up on a fresh machine of this project's kind and then run the work. The first runs every bench of the channel once at the typical corner (the main job). The second builds everything, draws the core, runs the tests and the sign-off on every configuration in signoff/, and prints signoff/pending.
@@ -101,7 +126,7 @@ bash scripts/setup.sh && make tt
 bash scripts/setup.sh && make check
 ```
 
-scripts/setup.sh makes a virtual environment in build/venv and installs into it the Python packages the project imports (numpy and pytest, from PyPI), so that it works with any python3 first on PATH, an externally managed one too; the Makefile puts build/venv/bin first on PATH. It then checks that the tools of the machine image are present: ngspice, xschem, make, `signoff`, the IHP SG13G2 kit under $PDK_ROOT, and KLayout's Python module in $PYTHON_EXE. CI runs it with an empty HOME. CI runs `.ci/run`, which calls `bash scripts/setup.sh` and `make check`.
+scripts/setup.sh makes a virtual environment in build/venv and installs into it the Python packages the project imports (numpy, matplotlib and pytest, from PyPI), so that it works with any python3 first on PATH, an externally managed one too; the Makefile puts build/venv/bin first on PATH. It then checks that the tools of the machine image are present: ngspice, xschem, make, `signoff`, the IHP SG13G2 kit under $PDK_ROOT, and KLayout's Python module in $PYTHON_EXE. CI runs it with an empty HOME. CI runs `.ci/run`, which calls `bash scripts/setup.sh` and `make check`.
 
 `signoff` is the project's sign-off tool and is needed to sign off. Its last line is the verdict, and only SIGNOFF PASS is signed off. After each configuration, scripts/check_runs.py checks what sign-off leaves to the project: that each row ran at each of its corners with that corner's models, supply and temperature, that every block is kit devices only (the extraction's own Cw, Rtie, Rfloat and Rsubstrate elements are accepted only in a cell with a layout key), and that each post script read a raw file written by its own run.
 
@@ -117,6 +142,8 @@ The other make targets are:
 | `test` | pytest |
 | `signoff`, `pending` | sign-off of every configuration in signoff/, and the pending list |
 | `crossings`, `mismatch` | the crossing grid and the mismatch runs (outside CI), written into doc/crossings.rst; `VIEW=extracted` runs them on the extracted core |
+| `plots` | the datasheet curves on the extracted core at tt (outside CI), drawn into doc/plots by scripts/plots.py, and the core's picture by `layout-png`; `CORNER=slow` draws another locked corner |
+| `follower-whatif` | the follower with its bulk at ground and at its source on the schematic at the four locked corners (outside CI), written into doc/follower_whatif.rst |
 
 ## 4 Benches
 
@@ -145,11 +172,11 @@ The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV
 | xschem/ | leaf schematics, and in xschem/gen the script that types out stage1 |
 | netlist/ | hand-written SPICE above the leaves |
 | layout/ | core.py, which draws the core, and png.py, which draws its picture |
-| benches/ | ngspice decks, one for each bench of the sign-off, and the core's own loop deck |
+| benches/ | ngspice decks, one for each bench of the sign-off, the core's own loop deck, the decks of the datasheet curves (benches/plots) and the follower what-if deck (benches/whatif) |
 | scripts/ | netlisting, gm/ID tables, post scripts, run checks, the crossing runs and the measurement package scripts/zamlo |
 | signoff/ | the sign-off configurations (zamlo.toml for the channel, core.toml for the drawn core), the locked limits (byte-for-byte copies) and the pending list |
-| sweeps/ | the crossing grid and mismatch configurations, outside signoff/ so that CI doesn't run them |
+| sweeps/ | the crossing grid, mismatch, plot and follower what-if configurations, outside signoff/ so that CI doesn't run them |
 | tests/ | pytest cases, the decks and files that make their inputs (tests/cases) and the planted faults (tests/faults) |
-| doc/ | the review of the plan (design_review.rst), the design failures met (failures.rst), the crossing and mismatch records (crossings.rst, generated by scripts/crossings.py) and the picture of the drawn core (core_layout.png, generated by layout/png.py) |
+| doc/ | the review of the plan (design_review.rst), the design failures met (failures.rst), the crossing and mismatch records (crossings.rst, generated by scripts/crossings.py), the follower what-if (follower_whatif.rst, generated by scripts/follower_whatif.py), the datasheet curves (plots/, generated by scripts/plots.py) and the picture of the drawn core (core_layout.png, generated by layout/png.py) |
 
 Raw files, netlists, GDS, extraction output and sign-off logs are written under build/ and are never committed.
