@@ -79,7 +79,9 @@ Row names are those of the locked limits.
        stage2 (Cc built from one of its units). GBW rises about four times
        and the phase margin falls to about 45° to 52°, which a transistor
        row catches and the fitted GBW of the model shows.
-     - the planted Cc fault (must fail phase_margin), landing with the model
+     - the planted fault cc_tenth, chosen by simulation under R9 (fails
+       phase_margin); its model twin is not built yet (pending key
+       fault_model)
    * - R5
      - HD2 is suppressed by the loop gain at 200 kHz and not at 100 kHz. An
        open-loop HD2 of -44 dBc less 27 dB gives -71 dBc at tt and -69 dBc
@@ -116,8 +118,9 @@ Row names are those of the locked limits.
      - gain_1k, function_tt and function, since a reversed polarity fails
        both the closed-loop and the function benches
 
-The planted compensation fault (R4, now chosen by simulation under R9) lands
-with the model and stands in signoff/pending until then.
+The planted compensation fault (R4) was chosen by simulation under R9 and
+is listed in signoff/zamlo.toml as cc_tenth. Its model twin lands with the
+model and stands in signoff/pending until then.
 
 3 Later reviews: model, layout, faults and the crossing grid
 ------------------------------------------------------------
@@ -147,8 +150,11 @@ project. A row whose part is not built yet names its signoff/pending key.
      - The compensation slip is chosen by simulation at the fast corner at
        85 C and kept only if its row misses by at least 5° (or 5 points of
        overshoot), with the margin recorded.
-     - Not built yet. The fault lands with the model (pending key
-       fault_model).
+     - The fault cc_tenth (Cc's width typed as 5.8e-6, a tenth of its
+       area) fails phase_margin at every locked corner and both
+       temperatures, at worst 3.5° at skew and 85 C, 51.5° below the
+       limit. Its drc and lvs in signoff/core.toml stay clean. The slips
+       that were tried are given below the table.
    * - R10
      - Once the core has a layout key every row simulates the netlist
        extracted from the GDS, so a patch to a schematic alone reaches no
@@ -212,12 +218,13 @@ project. A row whose part is not built yet names its signoff/pending key.
      - Serious, blocks both landings
      - scripts/check_runs.py accepts the extraction's own elements (Cw,
        Rtie, Rfloat, Rsubstrate) only inside a cell that has a layout key.
-       The reading of a command bench's header lands with the model bench,
-       the first command bench.
+       For a command bench it reads header.spice in place of the deck, and
+       bench_times.py times the run from header.spice to command.log.
      - tests/test_check_runs.py (extraction elements accepted in a drawn
        cell and rejected in a schematic one, an ideal element rejected in a
-       drawn cell, the drawn cells read from [library] and [[cell]]). The
-       header reading is not built yet (pending key model).
+       drawn cell, the drawn cells read from [library] and [[cell]], a
+       command run at its corner, one with a wrong corner's header, and one
+       with no header or log) and tests/test_bench_times.py
    * - R17
      - The model twin fault's window of 40 MHz to 75 MHz GBW does not hold
        the clean circuit at slow, and no window was given for the zero.
@@ -240,6 +247,67 @@ project. A row whose part is not built yet names its signoff/pending key.
      - The model's noise is fitted to the channel's input noise less the
        divider's contribution, which is said beside the bench.
      - Not built yet (pending key model)
+
+The compensation slips in the following table were simulated on the
+extracted core, each by ``make cells layout`` and ``signoff sim
+signoff/zamlo.toml loop`` and ``step`` at every locked corner. Phase margin
+is given at -40 C and 85 C and overshoot at the corner's own temperature.
+The limits are at least 55° and at most 15%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 24
+
+   * - Slip in stage2
+     - tt
+     - slow
+     - fast
+     - skew
+     - Overshoot (tt, slow, fast, skew)
+   * - None (clean)
+     - 84.7°, 82.2°
+     - 85.6°, 83.4°
+     - 83.5°, 80.8°
+     - 83.4°, 80.6°
+     - 0%, 0%, 0%, 0%
+   * - Cc at 29 um square (a quarter of its area)
+     - 55.5°, 50.8°
+     - 58.8°, 54.5°
+     - 51.7°, 46.7°
+     - 51.6°, 46.5°
+     - 14.7%, 8.9%, 21.8%, 22.0%
+   * - Cc at 58 um by 14.5 um (a quarter of its area)
+     - 55.5°, 50.9°
+     - 58.8°, 54.5°
+     - 51.7°, 46.7°
+     - 51.6°, 46.5°
+     - 14.7%, 8.9%, 21.8%, 22.0%
+   * - Cc at 5.8 um by 58 um (a tenth of its area), kept as cc_tenth
+     - 15.3°, 9.7°
+     - 20.9°, 15.5°
+     - 9.3°, 3.5°
+     - 9.4°, 3.5°
+     - 59.5%, 48.6%, 70.6%, 71.4%
+   * - Rz at 0.5 um long in place of 6 um (near a short)
+     - 74.4°, 72.7°
+     - 75.5°, 74.1°
+     - 73.1°, 71.2°
+     - 73.0°, 71.0°
+     - 0%, 0%, 0%, 0%
+   * - Rz at 60 um long in place of 6 um
+     - 4.3°, 32.8°
+     - 5.0°, 36.8°
+     - 4.5°, 30.2°
+     - 3.6°, 29.5°
+     - 0%, 0%, 0%, 0%
+
+A quarter of Cc misses both rows by 8.5° and 7 points. A tenth of Cc misses
+them by 51.5° and 56 points, so it was kept. Rz at ten times its length
+reads its crossover at 49 MHz to 86 MHz while the step row shows no
+overshoot, so the two rows disagree and that slip was not kept. Cc's plates
+swapped and Rz left out were not simulated, because layout/core.py draws
+neither (it joins Rz to Cc's bottom plate and stops on a schematic without
+Rz).
 
 
 4 Rejected findings

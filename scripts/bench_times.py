@@ -5,7 +5,9 @@
 # Usage: python3 scripts/bench_times.py [build/signoff/zamlo/spec]
 # A run's time is taken from the write of its deck (run.sp) to the last
 # write of its ngspice log (run.log), so it holds the simulation alone, under
-# the load of the runs that sign-off starts beside it.
+# the load of the runs that sign-off starts beside it. A command bench has
+# no deck of its own, so its run is timed from its header (header.spice) to
+# the last write of the command's log (command.log).
 
 import sys
 from pathlib import Path
@@ -14,11 +16,20 @@ from zamlo.post import run
 
 
 def run_seconds(folder: Path) -> float:
-    deck = folder / "run.sp"
-    log = folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise FileNotFoundError(f"{folder} has no run.sp or run.log")
-    return log.stat().st_mtime - deck.stat().st_mtime
+    if (folder / "run.sp").is_file() or (folder / "run.log").is_file():
+        start, end = folder / "run.sp", folder / "run.log"
+    elif (folder / "header.spice").is_file() or (folder / "command.log").is_file():
+        start, end = folder / "header.spice", folder / "command.log"
+    else:
+        raise FileNotFoundError(f"{folder} holds neither a deck run (run.sp, run.log) "
+                                f"nor a command run (header.spice, command.log)")
+    for path in (start, end):
+        if not path.is_file():
+            raise FileNotFoundError(f"{folder} has no {path.name}")
+    seconds = end.stat().st_mtime - start.stat().st_mtime
+    if seconds < 0:
+        raise ValueError(f"{folder}: {end.name} is older than {start.name}")
+    return seconds
 
 
 def main() -> None:

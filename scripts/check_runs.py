@@ -10,6 +10,9 @@
 # `signoff run` under build/signoff/NAME/spec and checks those three.
 # A drawn cell's extracted netlist may also hold the wiring and tie
 # elements that sign-off's extraction writes; a schematic may not.
+# A command bench leaves no run.sp, so its header (header.spice) is read
+# in place of the deck, and every deck that the command wrote must
+# include that header and take no cell from build/cells.
 
 import re
 import sys
@@ -23,6 +26,7 @@ OWN_CELLS   = {"bias", "stage1", "stage2", "core", "follower", "divider", "opamp
 NETLISTS    = ["netlist/core.spice", "netlist/opamp.spice", "netlist/zamlo.spice"]
 PASSIVE_DEFAULT = "typ"
 EXTRACTED = re.compile(r"^(cw|rtie|rfloat|rsubstrate)\w*$", re.I)
+INCLUDE   = re.compile(r"^\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.I | re.M)
 
 
 def load(config: Path) -> tuple[dict, dict]:
@@ -119,6 +123,50 @@ def check_devices(path: Path, drawn: set[str] = frozenset()) -> list[str]:
     return problems
 
 
+def fresh_raw(folder: Path, start: Path, pattern: str = "*.raw") -> bool:
+    return any(raw.stat().st_mtime >= start.stat().st_mtime for raw in folder.glob(pattern))
+
+
+def check_deck_run(folder: Path, corner: dict, drawn: set[str], post: bool) -> list[str]:
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        return [f"{folder}: no run at this corner"]
+    problems = [f"{folder}: {problem}" for problem in check_deck(deck, corner)]
+    problems += check_devices(folder / "cells.spice", drawn)
+    if post and not fresh_raw(folder, deck):
+        problems.append(f"{folder}: the post script has no raw file written by this run")
+    return problems
+
+
+def check_command_run(folder: Path, corner: dict, drawn: set[str]) -> list[str]:
+    header = folder / "header.spice"
+    if not header.is_file():
+        return [f"{folder}: no header.spice, so no command run at this corner"]
+    problems = [f"{folder}: {problem}" for problem in check_deck(header, corner)]
+    if not (folder / "command.log").is_file():
+        problems.append(f"{folder}: the command left no command.log")
+    netlist = folder / "cells.spice"
+    if netlist.is_file():
+        problems += check_devices(netlist, drawn)
+    else:
+        problems.append(f"{folder}: no cells.spice")
+
+    # the command's own decks must take the corner from the header
+    decks = sorted(folder.glob("**/*.sp"))
+    if not decks:
+        problems.append(f"{folder}: the command wrote no deck")
+    for deck in decks:
+        included = INCLUDE.findall(deck.read_text())
+        if not any(Path(name).name == header.name for name in included):
+            problems.append(f"{deck}: does not include the run's header.spice")
+        for name in included:
+            if "build/cells/" in name:
+                problems.append(f"{deck}: includes {name} beside the run's own netlist")
+    if not fresh_raw(folder, header, "**/*.raw"):
+        problems.append(f"{folder}: the command wrote no raw file after its header")
+    return problems
+
+
 def main() -> None:
     config = Path(sys.argv[1] if len(sys.argv) > 1 else "signoff/zamlo.toml")
     settings, limits = load(config)
@@ -130,15 +178,10 @@ def main() -> None:
     runs = expected_runs(benches, limits)
     for (bench, run), corner in sorted(runs.items()):
         folder = spec / bench / run
-        deck = folder / "run.sp"
-        if not deck.is_file():
-            problems.append(f"{folder}: no run at this corner")
-            continue
-        problems += [f"{folder}: {problem}" for problem in check_deck(deck, corner)]
-        problems += check_devices(folder / "cells.spice", drawn)
-        if "post" in benches[bench] and not any(
-                raw.stat().st_mtime >= deck.stat().st_mtime for raw in folder.glob("*.raw")):
-            problems.append(f"{folder}: the post script has no raw file written by this run")
+        if "command" in benches[bench]:
+            problems += check_command_run(folder, corner, drawn)
+        else:
+            problems += check_deck_run(folder, corner, drawn, "post" in benches[bench])
     for netlist in NETLISTS:
         problems += check_devices(Path(netlist))
 

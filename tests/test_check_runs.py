@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import importlib.util
+import os
 
 import pytest
 
@@ -97,3 +98,118 @@ def test_drawn_cells_from_library_and_cell_entries(check):
                 "cell": [{"name": "core", "layout": ""}]}
     assert check.drawn_cells(settings) == set()
     assert check.drawn_cells({"library": {"cells": ["core"], "layout": "x.gds"}}) == {"core"}
+
+
+# ---------------------------------------------------------------------------
+# Command benches
+# ---------------------------------------------------------------------------
+# A command bench's folder holds sign-off's header.spice, cells.spice and
+# command.log, and the decks and raw files that the command wrote itself.
+
+HEADER = """* slow
+.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerMOShv.lib {mos}
+.lib /kit/cornerRES.lib res_wcs
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_wcs
+.option seed=1
+.temp {temp}
+.param vdd={vdd}
+.param vcm=0.9
+"""
+
+COMMAND_DECK = """model bench, transistors closed loop
+.include {folder}/header.spice
+.include {folder}/cells.spice
+.end
+"""
+
+
+def command_run(tmp_path, mos="mos_ss", temp=-40, vdd=3.0, deck=COMMAND_DECK):
+    folder = tmp_path / "model" / "slow"
+    folder.mkdir(parents=True)
+    write(folder, HEADER.format(mos=mos, temp=temp, vdd=vdd), "header.spice")
+    write(folder, EXTRACTED + ".subckt follower vdd vss o2 vbn out\n"
+                  "XM8 vdd o2 out vss sg13_hv_nmos w=120u l=0.6u ng=12 m=1\n.ends\n",
+          "cells.spice")
+    write(folder, deck.format(folder=folder), "closed.sp")
+    write(folder, "raw", "closed.raw")
+    write(folder, "bw_error_pct = 3.1\n", "command.log")
+    return folder
+
+
+def test_command_run_at_its_corner(check, tmp_path):
+    folder = command_run(tmp_path)
+    assert check.check_command_run(folder, SLOW, {"core"}) == []
+
+
+@pytest.mark.parametrize("mos, temp, vdd", [("mos_ff", -40, 3.0), ("mos_ss", 85, 3.0), ("mos_ss", -40, 3.6)])
+def test_command_run_with_a_wrong_header(check, tmp_path, mos, temp, vdd):
+    folder = command_run(tmp_path, mos, temp, vdd)
+    problems = check.check_command_run(folder, SLOW, {"core"})
+    assert len(problems) == 1
+    assert str(folder) in problems[0]
+
+
+def test_command_run_extraction_only_in_a_drawn_cell(check, tmp_path):
+    folder = command_run(tmp_path)
+    assert len(check.check_command_run(folder, SLOW, set())) == 4
+
+
+@pytest.mark.parametrize("name, message", [
+    ("header.spice", "no header.spice"),
+    ("command.log", "no command.log"),
+    ("cells.spice", "no cells.spice"),
+    ("closed.sp", "wrote no deck"),
+    ("closed.raw", "no raw file"),
+])
+def test_command_run_missing_file(check, tmp_path, name, message):
+    folder = command_run(tmp_path)
+    (folder / name).unlink()
+    problems = check.check_command_run(folder, SLOW, {"core"})
+    assert len(problems) == 1
+    assert message in problems[0]
+
+
+def test_command_raw_older_than_header(check, tmp_path):
+    folder = command_run(tmp_path)
+    start = (folder / "header.spice").stat().st_mtime
+    os.utime(folder / "closed.raw", (start - 10, start - 10))
+    assert "no raw file" in " ".join(check.check_command_run(folder, SLOW, {"core"}))
+
+
+@pytest.mark.parametrize("deck, message", [
+    (".include {folder}/cells.spice\n", "does not include the run's header"),
+    (COMMAND_DECK + ".include build/cells/core.spice\n", "build/cells/core.spice"),
+])
+def test_command_deck_off_its_run(check, tmp_path, deck, message):
+    folder = command_run(tmp_path, deck="title\n" + deck)
+    problems = check.check_command_run(folder, SLOW, {"core"})
+    assert len(problems) == 1
+    assert message in problems[0]
+
+
+def test_main_reads_a_command_bench(check, tmp_path, monkeypatch, capsys):
+    (tmp_path / "signoff").mkdir()
+    write(tmp_path / "signoff", "[[corner]]\nname = \"slow\"\nprocess = \"ss\"\nvdd = 3.0\n"
+          "temp = -40\nres = \"wcs\"\ncap = \"wcs\"\n\n[[spec]]\nname = \"model_bw\"\n"
+          "figure = \"model.bw_error_pct\"\nmax = 10\n", "probe.limits.toml")
+    config = write(tmp_path / "signoff", "include = \"signoff/probe.limits.toml\"\n"
+                   "[library]\ncells = [\"core\", \"follower\"]\n"
+                   "[[cell]]\nname = \"core\"\nlayout = \"build/gds/core.gds\"\n"
+                   "[[bench]]\nname = \"model\"\ncommand = \"python3 model/bench.py\"\n"
+                   "cell = [\"core\", \"follower\"]\n", "probe.toml")
+    spec = tmp_path / "build" / "signoff" / "probe" / "spec"
+    command_run(spec)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(check, "NETLISTS", [])
+    monkeypatch.setattr("sys.argv", ["check_runs.py", str(config)])
+    with pytest.raises(SystemExit) as caught:
+        check.main()
+    assert caught.value.code == 0
+    assert "1 runs read, 0 problems" in capsys.readouterr().out
+
+    (spec / "model" / "slow" / "header.spice").unlink()
+    with pytest.raises(SystemExit) as caught:
+        check.main()
+    assert caught.value.code == 1

@@ -32,7 +32,7 @@ def test_pole_pair():
 
     fc, margin = unity_crossing(FREQ, pole_pair(FREQ, gain, first, second))
     assert fc == pytest.approx(expected_fc, rel=0.005)
-    assert margin == pytest.approx(expected_margin, abs=0.2)
+    assert margin == pytest.approx(expected_margin, abs=0.1)
     assert 40 < margin < 70
 
 
@@ -44,7 +44,7 @@ def test_margin_of_exactly_45_degrees():
     gain = 1 / (np.cos(np.radians(75)) * np.cos(np.radians(60)))
     fc, margin = unity_crossing(FREQ, pole_pair(FREQ, gain, first, second))
     assert fc == pytest.approx(crossing, rel=0.005)
-    assert margin == pytest.approx(45.0, abs=0.2)
+    assert margin == pytest.approx(45.0, abs=0.1)
 
 
 def test_single_pole_gives_90_degrees():

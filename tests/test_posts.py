@@ -109,7 +109,7 @@ def test_loop_pole_pair(root, cases, tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(FIGURE.match(line).groups() for line in result.stdout.splitlines())
     crossing, margin = pole_pair_margin()
-    assert float(figures["phase_margin_deg"]) == pytest.approx(margin, abs=0.2)
+    assert float(figures["phase_margin_deg"]) == pytest.approx(margin, abs=0.1)
     assert float(figures["crossover_mhz"]) == pytest.approx(crossing / 1e6, rel=0.005)
 
 
