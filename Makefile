@@ -7,14 +7,14 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := closedloop loop step noise thd offset power startup function
+BENCHES := closedloop loop step noise thd offset power startup function model
 
 LEAVES  := bias stage1 stage2 follower divider
 XSCHEM  := $(LEAVES:%=build/xschem/%.spice)
 CELLS   := $(addprefix build/cells/,bias.spice core.spice follower.spice divider.spice)
 
-.PHONY: all cells schematics layout layout-png gmid crossings mismatch plots follower-whatif \
-        test signoff tt check pending clean
+.PHONY: all cells schematics layout layout-png model model-twin model-noise model-thd1k gmid \
+        crossings mismatch plots follower-whatif test signoff tt check pending clean
 .SECONDARY:
 
 all: cells
@@ -59,6 +59,31 @@ layout-png: build/gds/core.gds
 	$(LAYOUT_PYTHON) layout/png.py build/gds/core.gds doc/core_layout.png
 
 # ---------------------------------------------------------------------------
+# Behavioural model
+# ---------------------------------------------------------------------------
+
+OPENVAF ?= openvaf
+MODEL   := build/model/zamlo_opamp.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/zamlo_opamp.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
+# the model bench at tt, judged on its fitted GBW and zero as the twin of
+# the model-figure fault
+model-twin: cells layout model
+	ZAMLO_MODEL_TWIN=1 signoff sim signoff/zamlo.toml model --corner tt --out build/signoff/zamlo.twin
+
+# model-only records outside CI, written to build/model and doc/model_records.rst
+model-noise: cells layout model
+	$(PYTHON) scripts/model_records.py noise
+
+model-thd1k: cells layout model
+	$(PYTHON) scripts/model_records.py thd1k
+
+# ---------------------------------------------------------------------------
 # Sizing tables
 # ---------------------------------------------------------------------------
 
@@ -88,7 +113,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # sign-off, then the corners, devices and raw files that kind models leaves open
-signoff: cells layout
+signoff: cells layout model
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -97,7 +122,7 @@ signoff: cells layout
 	$(PYTHON) scripts/bench_times.py
 
 # every bench once at the typical corner
-tt: cells
+tt: cells model
 	@for bench in $(BENCHES); do \
 	    signoff sim signoff/zamlo.toml $$bench --corner tt || exit 1; \
 	done
@@ -115,7 +140,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: cells gmid test signoff pending
+check: cells model gmid test signoff pending
 
 # keeps the set-up's virtual environment
 clean:

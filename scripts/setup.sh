@@ -16,7 +16,7 @@ fi
 
 # Tools of the machine image, which no registry serves
 missing=""
-for tool in ngspice xschem signoff make; do
+for tool in ngspice openvaf xschem signoff make; do
     command -v "$tool" >/dev/null || missing="$missing $tool"
 done
 if [[ -n $missing ]]; then

@@ -39,6 +39,7 @@ run_deck thd_clean.sp thd_clean.raw
 run_deck thd_distorted.sp thd_distorted.raw
 run_deck function.sp function.raw
 run_deck loop_pole_pair.sp loop_pole_pair.raw
+run_deck model_open_loop.sp model_open_loop.raw
 run_deck startup_rc.sp startup_rc.raw startup_dead.raw
 
 # Truncated copy

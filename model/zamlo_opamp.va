@@ -1,0 +1,98 @@
+// ---------------------------------------------------------------------------
+// zamlo_opamp.va   behavioural model of the Zamlo op-amp
+// ---------------------------------------------------------------------------
+// Every voltage is taken from vss. The defaults are the model bench's fit
+// at tt on the extracted core (scripts/model_bench.py).
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module zamlo_opamp(vdd, vss, inp, inn, out);
+    inout vdd, vss, inp, inn, out;
+    electrical vdd, vss, inp, inn, out;
+    electrical n1, n2, nv;
+
+    // -----------------------------------------------------------------------
+    // Parameters
+    // -----------------------------------------------------------------------
+
+    // input stage
+    parameter real gm1           = 1.206e-3  from (0:inf);
+    parameter real itail         = 249.8e-6  from (0:inf);
+    parameter real vos           = 48e-6     from [-0.1:0.1];
+    parameter real cin_diff      = 1.284e-12 from [0:inf);
+    parameter real cin_cm        = 1.933e-12 from [0:inf);
+
+    // first pole
+    parameter real r1            = 42.07e6   from (0:inf);
+    parameter real c1            = 5e-12     from (0:inf);
+
+    // second pole and zero
+    parameter real gm2           = 1.246e-3  from (0:inf);
+    parameter real r2            = 1e3       from (0:inf);
+    parameter real c2            = 3.746e-12 from (0:inf);
+    parameter real fz            = 67.01e6   exclude 0;
+
+    // output
+    parameter real gout          = 0.8275    from (0:inf);
+    parameter real rout          = 157.7     from (0:inf);
+    parameter real a2            = 0.02042;
+    parameter real a3            = -0.00767;
+    parameter real vout_idle     = 0.8995;
+    parameter real vol           = -0.0313;
+    parameter real voh           = 2.035;
+    parameter real vknee         = 0.02      from (0:inf);
+
+    // input-referred noise, flicker as 1/f^af
+    parameter real en_white      = 4.974e-9  from [0:inf);
+    parameter real en_flicker_1k = 25.48e-9  from [0:inf);
+    parameter real af            = 1.104     from (0:3);
+
+    real vd, i1, v1, u, ulimited, x, vo;
+
+    // w ln(1 + exp(x/w)), written in two halves so that exp() cannot
+    // overflow far past either rail
+    analog function real softplus;
+        input xin, width;
+        real xin, width;
+        begin
+            if (xin > 0)
+                softplus = xin + width * ln(1 + exp(-xin / width));
+            else
+                softplus = width * ln(1 + exp(xin / width));
+        end
+    endfunction
+
+    analog begin
+        // input noise source, a noise current in 1 Ohm
+        I(nv) <+ V(nv);
+        I(nv) <+ white_noise(en_white * en_white, "white");
+        I(nv) <+ flicker_noise(en_flicker_1k * en_flicker_1k * pow(1e3, af), af, "flicker");
+
+        // The pair's gate capacitance loads the divider's 900 Ohm tap and
+        // sets about 8% of the closed-loop bandwidth, so it is kept.
+        I(inp, inn) <+ cin_diff * ddt(V(inp, inn));
+        I(inp, vss) <+ cin_cm * ddt(V(inp, vss));
+        I(inn, vss) <+ cin_cm * ddt(V(inn, vss));
+
+        // input stage and first pole
+        vd = V(inp, inn) - vos + V(nv);
+        i1 = itail * tanh(gm1 * vd / itail);
+        I(n1, vss) <+ -i1 + V(n1, vss) / r1 + c1 * ddt(V(n1, vss));
+
+        // second pole, zero by feedforward
+        v1 = V(n1, vss);
+        I(n2, vss) <+ -gm2 * (v1 + ddt(v1) / (`M_TWO_PI * fz));
+        I(n2, vss) <+ V(n2, vss) / r2 + c2 * ddt(V(n2, vss));
+
+        // The linear output is limited first and the polynomial applied to
+        // the limited swing, so that a large n2 never reaches the turn of
+        // the cubic. The bench sets vol and voh so that the output lands on
+        // the measured limits.
+        u = vout_idle + gout * V(n2, vss);
+        ulimited = u - softplus(u - voh, vknee) + softplus(vol - u, vknee);
+        x = (ulimited - vout_idle) / gout;
+        vo = vout_idle + gout * (x + a2 * x * x + a3 * x * x * x);
+        I(out, vss) <+ (V(out, vss) - vo) / rout;
+    end
+endmodule
