@@ -99,7 +99,7 @@ gmid:
 CORNER ?= tt
 
 plots: cells layout-png
-	$(PYTHON) scripts/plots.py --corner $(CORNER)
+	$(PYTHON) scripts/plots.py --corner $(CORNER) --model-noise build/model/noise.csv
 
 # schematic only: the kit has no isolated well for the follower's bulk
 follower-whatif: cells

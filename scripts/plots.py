@@ -246,18 +246,26 @@ def noise_from_raw(run: Run) -> NoiseCurve:
                       np.abs(plot["inoise_spectrum"]) * 1e9)
 
 
-def noise_from_csv(path: Path, label: str) -> NoiseCurve:
-    """A spectrum from a CSV file with the columns freq_hz and vn_nv_rthz."""
+def noise_from_csv(path: Path, corner: str, label: str) -> NoiseCurve:
+    """The model's spectrum at one corner from the record of make model-noise."""
+    columns = {"corner", "frequency_hz", "model_nv", "transistor_nv", "status"}
     try:
         with open(path, newline="") as stream:
             rows = list(csv.DictReader(stream))
     except (OSError, csv.Error) as error:
         raise PlotError(f"{path} can't be read: {error}") from None
-    if not rows or set(rows[0]) != {"freq_hz", "vn_nv_rthz"}:
-        raise PlotError(f"{path} must hold the columns freq_hz and vn_nv_rthz and at least one row")
+    if not rows or set(rows[0]) != columns:
+        raise PlotError(f"{path} must hold the columns {', '.join(sorted(columns))} "
+                        f"and at least one row")
+    rows = [row for row in rows if row["corner"] == corner]
+    if not rows:
+        raise PlotError(f"{path} holds no row at {corner}")
+    failed = [row["status"] for row in rows if row["status"] != "ok"]
+    if failed:
+        raise PlotError(f"{path}: the record at {corner} {failed[0]}")
     try:
-        freq = np.array([float(row["freq_hz"]) for row in rows])
-        vn_nv = np.array([float(row["vn_nv_rthz"]) for row in rows])
+        freq = np.array([float(row["frequency_hz"]) for row in rows])
+        vn_nv = np.array([float(row["model_nv"]) for row in rows])
     except (TypeError, ValueError):
         raise PlotError(f"{path} holds a value that is not a number") from None
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(vn_nv))) or np.any(freq <= 0) \
@@ -377,12 +385,13 @@ def main(argv: list | None = None) -> int:
     parser = argparse.ArgumentParser(description="Datasheet plots into doc/plots")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--view", choices=list(VIEWS), default="extracted")
-    parser.add_argument("--model-noise", type=Path, help="CSV with freq_hz and vn_nv_rthz")
+    parser.add_argument("--model-noise", type=Path, help="record of make model-noise")
     parser.add_argument("--jobs", type=int, default=3, help="simulations at a time")
     args = parser.parse_args(argv)
 
     try:
-        extra = [noise_from_csv(args.model_noise, f"model, {args.model_noise}")] if args.model_noise else []
+        extra = ([noise_from_csv(args.model_noise, args.corner, "model, fitted on the extracted core")]
+                 if args.model_noise else [])
         run = simulate(args.corner, args.view, args.jobs)
         paths = [plot_closedloop(run), plot_loop(run), plot_noise(run, extra),
                  plot_thd(run), plot_step(run), plot_startup(run)]

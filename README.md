@@ -145,7 +145,7 @@ The other make targets are:
 | `test` | pytest |
 | `signoff`, `pending` | sign-off of every configuration in signoff/, and the pending list |
 | `crossings`, `mismatch` | the crossing grid and the mismatch runs (outside CI), written into doc/crossings.rst; `VIEW=extracted` runs them on the extracted core |
-| `plots` | the datasheet curves on the extracted core at tt (outside CI), drawn into doc/plots by scripts/plots.py, and the core's picture by `layout-png`; `CORNER=slow` draws another locked corner |
+| `plots` | the datasheet curves on the extracted core at tt (outside CI), drawn into doc/plots by scripts/plots.py with the model's noise from the record of `model-noise`, and the core's picture by `layout-png`; `CORNER=slow` draws another locked corner |
 | `follower-whatif` | the follower with its bulk at ground and at its source on the schematic at the four locked corners (outside CI), written into doc/follower_whatif.rst |
 
 ## 4 Benches
