@@ -138,7 +138,7 @@ mismatch: cells $(if $(filter extracted,$(VIEW)),layout)
 
 pending:
 	@echo "== signoff/pending"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty: no row or part is pending)"; fi
 
 check: cells model gmid test signoff pending
 

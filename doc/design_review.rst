@@ -80,8 +80,8 @@ Row names are those of the locked limits.
        and the phase margin falls to about 45° to 52°, which a transistor
        row catches and the fitted GBW of the model shows.
      - the planted fault cc_tenth, chosen by simulation under R9 (fails
-       phase_margin); its model twin is not built yet (pending key
-       fault_model)
+       phase_margin), and its model twin cc_tenth_model (fails the model
+       bench's GBW and zero windows)
    * - R5
      - HD2 is suppressed by the loop gain at 200 kHz and not at 100 kHz. An
        open-loop HD2 of -44 dBc less 27 dB gives -71 dBc at tt and -69 dBc
@@ -119,8 +119,8 @@ Row names are those of the locked limits.
        both the closed-loop and the function benches
 
 The planted compensation fault (R4) was chosen by simulation under R9 and
-is listed in signoff/zamlo.toml as cc_tenth. Its model twin lands with the
-model and stands in signoff/pending until then.
+is listed in signoff/zamlo.toml as cc_tenth, with its model twin
+cc_tenth_model.
 
 3 Later reviews: model, layout, faults and the crossing grid
 ------------------------------------------------------------
@@ -130,7 +130,7 @@ faults and the crossings against the first circuit's figures, and the second
 of them also read a crossing grid of the first circuit (21 corners, 42
 points). No circuit was simulated in those reviews. The following table gives
 each accepted finding, its fix and the test or run that covers it in this
-project. A row whose part is not built yet names its signoff/pending key.
+project.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,10 @@ project. A row whose part is not built yet names its signoff/pending key.
      - Serious
      - A second named fault with the same patch runs the model bench as a
        command and judges the fitted GBW and zero.
-     - Not built yet (pending keys model and fault_model)
+     - The fault cc_tenth_model runs ``make model-twin`` (the model bench at
+       tt with ZAMLO_MODEL_TWIN=1). Under cc_tenth its fitted GBW reads
+       373 MHz, 9.7 times the clean 38.4 MHz, and its zero moves into the
+       right half plane, so it fails; on the clean copy it passes.
    * - R12
      - The pair's flicker noise falls more slowly than 1/f, so a 1/f model
        fitted at 1 kHz and 100 kHz reads 7 dB high at 1 Hz.
@@ -179,7 +182,8 @@ project. A row whose part is not built yet names its signoff/pending key.
      - The flicker exponent is a third noise parameter, fitted from a third
        .noise point at 10 Hz, and the model bench prints the ratio of model
        to transistors at 10 kHz.
-     - Not built yet (pending key model)
+     - The model bench fits af (1.10 at every locked corner) and prints
+       noise_ratio_10k, 0.990 to 0.991 at the four corners
    * - R13
      - The model's only nonlinearities are odd, while the channel's THD is
        HD2 from the follower's body effect.
@@ -187,7 +191,10 @@ project. A row whose part is not built yet names its signoff/pending key.
      - Second- and third-order output terms fitted from a DC sweep of the
        follower into the rated load and the divider, and compared with the
        thd row at 100 kHz first.
-     - Not built yet (pending key model)
+     - The model bench fits a2 and a3 and prints the model's and the
+       transistors' THD at 100 kHz, within 0.8 dB at every corner;
+       ``make model-thd1k`` records the 1 kHz THD only under that
+       comparison (doc/model_records.rst)
    * - R14
      - A rule script of the project's own for LU.b and the spaces beside
        wide lines would repeat what sign-off's drc item already runs, since
@@ -231,14 +238,21 @@ project. A row whose part is not built yet names its signoff/pending key.
      - Serious, the model-figure fault
      - The twin runs at tt and judges GBW (0.6 to 1.6 times the clean
        figure) and the zero (within a factor of 2) first.
-     - Not built yet (pending key fault_model)
+     - The windows and the clean tt values (GBW 38.4 MHz, zero 67.0 MHz)
+       are stated at the top of scripts/model_bench.py, and the twin judges
+       them before the fit's own error check. Under cc_tenth the fit over
+       five loop crossings gave no positive DC gain, so the fit band is
+       narrowed to three and then two crossings before it is refused
+       (tests/test_model_fit.py)
    * - R18
      - With cell = "core" the model bench's netlist holds the core alone,
        and a deck built on opamp.spice stops with an unknown subcircuit.
      - Serious, model_bw cannot run
      - The bench's cell lists bias, core, follower and divider, and the
        command includes nothing from build/cells.
-     - Not built yet (pending key zamlo:spec:model_bw)
+     - model_bw met at every locked corner (2.0 % to 3.0 % against at most
+       10 %); scripts/check_runs.py reads the bench's header and finds no
+       deck that includes build/cells
    * - R19
      - The noise figure includes the divider's own noise, so a model that
        closes its loop with the kit's divider again reads 16% high at
@@ -246,7 +260,8 @@ project. A row whose part is not built yet names its signoff/pending key.
      - Moderate, datasheet figures
      - The model's noise is fitted to the channel's input noise less the
        divider's contribution, which is said beside the bench.
-     - Not built yet (pending key model)
+     - The model bench simulates .noise of the divider cell alone and
+       subtracts it; noise_ratio_10k reads 0.990 to 0.991
 
 The compensation slips in the following table were simulated on the
 extracted core, each by ``make cells layout`` and ``signoff sim

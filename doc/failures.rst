@@ -110,3 +110,28 @@ since the two pair rows and the load row make the well 48 um tall.
 An ntap1 strip now crosses the well between the upper pair row and the
 row of MT and M6, joined to the ring at both ends, and drc of
 signoff/core.toml reads no error.
+
+8 Model bandwidth low without the input capacitance
+---------------------------------------------------
+
+The first model, with the parts of the plan's table alone, gave a
+closed-loop bandwidth about 8 % below the transistors' at the model bench.
+The pair's gate capacitance (about 3.2 pF at inp, 1.3 pF of it between the
+inputs) loads the divider's 900 Ohm tap and adds a pole near the loop's
+crossover, which the model did not have. The model now carries cin_diff
+between its inputs and cin_cm from each input to vss, both measured by the
+model bench from the input current of the open-loop run around the
+crossing, and the error reads 2.0 % to 3.0 % at the four locked corners.
+
+9 Model twin stopped by its own fit
+-----------------------------------
+
+The first run of the model twin under cc_tenth stopped with "DC gain fits
+as -23.68, not positive", before the GBW and zero could be judged, so the
+fault was not caught. With a tenth of Cc the loop crosses near 30 MHz, and
+the fit band of five crossings (150 MHz) reaches poles of higher order
+that two poles and a zero can't follow. The open-loop fit now narrows its
+band to three and then two crossings before it is refused. Under cc_tenth
+it holds at three crossings (GBW 373 MHz, zero -313 MHz), and the twin
+fails on its windows. The clean circuit still fits over five crossings at
+every corner.

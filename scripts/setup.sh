@@ -12,7 +12,7 @@ venv=build/venv
 if [[ ! -x $venv/bin/python3 ]]; then
     python3 -m venv "$venv"
 fi
-"$venv/bin/python3" -m pip install --quiet --no-cache-dir numpy matplotlib pytest
+"$venv/bin/python3" -m pip install --quiet --no-cache-dir numpy matplotlib pytest docutils
 
 # Tools of the machine image, which no registry serves
 missing=""

@@ -1,0 +1,380 @@
+=====================================================
+Zamlo low-noise gain-of-10 amplifier channel
+=====================================================
+
+1 Description
+-------------
+
+Zamlo is a low-noise, non-inverting amplifier channel with a closed-loop gain
+of 10 (20 dB) for the analog front end of a sensor interface in IHP SG13G2.
+It is built from sg13_hv devices, runs from a 3.0 V to 3.6 V supply between
+-40 C and 85 C, and drives 10 kOhm in parallel with 5 pF. The input, the
+output, the divider's return (ref) and the load's return idle at 0.9 V.
+
+The op-amp is the classic two-stage CMOS op-amp with a source-follower
+buffer, carried from its 1 um original to SG13G2. A PMOS pair in moderate
+inversion, sized for low 1/f noise, drives an NMOS mirror. An NMOS
+common-source stage with a PMOS load follows, compensated by a 5 pF cap_cmim
+in series with a rppd nulling resistor. An NMOS follower with its bulk at
+ground drives the output. Ten matched 1 kOhm rsil units close the loop with
+a feedback factor of 0.1. A constant-gm beta multiplier, whose resistor is
+the same rppd as the nulling resistor, biases every stage, so the zero tracks
+1/gm of the second stage over process and temperature.
+
+The IP is delivered as xschem schematics and SPICE netlists, a drawn and
+extracted core (stage1 and stage2 with Cc and Rz), and a Verilog-A model of
+the op-amp compiled with OpenVAF.
+
+2 Block diagram
+---------------
+
+The following diagram shows the blocks and the nets between them.
+
+::
+
+                       vdd
+     bias ---vbp----+-------------+
+    (beta mult.)    |             |
+      |             |             |
+      +---vbn------ | ----------- | ------------+
+                    |             |             |
+     inp ------> stage1 --o1--> stage2 --o2--> follower ---+--- out
+     inn ------>  pair,     Cc + Rz from o2 to o1          |
+      ^           mirror                                   |
+      |         +------------- core ---------+             |
+      |                                                    |
+      +------ fb ------ divider: 9 x 1 kOhm above, 1 x 1 kOhm below
+                             |
+                            ref
+
+3 Pins
+------
+
+The following table lists the pins of the channel (subcircuit zamlo in
+netlist/zamlo.spice).
+
+======  =========  ===========================================================
+Pin     Direction  Function
+======  =========  ===========================================================
+vdd     supply     3.0 V to 3.6 V
+vss     supply     ground, also the bulk of every NMOS and of the substrate
+inp     input      signal input, at 0.9 V common mode
+out     output     amplified output, 0.9 V at idle, 1 Vpp into the rated load
+ref     input      return of the feedback divider, held at 0.9 V by the user
+======  =========  ===========================================================
+
+The op-amp alone (subcircuit opamp, and the Verilog-A model) has the pins
+vdd, vss, inp, inn and out.
+
+4 Operating conditions
+----------------------
+
+The following table gives the conditions under which the figures of
+section 5 hold.
+
+==============================  =================================  =======
+Condition                       Value                              Unit
+==============================  =================================  =======
+Supply                          3.0 to 3.6                         V
+Temperature                     -40 to 85                          C
+Input and ref common mode       0.9                                V
+Source impedance                100                                Ohm
+Rated load                      10 kOhm in parallel with 5 pF, to
+                                0.9 V
+Output swing                    1                                  Vpp
+Supply ramp at power-up         10 us from 0 V, or slower
+==============================  =================================  =======
+
+The locked corners of sign-off are tt (tt, typical passives, 3.3 V, 27 C),
+slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs passives, 3.6 V, 85 C)
+and skew (sf, bcs passives, 3.6 V, 85 C). Rows that ask for both ends of the
+temperature range run at -40 C and 85 C at every corner. The crossing grid
+adds every combination of process (tt, ss, ff, sf, fs), passive corner (wcs,
+bcs) and supply (3.0 V, 3.6 V) at both temperature ends.
+
+5 Electrical characteristics
+----------------------------
+
+Every binding row of the specification holds at the four locked corners, and
+every binding row that the crossing grid runs holds at all of its 42 points.
+The figures of the
+following table come from two kinds of run. The locked corners are from
+``make signoff`` (``signoff run signoff/zamlo.toml``) on 2026-12-25 at commit
+e735165, and the grid from ``make crossings VIEW=extracted`` and ``make
+mismatch VIEW=extracted`` on 2026-12-25 at commit 5efa53f, which holds the
+same circuit. Every transistor figure is from the extracted core with the
+bias, follower and divider from their schematics (view "extracted"), and the
+model row compares the Verilog-A model with those transistors (view
+"model"). Typical is the tt corner at 3.3 V, at 27 C or, for a row that runs
+at both ends of the temperature range, at -40 C and 85 C. The grid has no
+power, offset or model row, and the mismatch runs give the offset at the
+four locked corners.
+
+========================  ============  =======  ===============  ===================  ======================  =========
+Row                       Limit         Unit     Typical (tt)     Worst, locked        Worst, grid             View
+========================  ============  =======  ===============  ===================  ======================  =========
+Gain at 1 kHz             19.9 to 20.1  dB       19.998           19.998 (fast)        19.998 (ss, bcs,        extracted
+                                                                                       3.0 V, 85 C)
+Phase margin, feedback    at least 55   deg      84.7 / 82.2      80.6 (skew, 85 C)    80.4 (sf, bcs, 3.0 V,   extracted
+factor 0.1                                                                             85 C)
+Overshoot, 200 mV step    at most 15    %        0                0 (every corner)     0 (every point)         extracted
+Noise at 100 kHz          at most 10    nV/rtHz  5.46 / 7.55      8.01 (slow, 85 C)    8.01 (ss, wcs, 3.0 V,   extracted
+                                                                                       85 C)
+Noise at 1 kHz            at most 40    nV/rtHz  22.1 / 29.7      30.2 (slow, 85 C)    31.3 (ss, bcs, 3.6 V,   extracted
+                                                                                       85 C)
+Noise at 1 kHz, stretch   at most 25    nV/rtHz  22.1 / 29.7      30.2 (slow, 85 C),   31.3, missed at 21 of   extracted
+                                                                  missed               42 points
+THD, 1 Vpp at 100 kHz     at most -60   dBc      -69.8 / -67.8    -67.0 (slow, 85 C)   -66.1 (fs, wcs, 3.6 V,  extracted
+                                                                                       85 C)
+THD, stretch              at most -70   dBc      -69.8 / -67.8    -67.0 (slow, 85 C),  -66.1, missed at 29 of  extracted
+                                                                  missed               42 points
+Offset sigma, untrimmed   at most 2     mV       0.214            0.215 (fast, from    not run on the grid     extracted
+                                                                  the mismatch run)
+Supply power              at most 6     mW       4.64             4.64 (tt only)       not run on the grid     extracted
+Start-up, 10 us ramp      at most 20    us       8.46 / 7.99      8.52 (fast, -40 C)   8.59 (ff, wcs, 3.6 V,   extracted
+                                                                                       -40 C)
+Channel from a supply     19.9 to 20.1  dB       19.998           19.998 (fast)        19.998 (tt, bcs, 3.0    extracted
+ramp, gain at 10 kHz                                                                   V, 85 C)
+Model closed-loop         at most 10    %        2.38             2.96 (skew)          not run on the grid     model
+bandwidth error
+========================  ============  =======  ===============  ===================  ======================  =========
+
+The stretch rows gate nothing and are printed as missed. The 1 kHz noise is
+set by the flicker noise of the pair and the mirror at 85 C, and the THD by
+the follower's body effect (section 8). The offset sigma is from 30
+fixed-seed mismatch samples at each corner. On the schematic, whose
+multi-finger devices share one mismatch draw, it reads 0.307 mV at tt and
+0.332 mV at worst (fast). The power of 4.64 mW is drawn from the 3.3 V
+supply at idle.
+
+The following table gives further figures of the channel at the locked
+corners, from the model bench of the same run, on the extracted core.
+
+============================================  ======  =========  =========  =========  =========
+Figure                                        Unit    tt         slow       fast       skew
+============================================  ======  =========  =========  =========  =========
+Closed-loop -3 dB bandwidth, model            MHz     4.432      3.656      5.649      5.650
+Closed-loop -3 dB bandwidth, transistors      MHz     4.329      3.583      5.488      5.488
+Bandwidth error (row model_bw, at most 10)    %       2.38       2.04       2.93       2.96
+GBW                                           MHz     38.40      33.16      46.21      46.00
+DC open-loop gain                             dB      94.11      95.97      91.59      91.29
+First pole                                    Hz      757        527        1217       1254
+Second pole                                   MHz     42.5       122.1      37.4       37.0
+Slew rate, rising                             V/us    43.4       29.7       61.5       60.2
+Slew rate, falling                            V/us    56.5       37.7       84.7       85.7
+Noise, model over transistors, 10 kHz                 0.990      0.991      0.990      0.990
+THD at 100 kHz, model                         dBc     -69.30     -68.19     -69.93     -69.81
+THD at 100 kHz, transistors                   dBc     -68.96     -68.20     -69.15     -69.23
+============================================  ======  =========  =========  =========  =========
+
+6 Behavioural model
+-------------------
+
+model/zamlo_opamp.va is a Verilog-A model of the op-amp with the pins vdd,
+vss, inp, inn and out, compiled by OpenVAF (``make model``) into
+build/model/zamlo_opamp.osdi, which ngspice loads with ``pre_osdi``. It can
+replace the subcircuit opamp in a system simulation and closes the loop with
+the kit's divider and the load as the transistors do. Its input stage is
+itail tanh(gm1 (vinp - vinn - vos) / itail) into a first pole (r1, c1),
+followed by a second transconductance gm2 into r2 and c2 with a feedforward
+zero fz. The output follows through gout, with the second- and third-order
+terms a2 and a3 of the follower into the rated load and the divider, softly
+limited between vol and voh, behind rout. The input noise is white noise
+en_white with flicker noise en_flicker_1k at 1 kHz falling as 1/f^af. The
+pair's gate capacitance (cin_diff and cin_cm) is kept, because it loads the
+divider's tap and sets about 8 % of the closed-loop bandwidth.
+
+The model bench (scripts/model_bench.py, the command bench model of
+signoff/zamlo.toml) fits every parameter at each locked corner from
+transistor runs on the extracted core: the open-loop response for the poles
+and the zero, a large step for the slew rate, a DC sweep of the follower for
+the output terms, and .noise at 10 Hz, 1 kHz and 100 kHz less the divider's
+own noise, since the model's deck adds the kit's divider again. The
+following table gives every parameter at each corner, from ``make signoff``
+on 2026-12-25 at commit e735165. c1 and r2 are fixed scaling values. The
+model's file holds the tt values as defaults.
+
+===============  =========  =========  =========  =========  =========  ============================================
+Parameter        Unit       tt         slow       fast       skew       Meaning
+===============  =========  =========  =========  =========  =========  ============================================
+gm1              mS         1.206      1.042      1.452      1.445      input pair transconductance, 2 pi GBW Cc
+itail            uA         249.8      168.5      365.6      364.7      input stage current limit, slew rate times Cc
+vos              mV         0.048      0.046      0.057      0.067      systematic input offset
+cin_diff         pF         1.284      1.225      1.367      1.345      capacitance between inp and inn
+cin_cm           pF         1.933      1.941      1.934      1.932      capacitance of each input to vss
+r1               MOhm       42.07      60.37      26.15      25.38      first-pole resistance
+c1               pF         5          5          5          5          first-pole capacitance (fixed)
+gm2              mS         1.246      1.252      1.242      1.252      second-stage transconductance
+r2               kOhm       1          1          1          1          second-pole resistance (fixed)
+c2               pF         3.746      1.304      4.254      4.299      second-pole capacitance
+fz               MHz        67.01      229.31     71.61      75.62      zero, left half plane when positive
+gout                        0.8275     0.8274     0.8276     0.8217     output stage gain
+rout             Ohm        157.7      172.7      143.9      147.4      output resistance
+a2               1/V        0.02042    0.02005    0.02261    0.02257    second-order output term
+a3               1/V2       -0.00767   -0.00675   -0.01034   -0.01064   third-order output term
+vout_idle        V          0.8995     0.8995     0.8994     0.8993     output at idle
+vol              V          -0.0313    -0.0276    -0.0380    -0.0391    low limit of the internal output
+voh              V          2.035      1.744      2.330      2.234      high limit of the internal output
+en_white         nV/rtHz    4.974      4.483      5.217      5.207      white input noise
+en_flicker_1k    nV/rtHz    25.48      21.78      28.47      29.14      flicker input noise at 1 kHz
+af                          1.104      1.105      1.106      1.106      flicker exponent, noise power as 1/f^af
+===============  =========  =========  =========  =========  =========  ============================================
+
+At slow, the second pole and the zero lie above the fit band, which ends at
+five times the loop crossing (about 17 MHz there), so only their combined
+effect is well fitted at that corner. A designer who moves the model to
+another corner must refit it with the model bench.
+
+The following records run on the model alone, outside CI, and are kept in
+doc/model_records.rst with the run that made them (``make model-noise`` and
+``make model-thd1k`` on 2026-12-25 at commit 14f24cf). The model's input
+noise from 1 Hz to 10 MHz at tt reads 1154 nV/rtHz at 1 Hz, 26.2 nV/rtHz at
+1 kHz and 6.33 nV/rtHz at 10 MHz. The transistors' own curve (``make plots``,
+section 9) reads 1175 nV/rtHz at 1 Hz and rises above 1 MHz to 7.28 nV/rtHz
+at 10 MHz, which the model's white level does not follow. The model's THD at 1 kHz for 1 Vpp into
+the rated load is -108.4 dBc at tt and -107.7 dBc at worst (slow). It is
+recorded because the model's THD at 100 kHz lies within 0.8 dB of the
+transistors' at every corner, inside the 3 dB that the record asks for. No
+transistor run of THD at 1 kHz was made.
+
+7 Layout
+--------
+
+The core (stage1 and stage2 with Cc and Rz) is drawn by layout/core.py from
+the kit's PCells, with every device size and bulk read from the netlisted
+schematic. It measures 195.5 um by 109.7 um (21,444 um2, sign-off's figure
+core.area_um2 from ``make signoff`` on 2026-12-25). The bias, the follower
+and the divider are not drawn yet, so the channel's area beyond the core is
+not stated. The following picture is drawn from build/gds/core.gds by
+``make layout-png``.
+
+.. image:: core_layout.png
+   :width: 600
+
+The floorplan follows the signal. The pair is two rows of ABBA over BAAB
+with a dummy at each end of each row, in the vdd n-well with the tail. The
+mirror is one row of C D D C with dummies, with M7 beside it. Cc's top
+plate is on the o2 side and Rz lies between Cc and o1. The inp and inn
+straps run side by side with equal length. The following table gives the
+checks of signoff/core.toml on that GDS.
+
+==================  ==========================================================
+Check               Result (``make signoff``, 2026-12-25)
+==================  ==========================================================
+DRC                 clean on the kit's whole KLayout deck (LU.b and the
+                    spaces beside wide lines among its rules); density and
+                    antenna rules not run
+LVS                 match
+Extraction          capacitance only, 1,109 fF of wiring capacitance
+Phase margin        80.6 deg at worst (skew, 85 C) on the extracted core
+Layout fault        substrate ties left out (tests/faults/core_no_ties.patch),
+                    caught by DRC
+==================  ==========================================================
+
+8 Changes from the textbook design
+----------------------------------
+
+The topology is that of the two-stage CMOS op-amp with a source-follower
+output in *Two-stage CMOS op-amp, textbook excerpt with lecture captions*,
+Chapter 5 (Fig. 5.2), where every length is 1.6 um in a 1 um process. The
+following table gives what was changed for SG13G2 and why.
+
+=====================  ================================  ==========================================
+Part                   Textbook                          Zamlo
+=====================  ================================  ==========================================
+Lengths                1.6 um everywhere                 Pair 2 um, mirror 8 um, tail, M6 and M7
+                                                         1 um, follower 0.6 um. The pair and
+                                                         mirror are long for low 1/f noise and
+                                                         matching; the follower is short to keep
+                                                         its threshold low for the top of the
+                                                         swing.
+Pair                   strong inversion                  Moderate inversion (gm/ID about 10,
+                                                         0.2 uA/um, 720 um a side as four
+                                                         common-centroid units), so gm1 is high
+                                                         for the white noise at the current of
+                                                         the budget, with 1440 um2 of gate a side
+                                                         for the 1/f noise.
+Mirror                 --                                Strong inversion, so gm3/gm1 stays near
+                                                         0.3 and the mirror's noise is a small
+                                                         part of the input's.
+Second stage and       sized for gain                    Load and sink at 1 uA/um and 2 uA/um,
+follower                                                 so their saturation voltages leave
+                                                         headroom at both ends of a 1 Vpp swing.
+Compensation           Miller capacitor alone            Cc (5 pF cap_cmim) in series with Rz
+                                                         (1.63 kOhm rppd), above 1/gm7
+                                                         (0.75 kOhm), so the zero lies in the
+                                                         left half plane. The bias resistor is
+                                                         the same rppd, so gm7 follows 1/R and
+                                                         the zero keeps its place over corners.
+Pair bulk              at the pair's source              At vdd. The body effect raises Vsg, so
+                                                         the pair keeps its Vsd at the input's
+                                                         low peak at sf, bcs passives, 3.6 V and
+                                                         85 C, where THD was -47.2 dBc with the
+                                                         bulk at the source (doc/failures.rst,
+                                                         section 6). The cost is a gm lower by
+                                                         the body factor.
+Follower bulk          at its source, in an isolated     At ground. The kit offers no isolated
+                       well                              well for an NMOS, so the body effect
+                                                         lowers the follower's gain and raises
+                                                         its Vgs at the top of the swing.
+Bias                   external                          Constant-gm beta multiplier with a
+                                                         start-up branch, in the cell bias.
+=====================  ================================  ==========================================
+
+The grounded follower bulk was weighed against the textbook's bulk at the
+source by ``make follower-whatif`` (scripts/follower_whatif.py) on
+2026-12-25 at commit 962a423, on the schematic of every cell at the four
+locked corners and at -40 C, 27 C and 85 C. The variant with the bulk at
+its source can be simulated but not built, and leaves out the isolated
+well's junction. doc/follower_whatif.rst holds every point. The following
+table gives the range of each cost over those points.
+
+==============================================  ==============  ================  ======================
+Figure                                          Bulk at ground  Bulk at source    Cost of the grounded
+                                                (as built)                        bulk
+==============================================  ==============  ================  ======================
+o2 level for out at 1.4 V, slow, 85 C           2.617 V         2.320 V           259 to 297 mV of
+                                                                                  headroom
+out with o2 at vdd, skew, 85 C                  2.202 V         2.601 V           311 to 399 mV lower
+                                                                                  ceiling
+Follower gain at idle, tt, 27 C                 0.802           0.940             1.29 to 1.46 dB
+Closed-loop bandwidth, tt, 27 C                 4.34 MHz        5.22 MHz          16 to 18 % lower
+                                                                                  crossover
+Phase margin, tt, 27 C                          83.6 deg        82.2 deg          1.0 to 1.9 deg more
+                                                                                  margin
+THD, 1 Vpp at 100 kHz, tt, 27 C                 -69.0 dBc       -76.8 dBc         6.3 to 8.2 dB
+Closed-loop gain at 1 kHz                       19.9985 dB      19.9987 dB        at most 0.0003 dB
+==============================================  ==============  ================  ======================
+
+As built, o2 stays at least 0.383 V below vdd at the top of the swing (slow,
+85 C), so the second stage's load keeps its headroom. With the bulk at its
+source, THD would meet its stretch value of -70 dBc at every point of this
+run (at worst -75.2 dBc), so the grounded bulk is what leaves that stretch
+row unmet.
+
+9 Typical curves
+----------------
+
+The following curves are drawn by ``make plots`` (scripts/plots.py) at tt
+(3.3 V, 27 C) on the extracted core, from ``signoff sim sweeps/plots.toml``
+on 2026-12-25 at commit 92cf659. Each curve's footer names its run. The
+noise curve adds the model's spectrum from the record of ``make
+model-noise``.
+
+.. image:: plots/closedloop.png
+   :width: 600
+
+.. image:: plots/loop.png
+   :width: 600
+
+.. image:: plots/noise.png
+   :width: 600
+
+.. image:: plots/thd.png
+   :width: 600
+
+.. image:: plots/step.png
+   :width: 600
+
+.. image:: plots/startup.png
+   :width: 600

@@ -39,7 +39,7 @@ The cells are listed in the following table. bias, stage2, follower and divider 
 
 ## 2 Results
 
-The core (stage1 and stage2 with Cc and Rz) is drawn and extracted, and every row below runs on its extracted netlist (capacitance only) with the bias, follower and divider from their schematics. The figures come from `make signoff` on 2026-12-25 at 12:46 UTC, on the tree of the commit that carries this README, which ran `signoff run signoff/core.toml` and `signoff run signoff/zamlo.toml`. Sign-off's own table prints "met on the schematic" for the channel's rows, because not every cell of zamlo.toml is drawn; the core in those runs is its extraction (its cells file holds the extracted core with its wiring capacitors). "Worst" is the worst value over the four locked corners tt (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs, 3.6 V, 85 C) and skew (sf, bcs, 3.6 V, 85 C), with both temperature ends at every corner where the row asks for them.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its typical and worst values, the model's parameters at each corner and the typical curves. The core (stage1 and stage2 with Cc and Rz) is drawn and extracted, and every transistor row below runs on its extracted netlist (capacitance only) with the bias, follower and divider from their schematics. The figures come from `make signoff` on 2026-12-25 at commit e735165, which ran `signoff run signoff/core.toml` and `signoff run signoff/zamlo.toml`. Sign-off's own table prints "met on the schematic" for the channel's rows, because not every cell of zamlo.toml is drawn; the core in those runs is its extraction (its cells file holds the extracted core with its wiring capacitors). "Worst" is the worst value over the four locked corners tt (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs, 3.6 V, 85 C) and skew (sf, bcs, 3.6 V, 85 C), with both temperature ends at every corner where the row asks for them.
 
 | Row | Limit | Worst | Unit | Where | View | Status |
 |---|---|---|---|---|---|---|
@@ -56,9 +56,9 @@ The core (stage1 and stage2 with Cc and Rz) is drawn and extracted, and every ro
 | Bias start-up after a 10 us supply ramp | at most 20 | 8.52 | us | fast, -40 C | extracted core | met |
 | Whole channel from a supply ramp, 10 kHz, gain at tt | 19.9 to 20.1 | 19.998 | dB | tt | extracted core | met |
 | The same at every corner | 19.9 to 20.1 | 19.998 | dB | fast | extracted core | met |
-| Model against transistors, closed-loop bandwidth | at most 10 | none | % | | | pending, no model yet |
+| Model against transistors, closed-loop bandwidth | at most 10 | 2.96 | % | skew | model against the extracted core | met |
 
-The verdict of that run of zamlo.toml is SIGNOFF OPEN: every check that failed stands in signoff/pending, which lists each unmet row and each part not built yet. The planted start-up fault (tests/faults/startup_drain.patch) is caught by the startup row.
+Both configurations ended SIGNOFF PASS in that run. The stretch rows gate nothing and print as missed. The planted faults are each caught: the start-up branch's drain on the wrong node (tests/faults/startup_drain.patch) by the startup row; Cc drawn at a tenth of its area (tests/faults/cc_tenth.patch) by the phase_margin row, at worst 3.5 deg against at least 55, and, as cc_tenth_model, by the model bench at tt, whose fitted GBW (9.7 times the clean 38.4 MHz) and zero leave their windows; and the substrate ties left out of the layout (tests/faults/core_no_ties.patch) by drc in signoff/core.toml. signoff/pending, the list of unmet figures and parts not built, is empty.
 
 ### 2.1 Drawn core
 
@@ -108,7 +108,7 @@ The gain at 1 kHz moves by at most 0.0003 dB.
 
 ### 2.4 Curves
 
-The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` at tt on the extracted core, and each names its run. The loop and THD curves come from the sign-off decks themselves.
+The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` at tt on the extracted core, on 2026-12-25 at commit 92cf659, and each names its run. The loop and THD curves come from the sign-off decks themselves, and the noise curve adds the model's spectrum from `make model-noise`.
 
 ![Closed-loop response](doc/plots/closedloop.png)
 ![Loop gain](doc/plots/loop.png)
@@ -126,7 +126,7 @@ bash scripts/setup.sh && make tt
 bash scripts/setup.sh && make check
 ```
 
-scripts/setup.sh makes a virtual environment in build/venv and installs into it the Python packages the project imports (numpy, matplotlib and pytest, from PyPI), so that it works with any python3 first on PATH, an externally managed one too; the Makefile puts build/venv/bin first on PATH. It then checks that the tools of the machine image are present: ngspice, OpenVAF, xschem, make, `signoff`, the IHP SG13G2 kit under $PDK_ROOT, and KLayout's Python module in $PYTHON_EXE. CI runs it with an empty HOME. CI runs `.ci/run`, which calls `bash scripts/setup.sh` and `make check`.
+scripts/setup.sh makes a virtual environment in build/venv and installs into it the Python packages the project imports (numpy, matplotlib, pytest and docutils, from PyPI), so that it works with any python3 first on PATH, an externally managed one too; the Makefile puts build/venv/bin first on PATH. It then checks that the tools of the machine image are present: ngspice, OpenVAF, xschem, make, `signoff`, the IHP SG13G2 kit under $PDK_ROOT, and KLayout's Python module in $PYTHON_EXE. CI runs it with an empty HOME. CI runs `.ci/run`, which calls `bash scripts/setup.sh` and `make check`.
 
 `signoff` is the project's sign-off tool and is needed to sign off. Its last line is the verdict, and only SIGNOFF PASS is signed off. After each configuration, scripts/check_runs.py checks what sign-off leaves to the project: that each row ran at each of its corners with that corner's models, supply and temperature, that every block is kit devices only (the extraction's own Cw, Rtie, Rfloat and Rsubstrate elements are accepted only in a cell with a layout key), and that each post script read a raw file written by its own run.
 
@@ -154,17 +154,18 @@ Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spic
 
 | Bench | Analysis | Runs | Time per run (s) | Total (s) |
 |---|---|---|---|---|
-| closedloop | .ac, gain of out over inp at 1 kHz | 4 corners | 0.64 to 1.00 | 3.5 |
-| loop | .ac twice, voltage and current injection between fb and inn, return ratio in scripts/post_loop.py | 4 corners x 2 temperatures | 0.75 to 1.48 | 9.8 |
-| step | .tran, 20 mV input step | 4 corners | 18.5 to 19.9 | 77.7 |
-| noise | .noise at 1 kHz and 100 kHz | 4 corners x 2 temperatures | 0.54 to 1.01 | 6.6 |
-| thd | .tran, 7 periods at 5 ns steps, reltol 1e-4, harmonic fit in scripts/post_thd.py | 4 corners x 2 temperatures | 27.8 to 41.2 | 283.5 |
-| offset | .tran at idle, 30 mismatch samples at tt | 30 | 1.61 to 3.26 | 63.5 |
-| power | .tran at idle, supply current averaged | tt | 1.93 | 1.9 |
-| startup | .tran from 0 V with uic, 10 us supply ramp | 4 corners x 2 temperatures | 10.6 to 18.4 | 116.1 |
-| function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 30.5 to 39.7 | 137.9 |
+| closedloop | .ac, gain of out over inp at 1 kHz | 4 corners | 0.71 to 1.23 | 4.0 |
+| loop | .ac twice, voltage and current injection between fb and inn, return ratio in scripts/post_loop.py | 4 corners x 2 temperatures | 0.71 to 1.72 | 10.7 |
+| step | .tran, 20 mV input step | 4 corners | 15.7 to 19.3 | 69.7 |
+| noise | .noise at 1 kHz and 100 kHz | 4 corners x 2 temperatures | 0.43 to 1.00 | 6.4 |
+| thd | .tran, 7 periods at 5 ns steps, reltol 1e-4, harmonic fit in scripts/post_thd.py | 4 corners x 2 temperatures | 25.2 to 36.7 | 231.6 |
+| offset | .tran at idle, 30 mismatch samples at tt | 30 | 1.46 to 2.54 | 55.2 |
+| power | .tran at idle, supply current averaged | tt | 1.54 | 1.5 |
+| startup | .tran from 0 V with uic, 10 us supply ramp | 4 corners x 2 temperatures | 8.05 to 9.92 | 71.6 |
+| function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 22.9 to 24.4 | 94.9 |
+| model | command bench scripts/model_bench.py: open loop, step, follower sweep, .noise and THD of the transistors, fits, then the model closed loop | 4 corners | 27.6 to 32.5 | 122.1 |
 
-The simulations add up to 701 s of one core. The extracted core holds every finger as a device of its own and 1,109 fF of wiring capacitance (sign-off's figure core.wiring_fF), so each transient takes several times as long as on the schematic. The whole of `make signoff` took 2 min 27 s on 8 cores (the items of core.toml took 27 s in all, the rows of zamlo.toml 107 s and its planted fault 21 s). The whole of `.ci/run` took 2 min 11 s on 8 cores in a clean clone with an empty HOME, at commit 57ed247, against the 30 minutes that CI aims at.
+The model bench is a command bench: its decks include sign-off's header and netlist (the extracted core and the schematic bias, follower and divider) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations add up to 668 s of one core. The extracted core holds every finger as a device of its own and 1,109 fF of wiring capacitance (sign-off's figure core.wiring_fF), so each transient takes several times as long as on the schematic. The whole of `make signoff` took 2 min 34 s on 8 cores (the rows of zamlo.toml 94 s and its three planted faults 42 s). @@CI@@
 
 The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV/rtHz at 27 C, which is 4kTR, in a deck outside sign-off. The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
 
@@ -181,6 +182,6 @@ The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV
 | signoff/ | the sign-off configurations (zamlo.toml for the channel, core.toml for the drawn core), the locked limits (byte-for-byte copies) and the pending list |
 | sweeps/ | the crossing grid, mismatch, plot and follower what-if configurations, outside signoff/ so that CI doesn't run them |
 | tests/ | pytest cases, the decks and files that make their inputs (tests/cases) and the planted faults (tests/faults) |
-| doc/ | the review of the plan (design_review.rst), the design failures met (failures.rst), the crossing and mismatch records (crossings.rst, generated by scripts/crossings.py), the model-only records (model_records.rst, generated by scripts/model_records.py), the follower what-if (follower_whatif.rst, generated by scripts/follower_whatif.py), the datasheet curves (plots/, generated by scripts/plots.py) and the picture of the drawn core (core_layout.png, generated by layout/png.py) |
+| doc/ | the datasheet (datasheet.rst), the review of the plan (design_review.rst), the design failures met (failures.rst), the crossing and mismatch records (crossings.rst, generated by scripts/crossings.py), the model-only records (model_records.rst, generated by scripts/model_records.py), the follower what-if (follower_whatif.rst, generated by scripts/follower_whatif.py), the datasheet curves (plots/, generated by scripts/plots.py) and the picture of the drawn core (core_layout.png, generated by layout/png.py) |
 
 Raw files, netlists, GDS, extraction output and sign-off logs are written under build/ and are never committed.
