@@ -165,7 +165,7 @@ Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spic
 | function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 22.9 to 24.4 | 94.9 |
 | model | command bench scripts/model_bench.py: open loop, step, follower sweep, .noise and THD of the transistors, fits, then the model closed loop | 4 corners | 27.6 to 32.5 | 122.1 |
 
-The model bench is a command bench: its decks include sign-off's header and netlist (the extracted core and the schematic bias, follower and divider) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations add up to 668 s of one core. The extracted core holds every finger as a device of its own and 1,109 fF of wiring capacitance (sign-off's figure core.wiring_fF), so each transient takes several times as long as on the schematic. The whole of `make signoff` took 2 min 34 s on 8 cores (the rows of zamlo.toml 94 s and its three planted faults 42 s). @@CI@@
+The model bench is a command bench: its decks include sign-off's header and netlist (the extracted core and the schematic bias, follower and divider) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations add up to 668 s of one core. The extracted core holds every finger as a device of its own and 1,109 fF of wiring capacitance (sign-off's figure core.wiring_fF), so each transient takes several times as long as on the schematic. The whole of `make signoff` took 2 min 34 s on 8 cores (the rows of zamlo.toml 94 s and its three planted faults 42 s). The whole of `.ci/run` took 2 min 58 s on 8 cores in a clean clone with an empty HOME, at commit b0c71eb, against the 30 minutes that CI aims at; both configurations ended SIGNOFF PASS there, with 216 tests passed.
 
 The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV/rtHz at 27 C, which is 4kTR, in a deck outside sign-off. The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
 
