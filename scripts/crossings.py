@@ -24,6 +24,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from check_runs import check_deck, check_devices, expected_runs
+from zamlo.records import commit_name
 
 CONFIGS = {"grid": Path("sweeps/crossings.toml"), "mismatch": Path("sweeps/mismatch.toml")}
 TARGETS = {"grid": "make crossings", "mismatch": "make mismatch"}
@@ -606,14 +607,7 @@ def file_hash(path: str) -> str:
 
 
 def git_commit() -> str:
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    # The record itself is left out: each run rewrites it, and the runs
-    # after the first would otherwise name a tree that is clean but for it.
-    status = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{DOC}"],
-                            capture_output=True, text=True)
-    if head.returncode or status.returncode:
-        raise RunError(f"git can't name the commit: {(head.stderr or status.stderr).strip()}")
-    return head.stdout.strip() + " with uncommitted changes" * bool(status.stdout.strip())
+    return commit_name(DOC, RunError)
 
 
 def make_jobs() -> int | None:

@@ -17,6 +17,7 @@ import tomllib
 from pathlib import Path
 
 from crossings import RunError, parse_values, parse_where
+from zamlo.records import commit_name
 
 CONFIG    = Path("sweeps/follower_whatif.toml")
 FOLLOWER  = Path("build/cells/follower.spice")
@@ -93,13 +94,7 @@ def check_bulk(folder: Path, bulk: str, device: str) -> int:
 # ---------------------------------------------------------------------------
 
 def git_commit() -> str:
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    # the fragment itself is left out, since every run rewrites it
-    status = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{DOC}"],
-                            capture_output=True, text=True)
-    if head.returncode or status.returncode:
-        raise RunError(f"git can't name the commit: {(head.stderr or status.stderr).strip()}")
-    return head.stdout.strip() + " with uncommitted changes" * bool(status.stdout.strip())
+    return commit_name(DOC, RunError)
 
 
 def simulate(bulk: str, corners: list, jobs: int) -> Path:

@@ -17,6 +17,7 @@ from zamlo.model_runs import (NOISE_FIT_HZ, NOISE_POINTS_HZ, ROOT, BenchError, l
                               model_deck, run_ngspice)
 from zamlo.post import run
 from zamlo.rawfile import read_plot
+from zamlo.records import commit_name
 from zamlo.signals import thd_dbc
 
 CONFIG      = "signoff/zamlo.toml"
@@ -41,13 +42,8 @@ def corners() -> list[str]:
 
 
 def commit() -> str:
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("git rev-parse failed: " + result.stderr.strip())
-    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return result.stdout.strip() + (" with local changes" if state else "")
+    return commit_name(DOC.relative_to(ROOT), BenchError, ROOT)
+
 
 
 # ---------------------------------------------------------------------------

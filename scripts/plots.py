@@ -25,6 +25,7 @@ import numpy as np
 from post_startup import I_REF_MAX, I_REF_MIN, PROBE, R_BIAS, TOLERANCE
 from zamlo.loop import unity_crossing
 from zamlo.rawfile import RawFileError, read_plot
+from zamlo.records import commit_name
 from zamlo.settle import settling_time
 from zamlo.signals import sine_fit, thd_dbc
 
@@ -111,13 +112,7 @@ def corner_conditions(settings: dict, name: str) -> str:
 
 
 def git_commit() -> str:
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    # the plots themselves are left out, since every run rewrites them
-    status = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{PLOTS}"],
-                            capture_output=True, text=True)
-    if head.returncode or status.returncode:
-        raise PlotError(f"git can't name the commit: {(head.stderr or status.stderr).strip()}")
-    return head.stdout.strip() + " with uncommitted changes" * bool(status.stdout.strip())
+    return commit_name(PLOTS, PlotError)
 
 
 def simulate(corner: str, view: str, jobs: int) -> Run:
