@@ -94,7 +94,7 @@ The stretch rows miss at part of the grid in both views (noise_1k_stretch at 21 
 
 ### 2.3 Follower bulk
 
-The follower's bulk is at ground, because an NMOS bulk at its source needs an isolated well that the kit does not offer. `make follower-whatif` runs the follower as built against a copy with its bulk on its source, on the schematic at the four locked corners and at -40 C, 27 C and 85 C, and doc/follower_whatif.rst holds every point with the commit and date of its run. The following table gives the range of each cost over those points. The headroom is the rise of the o2 level that puts out at 1.4 V into the rated load and the divider.
+The follower's bulk is at ground, because an NMOS bulk at its source needs an isolated well that the kit does not offer. `make follower-whatif` runs the follower as built against a copy with its bulk on its source, on the schematic at the four locked corners and at -40 C, 27 C and 85 C, and doc/follower_whatif.rst holds every point of its run on 2026-12-25 at commit 962a423. The following table gives the range of each cost over those points. The headroom is the rise of the o2 level that puts out at 1.4 V into the rated load and the divider.
 
 | Figure | Bulk at ground | Bulk at source | Cost of the grounded bulk |
 |---|---|---|---|
