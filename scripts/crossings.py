@@ -24,7 +24,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from check_runs import check_deck, check_devices, expected_runs
-from zamlo.records import commit_name
+from zamlo.records import commit_name, heading, simple_table
 
 CONFIGS = {"grid": Path("sweeps/crossings.toml"), "mismatch": Path("sweeps/mismatch.toml")}
 TARGETS = {"grid": "make crossings", "mismatch": "make mismatch"}
@@ -411,20 +411,6 @@ def number(value: float) -> str:
 
 def degrees(value: float) -> str:
     return f"{value:g}"
-
-
-def simple_table(header: list, lines: list) -> str:
-    widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def join(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, join(header), rule, *map(join, lines), rule])
-
-
-def heading(text: str, underline: str) -> str:
-    return f"{text}\n{underline * len(text)}"
 
 
 def summary_table(run: Run) -> str:

@@ -17,7 +17,7 @@ import tomllib
 from pathlib import Path
 
 from crossings import RunError, parse_values, parse_where
-from zamlo.records import commit_name
+from zamlo.records import commit_name, heading, simple_table
 
 CONFIG    = Path("sweeps/follower_whatif.toml")
 FOLLOWER  = Path("build/cells/follower.spice")
@@ -141,20 +141,6 @@ def collect(folder: Path, settings: dict, rows: list) -> dict:
 # ---------------------------------------------------------------------------
 # Document
 # ---------------------------------------------------------------------------
-
-def simple_table(header: list, lines: list) -> str:
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def join(cells):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, join(header), rule, *map(join, lines), rule])
-
-
-def heading(text: str, underline: str) -> str:
-    return f"{text}\n{underline * len(text)}"
-
 
 def corner_lines(settings: dict, temps: list) -> list:
     lines = []

@@ -17,7 +17,7 @@ from zamlo.model_runs import (NOISE_FIT_HZ, NOISE_POINTS_HZ, ROOT, BenchError, l
                               model_deck, run_ngspice)
 from zamlo.post import run
 from zamlo.rawfile import read_plot
-from zamlo.records import commit_name
+from zamlo.records import commit_name, simple_table
 from zamlo.signals import thd_dbc
 
 CONFIG      = "signoff/zamlo.toml"
@@ -158,14 +158,6 @@ def write_csv(record: str, rows: list[dict]) -> Path:
 # Datasheet fragment
 # ---------------------------------------------------------------------------
 
-def _table(header: list[str], rows: list[list[str]]) -> list[str]:
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    def line(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    rule = line(["=" * width for width in widths])
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
-
-
 def _read_csv(record: str) -> list[dict] | None:
     path = OUT / f"{record}.csv"
     if not path.is_file():
@@ -201,7 +193,7 @@ def _noise_section(rows: list[dict], names: list[str]) -> list[str]:
             model_cells.append(_density(match[0]["model_nv"]) if match else "failed")
             transistor_cells.append(_density(match[0]["transistor_nv"]) if match else "failed")
         table.append([_frequency(freq)] + model_cells + [cell or "-" for cell in transistor_cells])
-    lines += _table(header, table)
+    lines += simple_table(header, table).splitlines()
     failed = [row for row in rows if row["status"] != "ok"]
     for row in failed:
         lines += ["", f"At {row['corner']} the record {row['status']}."]
@@ -218,7 +210,7 @@ def _thd_section(rows: list[dict]) -> list[str]:
     table = [[row["corner"], row["model_thd_100k_dbc"] or "-",
               row["transistor_thd_100k_dbc"] or "-", row["difference_db"] or "-",
               row["model_thd_1k_dbc"] or "-", row["status"]] for row in rows]
-    return lines + _table(header, table)
+    return lines + simple_table(header, table).splitlines()
 
 
 def write_doc(names: list[str]) -> None:

@@ -23,6 +23,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from post_startup import I_REF_MAX, I_REF_MIN, PROBE, R_BIAS, TOLERANCE
+from post_thd import HARMONICS as THD_HARMONICS
+from post_thd import PERIODS as THD_PERIODS
+from post_thd import TEST_FREQ as THD_FREQ
 from zamlo.loop import unity_crossing
 from zamlo.rawfile import RawFileError, read_plot
 from zamlo.records import commit_name
@@ -43,9 +46,6 @@ SIZE_IN = (8.0, 5.0)
 DPI     = 100
 MAX_KB  = 100
 
-THD_FREQ           = 100e3
-THD_PERIODS        = 5
-THD_HARMONICS      = 5
 SPECTRUM_HARMONICS = 9
 
 STEP_AT    = 5e-6

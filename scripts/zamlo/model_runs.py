@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+from post_thd import HARMONICS as THD_HARMONICS
+from post_thd import PERIODS as THD_PERIODS
+from post_thd import TEST_FREQ as THD_FREQ
 from zamlo import model_fit
 from zamlo.loop import bandwidth_3db
 from zamlo.rawfile import read_plot
@@ -39,9 +42,6 @@ ROUT_CURRENT_A  = 100e-6
 NOISE_POINTS_HZ = [10.0, 100.0, 1e3, 1e4, 1e5]
 NOISE_FIT_HZ    = [10.0, 1e3, 1e5]
 NOISE_RATIO_HZ  = 1e4
-THD_FREQ        = 100e3
-THD_PERIODS     = 5
-THD_HARMONICS   = 5
 
 OPTIONS = ".options method=gear reltol=1e-4"
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# records.py   commit named by a generated record
+# records.py   commit, tables and headings of generated records
 # ---------------------------------------------------------------------------
 
 import subprocess
@@ -20,3 +20,18 @@ def commit_name(left_out: Path, error: type[Exception], root: Path | None = None
     if head.returncode or status.returncode:
         raise error(f"git can't name the commit: {(head.stderr or status.stderr).strip()}")
     return head.stdout.strip() + " with uncommitted changes" * bool(status.stdout.strip())
+
+
+def simple_table(header: list, lines: list) -> str:
+    """A reStructuredText simple table, each column as wide as its widest cell."""
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def join(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return "\n".join([rule, join(header), rule, *map(join, lines), rule])
+
+
+def heading(text: str, underline: str) -> str:
+    return f"{text}\n{underline * len(text)}"
