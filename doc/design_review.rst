@@ -391,3 +391,153 @@ The following items were worked by hand in the same review and found sound.
 
 The CI time on 2 cores depends on the size of the extracted core and must be
 measured.
+
+7 Hand budget of the stretch design
+-----------------------------------
+
+The stretch design meets noise at 1 kHz of at most 22 nV/rtHz, THD of at
+most -71.5 dBc and a phase margin of at least 60° at every grid point. The
+budget below was worked by hand before any run of new sizes. It starts from
+the operating points of the first circuit's schematic, read with ``op`` at
+the points named (gm, cgg and node voltages of each device), and scales them
+to the new sizes. The candidate sizes are the pair at four 260 um / 2 um
+units a side, the mirror at two 60 um / 16 um units a side, Cc at 42 um
+square and every current unchanged.
+
+7.1 Noise at 1 kHz
+~~~~~~~~~~~~~~~~~~
+
+The worst grid point of the first circuit is ss, bcs, 3.6 V, 85 C
+(31.3 nV/rtHz). Its groups were read with per-device ``.noise`` at ss, wcs,
+3.0 V, 85 C (30.2 nV/rtHz in all). The pair's flicker noise referred to the
+input falls as 1/(W L). The mirror's falls as (gm3/gm1)^2/(W3 L3). The
+mirror keeps its W/L and current, so gm3 stays, while gm1 rises by about
+1.1 as the wider pair moves deeper into moderate inversion. The following
+table gives the groups.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 42
+
+   * - Group
+     - First circuit (nV/rtHz)
+     - Budget (nV/rtHz)
+     - Scaling
+   * - Pair
+     - 23.4
+     - 19.5
+     - gate area 1.44 times, so 1/1.2
+   * - Mirror
+     - 18.7
+     - 8.5
+     - W3 L3 four times (1/2) and gm1 1.1 times
+   * - Divider
+     - 4.9
+     - 4.9
+     - unchanged, 1.21 kOhm Thevenin at wcs and 85 C
+   * - The rest
+     - below 0.3 each
+     - 1.0
+     - tail, second stage, follower and bias together
+   * - Total (root sum of squares)
+     - 30.2
+     - 21.8
+     - against the target of 22 and the stretch limit of 25
+
+7.2 Phase at the crossover, fast, 85 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fast corner at 85 C has the highest crossover. At that point the first
+circuit's operating point gives gm1 = 1.68 mS (four units of 0.42 mS),
+gm3 = 0.54 mS, 3.07 pF of mirror gate on d1, gm7 = 1.40 mS and
+gm8 + gmb8 = 6.8 mS. Cc at bcs is 4.55 pF today (1.35 fF/um2). The same
+method applied to the first circuit gives 82.2° against the 80.8° that
+sign-off measured there, so it is trusted to a few degrees.
+
+With the new sizes gm1 rises to about 1.95 mS (gm/ID from 7.8 to 9.0),
+Cc falls to 2.39 pF at bcs, and the crossover scales from the measured
+5.6 MHz by 1.16 x 1.90 to about 12.3 MHz. The mirror keeps gm3 but its
+gate grows four times, so d1 holds about 12.7 pF. The pair's gate seen from
+inn (half of Cgs, all of Cgb and the overlaps) grows to about 3.8 pF against
+the divider's 905 Ohm at bcs and 85 C. The following table lists every pole
+and zero at the new crossover. Rz is shown at two ratios to the bias
+resistor RB (19 um of rppd, 4.98 kOhm at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 16 16
+
+   * - Term
+     - Where
+     - Rz/RB = 0.56 (11 um)
+     - Rz/RB = 1.16 (22 um)
+     - First circuit, 5.6 MHz
+   * - Mirror pole and zero, gm3/C(d1) and twice that
+     - 6.8 MHz and 13.6 MHz
+     - -19.0°
+     - -19.0°
+     - -6.1° (25.5 and 51 MHz)
+   * - Pole of inn, divider against the pair's gate
+     - 46 MHz
+     - -15.0°
+     - -15.0°
+     - -4.7° (68 MHz)
+   * - Second pole, gm7 Cc / (C1 C2 + Cc (C1 + C2)), C1 0.5 pF, C2 0.4 pF
+     - 227 MHz
+     - -3.1°
+     - -3.1°
+     - -1.2° (267 MHz)
+   * - Follower's output pole into 5 pF
+     - 215 MHz
+     - -3.3°
+     - -3.3°
+     - -1.5°
+   * - Pole of Rz with C1
+     - 122 MHz or 61 MHz
+     - -5.8°
+     - -11.4°
+     - -1.2° (270 MHz)
+   * - Zero, 1 / (Cc (Rz - 1/gm7))
+     - 35 MHz or 14.7 MHz
+     - +19.4°
+     - +39.9°
+     - +6.9° (46 MHz)
+   * - Phase margin
+     -
+     - 63°
+     - 78°
+     - 82° (80.8° measured)
+
+A zero at three times the crossover wins back only about 19°, while the
+mirror's doublet and the pole of inn take 34° between them, so it leaves
+about 3° above the 60° target, and less once the extraction adds to C1. The
+zero near 1.2 times the crossover cancels most of that lag, and its Rz pole
+stays above four times the crossover. Rz is therefore set at 1.16 times RB
+(22 um of the same rppd), so Rz - 1/gm7 still scales with RB and the zero
+tracks the crossover over the corners. The closed loop then holds a
+doublet near the mirror's 7 MHz to 14 MHz, whose tail settles in tens of
+nanoseconds.
+
+7.3 THD at 100 kHz
+~~~~~~~~~~~~~~~~~~
+
+The HD2 of the follower's body effect is divided by the loop gain at
+200 kHz, which scales with the crossover. The crossover rises about 2.0
+times at fs, wcs, 3.6 V, 85 C, the first circuit's worst point
+(-66.1 dBc), which gives about -72.1 dBc against the target of -71.5 dBc.
+
+7.4 Pair headroom at sf, bcs, 3.0 V, 85 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair keeps Vsd = vin + Vsg(pair) - Vgs(mirror) on its diode side. The
+first circuit's operating point there gives the tail at 2.056 V and d1 at
+1.401 V, so at the input's low peak (0.85 V) the pair keeps 0.605 V. The
+wider pair lowers Vsg by about n UT ln(1.44), 15 mV, and the mirror keeps
+its W/L and so its Vgs. The budget is 0.59 V, well above the 0.34 V at
+which the first circuit's THD recovered.
+
+7.5 Power
+~~~~~~~~~
+
+Every current is unchanged, so power stays near 4.64 mW at tt, against the
+5.4 mW allowed to the stretch design.
