@@ -66,6 +66,16 @@ def test_opposite_sign_refused():
         unity_crossing(FREQ, -pole_pair(FREQ, 1e4, 100.0, 1.5e6))
 
 
+def test_phase_above_zero_at_crossing_refused():
+    # An unstable pole pair at 100 kHz lifts the phase by 180 deg, so the
+    # phase reads about +85 deg where |T| falls through 1 near 215 kHz.
+    resonance, quality = 1e5, 10.0
+    response = 1e4 / (1 + 1j * FREQ / 1e2) / (
+        1 - (FREQ / resonance) ** 2 - 1j * FREQ / (quality * resonance))
+    with pytest.raises(ValueError, match=r"above 0 deg, so the margin of 2\d\d\.\d deg is undecided"):
+        unity_crossing(FREQ, response)
+
+
 def test_never_crosses():
     with pytest.raises(ValueError, match="never crosses"):
         unity_crossing(FREQ, pole_pair(FREQ, 0.5, 100.0, 1.5e6))

@@ -46,7 +46,9 @@ def unity_crossing(freq, h) -> tuple[float, float]:
 
     A sweep whose phase at its lowest frequency is more than 90 deg from zero
     is refused, because a T taken with the opposite sign would otherwise read
-    as a margin near 180 deg too large.
+    as a margin near 180 deg too large. A phase above 0 deg at the crossing
+    is refused as undecided too: a loop whose phase rose through 0 deg on
+    its way there (an unstable pole pair) would read a margin above 180 deg.
     """
     freq, h = _as_response(freq, h)
     log_freq = np.log10(freq)
@@ -79,7 +81,12 @@ def unity_crossing(freq, h) -> tuple[float, float]:
     if abs(phase_deg[0]) > 90:
         raise ValueError(f"phase of T is {phase_deg[0]:.1f} deg at {freq[0]:.4g} Hz; "
                          f"T must be the return ratio, near 0 deg at low frequency")
-    margin = 180.0 + _interpolate(phase_deg, index, fraction)
+    phase_at_crossing = _interpolate(phase_deg, index, fraction)
+    if phase_at_crossing > 0:
+        raise ValueError(f"phase of T is {phase_at_crossing:+.1f} deg at the crossing "
+                         f"({crossing:.4g} Hz), above 0 deg, so the margin of "
+                         f"{180.0 + phase_at_crossing:.1f} deg is undecided")
+    margin = 180.0 + phase_at_crossing
     return float(crossing), float(margin)
 
 
