@@ -23,14 +23,11 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from post_startup import I_REF_MAX, I_REF_MIN, PROBE, R_BIAS, TOLERANCE
-from post_thd import HARMONICS as THD_HARMONICS
-from post_thd import PERIODS as THD_PERIODS
-from post_thd import TEST_FREQ as THD_FREQ
 from zamlo.loop import unity_crossing
 from zamlo.rawfile import RawFileError, read_plot
 from zamlo.records import commit_name
 from zamlo.settle import settling_time
-from zamlo.signals import sine_fit, thd_dbc
+from zamlo.signals import THD_FREQ, THD_HARMONICS, THD_PERIODS, sine_fit, thd_dbc
 
 CONFIG      = Path("sweeps/plots.toml")
 LIMITS      = Path("signoff/zamlo.limits.toml")

@@ -5,12 +5,9 @@
 
 from zamlo.post import run, run_file
 from zamlo.rawfile import read_plot
-from zamlo.signals import thd_dbc
+from zamlo.signals import THD_FREQ, THD_HARMONICS, THD_PERIODS, thd_dbc
 
-TEST_FREQ = 100e3
-PERIODS   = 5
-HARMONICS = 5
-RAW_NAME  = "thd.raw"
+RAW_NAME = "thd.raw"
 
 
 def main() -> None:
@@ -18,7 +15,8 @@ def main() -> None:
     output = plot["v(out)"]
     if "v(vcm)" in plot:
         output = output - plot["v(vcm)"]
-    value = thd_dbc(plot["time"], output, TEST_FREQ, harmonics=HARMONICS, periods=PERIODS)
+    value = thd_dbc(plot["time"], output, THD_FREQ, harmonics=THD_HARMONICS,
+                    periods=THD_PERIODS)
     print(f"thd_dbc = {value:.3f}")
 
 

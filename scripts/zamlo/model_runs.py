@@ -11,13 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from post_thd import HARMONICS as THD_HARMONICS
-from post_thd import PERIODS as THD_PERIODS
-from post_thd import TEST_FREQ as THD_FREQ
 from zamlo import model_fit
 from zamlo.loop import bandwidth_3db
 from zamlo.rawfile import read_plot
-from zamlo.signals import thd_dbc
+from zamlo.signals import THD_FREQ, THD_HARMONICS, THD_PERIODS, thd_dbc
 
 ROOT = Path(__file__).resolve().parents[2]
 OSDI = ROOT / "build" / "model" / "zamlo_opamp.osdi"

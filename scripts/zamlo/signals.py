@@ -9,6 +9,11 @@ import numpy as np
 # fraction of a period, so that a 60 us run at 100 kHz still holds six.
 PERIOD_TOLERANCE = 1e-6
 
+# THD bench: a 100 kHz tone, the last five periods, harmonics 2 to 5
+THD_FREQ      = 100e3
+THD_PERIODS   = 5
+THD_HARMONICS = 5
+
 
 # ---------------------------------------------------------------------------
 # Record checks and window
