@@ -9,14 +9,16 @@ T {stage1.sch  PMOS input pair with NMOS mirror load} -560 -300 0 0 0.4 0.4 {}
 T {typed out by xschem/gen/stage1.py} -560 -240 0 0 0.2 0.2 {}
 T {tail, 15 x bias PMOS, 300 uA} 560 -140 0 0 0.25 0.25 {}
 T {pair unit, 4 a side, common centroid ABBA/BAAB.
-720 um a side at 0.2 uA/um, gm/ID about 10
-(moderate inversion), 1440 um2 a side for low 1/f.
+1040 um a side at 0.15 uA/um, gm/ID about 11
+(moderate inversion), 2080 um2 a side: its 1/f
+share is about 19.5 nV/rtHz at 1 kHz, worst corner.
 Bulk at vdd: the body effect raises Vsg, so the pair
 keeps its Vsd at the input's low peak (sf, bcs, 85 C).} 1040 60 0 0 0.25 0.25 {}
 T {pair unit, as MA1 to MA4} 1040 340 0 0 0.25 0.25 {}
 T {mirror unit, 2 a side, interdigitated.
-Strong inversion keeps gm3/gm1 near 0.3,
-480 um2 a side for low 1/f.} 1040 560 0 0 0.25 0.25 {}
+L of 16 um halves its 1/f share (I/L^2) to about
+8.5 nV/rtHz. W/L kept at 3.75 holds Vgs, so the pair
+keeps 0.59 V of Vsd at sf, bcs, 3.0 V, 85 C.} 1040 560 0 0 0.25 0.25 {}
 N 420 -150 420 -170 {lab=vdd}
 N 420 -90 420 -70 {lab=tail}
 N 380 -120 360 -120 {lab=vbp}
@@ -89,44 +91,44 @@ C {devices/lab_pin.sym} 360 -120 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 500 -120 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l4 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=o1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=MA1 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=MA1 l=2u w=260u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 120 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 100 120 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 120 0 0 {name=MA2 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 120 0 0 {name=MA2 l=2u w=260u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 240 120 0 0 {name=l8 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 380 120 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 120 0 0 {name=MA3 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 120 0 0 {name=MA3 l=2u w=260u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 120 0 0 {name=l10 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 660 120 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 120 0 0 {name=MA4 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 120 0 0 {name=MA4 l=2u w=260u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 120 0 0 {name=l12 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 940 120 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l14 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l15 sig_type=std_logic lab=d1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 360 0 0 {name=MB1 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 360 0 0 {name=MB1 l=2u w=260u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 360 0 0 {name=l16 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 100 360 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 360 0 0 {name=MB2 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 360 0 0 {name=MB2 l=2u w=260u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 240 360 0 0 {name=l18 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 380 360 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 360 0 0 {name=MB3 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 360 0 0 {name=MB3 l=2u w=260u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 360 0 0 {name=l20 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 660 360 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 360 0 0 {name=MB4 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 360 0 0 {name=MB4 l=2u w=260u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 360 0 0 {name=l22 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 940 360 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l24 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 580 550 0 0 {name=l25 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 20 650 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MC1 l=8u w=30u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MC1 l=16u w=60u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 600 0 0 {name=l27 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 100 600 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 600 0 0 {name=MC2 l=8u w=30u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 600 0 0 {name=MC2 l=16u w=60u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l29 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 380 600 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 600 0 0 {name=MD1 l=8u w=30u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 600 0 0 {name=MD1 l=16u w=60u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 600 0 0 {name=l31 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 660 600 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MD2 l=8u w=30u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MD2 l=16u w=60u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 600 0 0 {name=l33 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 940 600 0 1 {name=l34 sig_type=std_logic lab=vss}

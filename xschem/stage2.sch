@@ -11,11 +11,13 @@ T {load, 18 x bias PMOS, 360 uA.
 for the top of the swing.} 360 -100 0 0 0.25 0.25 {}
 T {current at the mirror's Vgs
 matches the load (systematic offset)} 360 200 0 0 0.25 0.25 {}
-T {Cc about 5 pF,
-GBW = gm1/(2 pi Cc) near 45 MHz} 980 100 0 0 0.25 0.25 {}
-T {Rz 1.63 kOhm, above 1/gm7 (0.75 kOhm)
-for a left-half-plane zero.
-Same rppd as the bias resistor.} 980 240 0 0 0.25 0.25 {}
+T {Cc 2.65 pF, GBW near 90 MHz:
+loop gain at 200 kHz for THD
+below -71.5 dBc} 980 100 0 0 0.25 0.25 {}
+T {Rz 5.8 kOhm, 1.16 x RB in the same rppd.
+Its zero near 1.2 x the crossover cancels
+the mirror doublet and the inn pole, and
+Rz - 1/gm7 tracks RB over the corners.} 980 240 0 0 0.25 0.25 {}
 N 220 -90 220 -110 {lab=vdd}
 N 220 -30 220 -10 {lab=o2}
 N 180 -60 160 -60 {lab=vbp}
@@ -44,7 +46,7 @@ C {devices/lab_pin.sym} 220 290 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 160 240 0 0 {name=l5 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 300 240 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 90 0 0 {name=l7 sig_type=std_logic lab=o2}
-C {sg13g2_pr/cap_cmim.sym} 800 120 0 0 {name=CC model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 120 0 0 {name=CC model=cap_cmim w=42e-6 l=42e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 200 0 0 {name=l8 sig_type=std_logic lab=nz}
-C {sg13g2_pr/rppd.sym} 800 280 0 0 {name=RZ w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 280 0 0 {name=RZ w=1e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 340 0 0 {name=l9 sig_type=std_logic lab=o1}

@@ -85,11 +85,12 @@ def stage1(path):
     s.rail(xs, y - 50, "tail")
     s.rail(xs, y + 50, "o1")
     for index, x in enumerate(xs, start=1):
-        s.mos("pmos", x, y, f"MA{index}", "180u", "2u", 18, "tail", "inp", "o1", "vdd",
+        s.mos("pmos", x, y, f"MA{index}", "260u", "2u", 26, "tail", "inp", "o1", "vdd",
               top_wire=True, bottom_wire=True)
     s.text("pair unit, 4 a side, common centroid ABBA/BAAB.\n"
-           "720 um a side at 0.2 uA/um, gm/ID about 10\n"
-           "(moderate inversion), 1440 um2 a side for low 1/f.\n"
+           "1040 um a side at 0.15 uA/um, gm/ID about 11\n"
+           "(moderate inversion), 2080 um2 a side: its 1/f\n"
+           "share is about 19.5 nV/rtHz at 1 kHz, worst corner.\n"
            "Bulk at vdd: the body effect raises Vsg, so the pair\n"
            "keeps its Vsd at the input's low peak (sf, bcs, 85 C).", 1040, 60)
 
@@ -98,7 +99,7 @@ def stage1(path):
     s.rail(xs, y - 50, "tail")
     s.rail(xs, y + 50, "d1")
     for index, x in enumerate(xs, start=1):
-        s.mos("pmos", x, y, f"MB{index}", "180u", "2u", 18, "tail", "inn", "d1", "vdd",
+        s.mos("pmos", x, y, f"MB{index}", "260u", "2u", 26, "tail", "inn", "d1", "vdd",
               top_wire=True, bottom_wire=True)
     s.text("pair unit, as MA1 to MA4", 1040, 340)
 
@@ -111,11 +112,12 @@ def stage1(path):
     s.rail(xs, y + 50, "vss")
     devices = [("MC1", "d1"), ("MC2", "d1"), ("MD1", "o1"), ("MD2", "o1")]
     for x, (name, drain) in zip(xs, devices):
-        s.mos("nmos", x, y, name, "30u", "8u", 2, drain, "d1", "vss", "vss",
+        s.mos("nmos", x, y, name, "60u", "16u", 2, drain, "d1", "vss", "vss",
               top_wire=True, bottom_wire=True)
     s.text("mirror unit, 2 a side, interdigitated.\n"
-           "Strong inversion keeps gm3/gm1 near 0.3,\n"
-           "480 um2 a side for low 1/f.", 1040, 560)
+           "L of 16 um halves its 1/f share (I/L^2) to about\n"
+           "8.5 nV/rtHz. W/L kept at 3.75 holds Vgs, so the pair\n"
+           "keeps 0.59 V of Vsd at sf, bcs, 3.0 V, 85 C.", 1040, 560)
     s.write(path)
 
 
