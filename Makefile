@@ -14,7 +14,7 @@ XSCHEM  := $(LEAVES:%=build/xschem/%.spice)
 CELLS   := $(addprefix build/cells/,bias.spice core.spice follower.spice divider.spice)
 
 .PHONY: all cells schematics layout layout-png model model-twin model-noise model-thd1k gmid \
-        crossings mismatch plots follower-whatif test signoff tt check pending clean
+        crossings mismatch plots noise-groups follower-whatif test signoff tt check pending clean
 .SECONDARY:
 
 all: cells
@@ -100,6 +100,13 @@ CORNER ?= tt
 
 plots: cells layout-png
 	$(PYTHON) scripts/plots.py --corner $(CORNER) --model-noise build/model/noise.csv
+
+# noise by device group at the worst grid point of noise_1k, extracted core
+NOISE_POINT ?= ss_bcs_3v6
+NOISE_TEMP  ?= 85
+
+noise-groups: cells layout
+	$(PYTHON) scripts/noise_groups.py --corner $(NOISE_POINT) --temp $(NOISE_TEMP) --view extracted
 
 # schematic only: the kit has no isolated well for the follower's bulk
 follower-whatif: cells

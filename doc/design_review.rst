@@ -318,8 +318,10 @@ The limits are at least 55° and at most 15%.
 
 A quarter of Cc misses both rows by 8.5° and 7 points. A tenth of Cc misses
 them by 51.5° and 56 points, so it was kept. Rz at ten times its length
-reads its crossover at 49 MHz to 86 MHz while the step row shows no
-overshoot, so the two rows disagree and that slip was not kept. Cc's plates
+reads its crossover at 49 MHz to 86 MHz while the step row showed no
+overshoot. The loop bench was right: the step bench's 10 ns edges did not
+excite the loop's ring near 70 MHz (R20), so the slip was not kept then and
+is kept now as rz_long on the resized core (section 6). Cc's plates
 swapped and Rz left out were not simulated, because layout/core.py draws
 neither (it joins Rz to Cc's bottom plate and stops on a schematic without
 Rz).
@@ -391,6 +393,151 @@ The following items were worked by hand in the same review and found sound.
 
 The CI time on 2 cores depends on the size of the extracted core and must be
 measured.
+
+6 Fourth review: the drawn core, the model and the stretch plan
+---------------------------------------------------------------
+
+The drawn core, the model and the datasheet were read against runs outside
+the project (points off the grid, a long transient at 1 kHz, a wide noise
+spectrum, 100 mismatch samples at skew and the slips of the table above), and
+the stretch plan was read against the specification and the as-built
+project. No binding row was missed at any of those points. The following
+table gives each accepted finding, its fix and the test or run that covers
+it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 12 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - Rz at ten times its length read 4° to 33° of phase margin and 0%
+       overshoot, because the step bench's 10 ns edges did not excite the
+       loop's ring near 70 MHz (37% overshoot at tt with 1 ns edges).
+     - Serious, the step row was blind to a ringing loop
+     - The step bench drives 1 ns edges with a 0.5 ns ceiling on the time
+       step over a 3 us record (Zamlo design failures, section 10). The
+       slip is kept as the planted fault rz_long.
+     - step_overshoot at every locked corner; the faults rz_long (fails
+       step_overshoot) and rz_long_margin (fails phase_margin)
+   * - R21
+     - The model's THD at 1 kHz read -108.4 dBc at tt against -102.5 dBc
+       from a long transient of the transistors, so the model lacks a
+       mechanism of the transistors at low frequency.
+     - Moderate, a model-only record is optimistic
+     - RESULT_R21
+     - ``make model-thd1k``, which records the transistors' own THD at
+       1 kHz at tt beside the model's (doc/model_records.rst)
+   * - R22
+     - The datasheet put the extracted core's lower offset sigma down to
+       fingers sharing one draw without a run that separated it.
+     - Minor, a datasheet explanation
+     - RESULT_R22
+     - RUN_R22
+   * - R23
+     - The measurement package imported a post script for the THD
+       settings.
+     - Minor, structure
+     - The settings (THD_FREQ, THD_PERIODS, THD_HARMONICS) live in
+       scripts/zamlo/signals.py, and the THD post script, the model bench
+       and the plots import them from there.
+     - tests/test_posts.py and the model bench at every locked corner
+   * - R24
+     - The stretch plan's phase budget left out the mirror's pole-zero
+       pair, which a 16 um mirror moves to about 7 MHz and 14 MHz, near the
+       new crossover.
+     - Serious, phase margin and overshoot
+     - The budget of section 7 lists every pole and zero at the fast
+       crossover. Rz is set at 1.16 times the bias resistor, which puts the
+       zero near 1.2 times the crossover and cancels most of the doublet's
+       lag.
+     - phase_margin and step_overshoot at every locked corner and at every
+       grid point (doc/crossings.rst)
+   * - R25
+     - A 16 um mirror at the old width raises its Vgs by about 0.29 V and
+       leaves the pair about 0.30 V of Vsd at sf, bcs, 3.0 V, 85 C, where
+       THD collapsed on the first circuit.
+     - Serious, a binding row at a crossing
+     - The mirror keeps its W/L (60 um / 16 um units), so its Vgs holds. The
+       pair keeps 0.58 V there by ``op`` on the schematic.
+     - the project's own row thd_skew_3v0 (thd at skew with vdd at 3.0 V)
+       in signoff/zamlo.toml; the grid point sf, bcs, 3.0 V, 85 C
+   * - R26
+     - The resize breaks the stage2 faults, whose patches and the model
+       twin's clean values belong to the old sizes.
+     - Moderate, CI red
+     - cc_tenth's patch is written against the 42 um Cc, and the twin's
+       clean GBW and zero are measured again at tt on the resized core.
+       Each kept slip was rerun under the rule of R9 (table below).
+     - ``signoff run signoff/zamlo.toml`` on the resized core, faults item
+   * - R27
+     - A block script that draws its straps by hand would draw the start-up
+       fault clean once the bias is drawn.
+     - Moderate, CI red at the drawn blocks
+     - Each block script takes every terminal's net from the netlist, as
+       layout/core.py does.
+     - The faults item of every configuration once the bias, follower and
+       divider are drawn (their rows stand in signoff/pending until then)
+   * - R28
+     - The bias's, the follower's and the divider's locked rows had no
+       configuration and no pending row.
+     - Moderate, the pending list
+     - The three rows stand in signoff/pending (bias:spec:startup,
+       follower:spec:thd, divider:spec:gain_1k) until their
+       configurations land.
+     - ``make pending``, which CI prints
+   * - R29
+     - A trial with Rz at 220 um oscillated, and the crossing reader added
+       180° to a phase of about +110° at the crossing and passed a margin
+       of 290°.
+     - Serious, the stability row could pass an unstable loop
+     - scripts/zamlo/loop.py refuses a phase above 0° at the crossing as
+       undecided, so the loop bench prints no figure and the row fails.
+     - tests/test_loop.py (an unstable pole pair that reads about +85° at
+       the crossing must be refused); the fault rz_long_margin, which
+       fails phase_margin at every locked corner as undecided
+
+The stage2 slips below were rerun on the resized, extracted core, each by
+``make cells layout`` and ``signoff sim signoff/zamlo.toml loop step`` at every
+locked corner. Phase margin is given at -40 C and 85 C and overshoot at the
+corner's own temperature. The limits are at least 55° and at most 15%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 24
+
+   * - Slip in stage2
+     - tt
+     - slow
+     - fast
+     - skew
+     - Overshoot (tt, slow, fast, skew)
+   * - None (clean)
+     - 84.1°, 78.2°
+     - 86.2°, 80.6°
+     - 81.8°, 75.6°
+     - 81.7°, 75.5°
+     - 1.1%, 0.3%, 2.7%, 2.7%
+   * - Cc at 4.2 um by 42 um (a tenth of its area), kept as cc_tenth
+     - -4.4°, -11.5°
+     - 0.9°, -6.2°
+     - -9.8°, -16.9°
+     - -9.9°, -17.1°
+     - 2.6%, 107%, -519%, 46% (the loop oscillates)
+   * - Rz at 220 um in place of 22 um, kept as rz_long
+     - undecided at both temperatures (phase +104° to +108° at the crossing)
+     - undecided (+102° to +107°)
+     - undecided (+106° to +109°)
+     - undecided (+105° to +109°)
+     - 30%, -356%, 117%, 429% (the loop oscillates)
+
+Both slips miss their rows by far more than the 5° or 5 points that R9 asks
+for. A negative overshoot is refused by sign-off as a figure that meets its
+limit only by its sign.
 
 7 Hand budget of the stretch design
 -----------------------------------

@@ -135,3 +135,23 @@ band to three and then two crossings before it is refused. Under cc_tenth
 it holds at three crossings (GBW 373 MHz, zero -313 MHz), and the twin
 fails on its windows. The clean circuit still fits over five crossings at
 every corner.
+
+10 Step bench blind to a ringing loop
+-------------------------------------
+
+With Rz drawn at ten times its length (60 um on the first core), the loop
+bench read a phase margin of 3.6 deg to 36.8 deg while the step bench read
+0 % overshoot at every locked corner. The step bench drove its 20 mV input
+with 10 ns edges, which carry almost nothing at the 70 MHz where that loop
+rings, so the ringing was never excited. A finer time step did not help
+(0 % at 0.2 ns), while 1 ns edges gave 37 % at tt. The step bench now uses
+1 ns edges with a 0.5 ns ceiling on the time step over a 3 us record, and
+the slip is kept as the planted fault rz_long on the resized core, where it
+fails the step row (30 % at tt) and the phase margin row.
+
+The loop bench had a fault of its own in the same case. On the resized core
+with Rz at 220 um the return ratio's phase rose through 0 deg before its
+crossing (about +105 deg there), and the crossing reader added 180 deg to
+read a margin near 285 deg, which passed. The reader now refuses a phase
+above 0 deg at the crossing as undecided (scripts/zamlo/loop.py,
+tests/test_loop.py), so the row fails.
