@@ -155,3 +155,19 @@ crossing (about +105 deg there), and the crossing reader added 180 deg to
 read a margin near 285 deg, which passed. The reader now refuses a phase
 above 0 deg at the crossing as undecided (scripts/zamlo/loop.py,
 tests/test_loop.py), so the row fails.
+
+11 Model fit refused on the resized core
+---------------------------------------
+
+On the resized core the model bench's open-loop fit of two poles and a zero
+refused every band at tt, fast and skew (a negative DC gain, a fit that did
+not settle, an unstable pole), and passed at slow with a bandwidth error of
+9.26 %. The mirror's larger gate area brings its pole down to about 6.4 MHz,
+below the 7.6 MHz loop crossing at tt, and the nulling resistor's zero now
+sits at about 10.7 MHz, so the response below three crossings holds a pole,
+two zeros and a pole that no two-pole fit follows. The model now carries the
+mirror's doublet (a pole at fm and a zero at 2 fm, from the half of the
+pair's signal that passes the mirror), and the fit divides the doublet out
+for each of 161 candidate poles about the band's top and keeps the one that
+leaves the response least. The model bench at the four locked corners on
+the extracted core then read a bandwidth error of 2.87 % to 3.80 %.

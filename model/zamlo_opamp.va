@@ -10,43 +10,44 @@
 module zamlo_opamp(vdd, vss, inp, inn, out);
     inout vdd, vss, inp, inn, out;
     electrical vdd, vss, inp, inn, out;
-    electrical n1, n2, nv;
+    electrical n1, nm, n2, nv;
 
     // -----------------------------------------------------------------------
     // Parameters
     // -----------------------------------------------------------------------
 
     // input stage
-    parameter real gm1           = 1.206e-3  from (0:inf);
-    parameter real itail         = 249.8e-6  from (0:inf);
-    parameter real vos           = 48e-6     from [-0.1:0.1];
-    parameter real cin_diff      = 1.284e-12 from [0:inf);
-    parameter real cin_cm        = 1.933e-12 from [0:inf);
+    parameter real gm1           = 1.408e-3  from (0:inf);
+    parameter real itail         = 272.5e-6  from (0:inf);
+    parameter real vos           = 31.24e-6  from [-0.1:0.1];
+    parameter real cin_diff      = 1.632e-12 from [0:inf);
+    parameter real cin_cm        = 2.954e-12 from [0:inf);
 
     // first pole
-    parameter real r1            = 42.07e6   from (0:inf);
-    parameter real c1            = 5e-12     from (0:inf);
+    parameter real r1            = 50.05e6   from (0:inf);
+    parameter real c1            = 2.65e-12  from (0:inf);
 
     // second pole and zero
     parameter real gm2           = 1.246e-3  from (0:inf);
     parameter real r2            = 1e3       from (0:inf);
-    parameter real c2            = 3.746e-12 from (0:inf);
-    parameter real fz            = 67.01e6   exclude 0;
+    parameter real c2            = 4.515e-12 from (0:inf);
+    parameter real fz            = 10.74e6   exclude 0;
+    parameter real fm            = 6.37e6    from (0:inf);
 
     // output
     parameter real gout          = 0.8275    from (0:inf);
     parameter real rout          = 157.7     from (0:inf);
-    parameter real a2            = 0.02042;
-    parameter real a3            = -0.00767;
-    parameter real vout_idle     = 0.8995;
-    parameter real vol           = -0.0313;
-    parameter real voh           = 2.035;
+    parameter real a2            = 0.02041;
+    parameter real a3            = -0.007667;
+    parameter real vout_idle     = 0.8997;
+    parameter real vol           = -0.0316;
+    parameter real voh           = 2.034;
     parameter real vknee         = 0.02      from (0:inf);
 
     // input-referred noise, flicker as 1/f^af
-    parameter real en_white      = 4.974e-9  from [0:inf);
-    parameter real en_flicker_1k = 25.48e-9  from [0:inf);
-    parameter real af            = 1.104     from (0:3);
+    parameter real en_white      = 4.522e-9  from [0:inf);
+    parameter real en_flicker_1k = 17.1e-9   from [0:inf);
+    parameter real af            = 1.134     from (0:3);
 
     real vd, i1, v1, u, ulimited, x, vo;
 
@@ -80,8 +81,12 @@ module zamlo_opamp(vdd, vss, inp, inn, out);
         i1 = itail * tanh(gm1 * vd / itail);
         I(n1, vss) <+ -i1 + V(n1, vss) / r1 + c1 * ddt(V(n1, vss));
 
+        // Half the pair's signal passes the mirror, whose pole
+        // at fm leaves a doublet with its zero at 2 fm.
+        I(nm, vss) <+ V(nm, n1) + ddt(V(nm, vss)) / (`M_TWO_PI * fm);
+
         // second pole, zero by feedforward
-        v1 = V(n1, vss);
+        v1 = 0.5 * (V(n1, vss) + V(nm, vss));
         I(n2, vss) <+ -gm2 * (v1 + ddt(v1) / (`M_TWO_PI * fz));
         I(n2, vss) <+ V(n2, vss) / r2 + c2 * ddt(V(n2, vss));
 

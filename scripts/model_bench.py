@@ -19,8 +19,8 @@ from zamlo.post import run
 
 TWIN_VARIABLE    = "ZAMLO_MODEL_TWIN"
 TWIN_CORNER      = "tt"
-CLEAN_GBW_HZ     = 38.4e6
-CLEAN_FZ_HZ      = 67.0e6
+CLEAN_GBW_HZ     = 84.6e6
+CLEAN_FZ_HZ      = 10.7e6
 GBW_WINDOW       = (0.6, 1.6)
 FZ_WINDOW        = (0.5, 2.0)
 TWIN_PHRASE      = "outside its window"
@@ -72,6 +72,7 @@ def main() -> None:
         ("p1_hz",                   loop["p1_hz"]),
         ("p2_mhz",                  loop["p2_hz"] / 1e6),
         ("fz_mhz",                  loop["fz_hz"] / 1e6),
+        ("fm_mhz",                  loop["fm_hz"] / 1e6),
         ("slew_rise_v_per_us",      limits["slew_rise"] / 1e6),
         ("slew_fall_v_per_us",      limits["slew_fall"] / 1e6),
         ("gm1_ms",                  parameters["gm1"] * 1e3),

@@ -88,6 +88,26 @@ def test_band_narrowed_past_higher_poles():
     assert fit["gbw_hz"] == pytest.approx(5e4 * 7.4e3, rel=0.01)
 
 
+def test_mirror_doublet_found():
+    # the doublet of the resized core at tt: mirror pole below the crossing,
+    # zero of the nulling resistor near it, second pole well above
+    response = model_fit.response(FREQ, 7e4, 1.2e3, 35e6, 10.7e6, fm_hz=6.4e6)
+    with pytest.raises(FitError):
+        model_fit.fit_open_loop(FREQ, response, 10, 38e6)
+    fit = model_fit.fit_open_loop_bands(FREQ, response, 10, [38e6, 23e6])
+    assert fit["band_hz"] == (10, 38e6)
+    assert fit["fm_hz"] == pytest.approx(6.4e6, rel=0.03)
+    assert fit["fz_hz"] == pytest.approx(10.7e6, rel=0.03)
+    assert fit["gbw_hz"] == pytest.approx(7e4 * 1.2e3, rel=0.01)
+    assert fit["error_db"] < 0.1 and fit["error_deg"] < 1
+
+
+def test_doublet_of_the_model_card():
+    # half the signal through a pole at fm: unity at DC, one half far above
+    assert model_fit.mirror_doublet([1.0], 6.4e6)[0] == pytest.approx(1, abs=1e-6)
+    assert abs(model_fit.mirror_doublet([1e12], 6.4e6)[0]) == pytest.approx(0.5, rel=1e-4)
+
+
 def test_every_band_refused():
     response = -model_fit.response(FREQ, 5e4, 750, 45e6, 70e6)
     with pytest.raises(FitError, match="band to 2e[+]07 Hz.*band to 1e[+]07 Hz"):
@@ -210,7 +230,8 @@ def test_known_slew():
 # ---------------------------------------------------------------------------
 
 def parameters(**changes):
-    loop = {"a0": 5e4, "p1_hz": 760.0, "p2_hz": 42e6, "fz_hz": 67e6, "gbw_hz": 3.8e7}
+    loop = {"a0": 5e4, "p1_hz": 760.0, "p2_hz": 42e6, "fz_hz": 67e6, "fm_hz": 6.4e6,
+            "gbw_hz": 3.8e7}
     measured = {"slew_v_per_s": 50e6, "vos": 50e-6, "vout_idle": 0.9, "vol": 0.03,
                 "voh": 2.0, "rout": 150.0, "cin_diff": 1.3e-12, "cin_cm": 1.9e-12}
     noise = {"en_white": 5e-9, "en_flicker_1k": 25e-9, "af": 1.1}
@@ -228,6 +249,7 @@ def test_parameters_from_fits():
     assert result["r1"] == pytest.approx(5e4 / result["gm1"])
     assert result["gm2"] * result["r2"] * 0.80 == pytest.approx(1)
     assert result["c2"] == pytest.approx(1 / (2 * math.pi * 42e6 * result["r2"]))
+    assert result["fm"] == pytest.approx(6.4e6)
 
     # the polynomial behind rout lands on the measured limits
     for name, measured in (("vol", 0.03), ("voh", 2.0)):

@@ -7,15 +7,19 @@ import math
 import numpy as np
 
 # c1 and r2 only set the model's internal impedance levels. c1 is Cc of
-# stage2 (cap_cmim, 58 um square), so that gm1 and itail keep their
+# stage2 (cap_cmim, 42 um square), so that gm1 and itail keep their
 # transistor meaning: gm1 = 2 pi GBW Cc and itail = SR Cc.
-C1_FARAD = 5e-12
+C1_FARAD = 2.65e-12
 R2_OHM   = 1e3
 
 SK_ITERATIONS = 40
 SK_TOLERANCE  = 1e-9
 FIT_ERROR_DB  = 1.0
 FIT_ERROR_DEG = 6.0
+
+# mirror pole candidates, log spaced about the top of the fit band
+MIRROR_SCAN_POINTS = 161
+MIRROR_SCAN_SPAN   = (0.01, 10.0)
 
 # physical range of every fitted parameter: (low, high)
 PHYSICAL_RANGE = {
@@ -27,6 +31,7 @@ PHYSICAL_RANGE = {
     "r1":            (1e3, 1e12),
     "gm2":           (1e-6, 1.0),
     "c2":            (1e-16, 1e-9),
+    "fm":            (1e3, 1e11),
     "gout":          (0.3, 1.2),
     "rout":          (1.0, 1e4),
     "a2":            (-1.0, 1.0),
@@ -51,14 +56,24 @@ def _finite(label, *arrays):
 # Open-loop response
 # ---------------------------------------------------------------------------
 
-def response(freq, a0, p1_hz, p2_hz, fz_hz):
-    """a0 (1 + s/wz) / ((1 + s/p1)(1 + s/p2)), all frequencies in Hz."""
+def mirror_doublet(freq, fm_hz):
+    """(1 + s/2wm) / (1 + s/wm): half the signal passes the mirror's pole."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    return (a0 * (1 + s / (2 * np.pi * fz_hz))
+    return (1 + s / (4 * np.pi * fm_hz)) / (1 + s / (2 * np.pi * fm_hz))
+
+
+def response(freq, a0, p1_hz, p2_hz, fz_hz, fm_hz=None):
+    """a0 (1 + s/wz) / ((1 + s/p1)(1 + s/p2)), all frequencies in Hz, times
+    the mirror's doublet when fm_hz is given."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    gain = (a0 * (1 + s / (2 * np.pi * fz_hz))
             / ((1 + s / (2 * np.pi * p1_hz)) * (1 + s / (2 * np.pi * p2_hz))))
+    if fm_hz is not None:
+        gain = gain * mirror_doublet(freq, fm_hz)
+    return gain
 
 
-def fit_open_loop(freq, gain, f_low, f_high, strict=True) -> dict:
+def fit_open_loop(freq, gain, f_low, f_high, strict=True, fm_hz=None) -> dict:
     """Two poles and a zero fitted to a complex open-loop gain between f_low
     and f_high, by Sanathanan-Koerner iteration on the relative error.
 
@@ -67,7 +82,8 @@ def fit_open_loop(freq, gain, f_low, f_high, strict=True) -> dict:
     settle or when a pole is complex or unstable. With strict, it is also
     refused when the fitted response leaves the simulated one by more than
     FIT_ERROR_DB or FIT_ERROR_DEG anywhere in the band; otherwise
-    check_open_loop does that later.
+    check_open_loop does that later. With fm_hz, the mirror's doublet at
+    that pole is divided out before the fit and kept in the error.
     """
     freq = np.asarray(freq)
     gain = np.asarray(gain)
@@ -86,9 +102,10 @@ def fit_open_loop(freq, gain, f_low, f_high, strict=True) -> dict:
         raise FitError(f"open loop: only {np.count_nonzero(band)} points between "
                        f"{f_low:g} Hz and {f_high:g} Hz")
     f = freq[band]
-    h = gain[band]
-    if np.any(h == 0):
+    measured = gain[band]
+    if np.any(measured == 0):
         raise FitError("open loop: gain is zero at some frequency")
+    h = measured if fm_hz is None else measured / mirror_doublet(f, fm_hz)
 
     # H (1 + b1 s + b2 s^2) = a0 + a1 s, solved in s scaled to the band
     scale = 2 * np.pi * math.sqrt(f_low * f_high)
@@ -125,25 +142,61 @@ def fit_open_loop(freq, gain, f_low, f_high, strict=True) -> dict:
         "fz_hz": float(a0 / a1 * scale / (2 * np.pi)),
     }
     fit["gbw_hz"] = fit["a0"] * fit["p1_hz"]
+    if fm_hz is not None:
+        fit["fm_hz"] = float(fm_hz)
 
-    modelled = response(f, fit["a0"], fit["p1_hz"], fit["p2_hz"], fit["fz_hz"])
-    fit["error_db"] = float(np.max(np.abs(20 * np.log10(np.abs(modelled / h)))))
-    fit["error_deg"] = float(np.max(np.abs(np.degrees(np.angle(modelled / h)))))
+    modelled = response(f, fit["a0"], fit["p1_hz"], fit["p2_hz"], fit["fz_hz"], fm_hz)
+    fit["error_db"] = float(np.max(np.abs(20 * np.log10(np.abs(modelled / measured)))))
+    fit["error_deg"] = float(np.max(np.abs(np.degrees(np.angle(modelled / measured)))))
     fit["band_hz"] = (float(f_low), float(f_high))
     if strict:
         check_open_loop(fit)
     return fit
 
 
+def _error_share(fit: dict) -> float:
+    return max(fit["error_db"] / FIT_ERROR_DB, fit["error_deg"] / FIT_ERROR_DEG)
+
+
+def fit_open_loop_mirror(freq, gain, f_low, f_high) -> dict:
+    """fit_open_loop, not strict, with the mirror's pole taken from a scan
+    about the band's top; the candidate that leaves the response least wins."""
+    low, high = MIRROR_SCAN_SPAN
+    best = None
+    refusal = None
+    for fm_hz in np.geomspace(low * f_high, high * f_high, MIRROR_SCAN_POINTS):
+        try:
+            fit = fit_open_loop(freq, gain, f_low, f_high, strict=False, fm_hz=fm_hz)
+        except FitError as error:
+            refusal = refusal or error
+            continue
+        if best is None or _error_share(fit) < _error_share(best):
+            best = fit
+    if best is None:
+        raise FitError(f"{refusal} (at every mirror pole tried)")
+    return best
+
+
 def fit_open_loop_bands(freq, gain, f_low, f_highs) -> dict:
-    """fit_open_loop, not strict, over the first band of f_low to f_highs
-    whose fit is not refused; refused with every reason when none holds."""
+    """fit_open_loop_mirror over the bands of f_low to f_highs, in order.
+
+    The first fit that stays within FIT_ERROR_DB and FIT_ERROR_DEG is taken,
+    else the first that is not refused, so that check_open_loop can name its
+    error. Refused with every reason when no band gives a fit.
+    """
     refusals = []
+    fits = []
     for f_high in f_highs:
         try:
-            return fit_open_loop(freq, gain, f_low, f_high, strict=False)
+            fit = fit_open_loop_mirror(freq, gain, f_low, f_high)
         except FitError as error:
             refusals.append(f"band to {f_high:g} Hz: {error}")
+            continue
+        if _error_share(fit) <= 1:
+            return fit
+        fits.append(fit)
+    if fits:
+        return fits[0]
     raise FitError("; ".join(refusals) or "open loop: no band given")
 
 
@@ -341,6 +394,7 @@ def model_parameters(open_loop: dict, measured: dict, noise: dict, output: dict)
         "r2":            R2_OHM,
         "c2":            1 / (2 * np.pi * open_loop["p2_hz"] * R2_OHM),
         "fz":            open_loop["fz_hz"],
+        "fm":            open_loop["fm_hz"],
         "gout":          gout,
         "rout":          measured["rout"],
         "a2":            a2,
