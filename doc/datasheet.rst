@@ -175,9 +175,10 @@ vss, inp, inn and out, compiled by OpenVAF (``make model``) into
 build/model/zamlo_opamp.osdi, which ngspice loads with ``pre_osdi``. It can
 replace the subcircuit opamp in a system simulation and closes the loop with
 the kit's divider and the load as the transistors do. Its input stage is
-itail tanh(gm1 (vinp - vinn - vos) / itail) into a first pole (r1, c1),
-followed by a second transconductance gm2 into r2 and c2 with a feedforward
-zero fz. The output follows through gout, with the second- and third-order
+itail tanh(gm1 (vinp - vinn - vos) / itail) into a first pole (r1, c1).
+Half of that signal passes a pole at fm, for the mirror, which leaves a
+doublet with its zero at 2 fm. A second transconductance gm2 into r2 and c2
+with a feedforward zero fz follows. The output follows through gout, with the second- and third-order
 terms a2 and a3 of the follower into the rated load and the divider, softly
 limited between vol and voh, behind rout. The input noise is white noise
 en_white with flicker noise en_flicker_1k at 1 kHz falling as 1/f^af. The
@@ -186,8 +187,8 @@ divider's tap and sets about 8 % of the closed-loop bandwidth.
 
 The model bench (scripts/model_bench.py, the command bench model of
 signoff/zamlo.toml) fits every parameter at each locked corner from
-transistor runs on the extracted core: the open-loop response for the poles
-and the zero, a large step for the slew rate, a DC sweep of the follower for
+transistor runs on the extracted core: the open-loop response for the poles,
+the zero and the mirror's doublet, a large step for the slew rate, a DC sweep of the follower for
 the output terms, and .noise at 10 Hz, 1 kHz and 100 kHz less the divider's
 own noise, since the model's deck adds the kit's divider again. The
 following table gives every parameter at each corner, from ``make signoff``
