@@ -14,7 +14,7 @@ xdut vdd 0 inp out vcm zamlo
 .control
 noise v(out) vsrc dec 1 1k 1k 1
 print all > noise_groups.txt
-let vn_1k_nv = inoise_spectrum[0]*1e9
+let vn_1k_nv = mean(inoise_spectrum)*1e9
 echo "vn_1k_nv = $&vn_1k_nv"
 .endc
 .end
