@@ -471,9 +471,14 @@ it in this project.
        twin's clean values belong to the old sizes.
      - Moderate, CI red
      - cc_tenth's patch is written against the 42 um Cc, and the twin's
-       clean GBW and zero are measured again at tt on the resized core.
-       Each kept slip was rerun under the rule of R9 (table below).
-     - ``signoff run signoff/zamlo.toml`` on the resized core, faults item
+       clean GBW and zero are measured again at tt on the resized core
+       (84.6 MHz and 10.7 MHz). The model's fit refused the resized core
+       until it carried the mirror's doublet (Zamlo design failures,
+       section 11). Each kept slip was rerun under the rule of R9 (table
+       below).
+     - ``signoff run signoff/zamlo.toml`` on the resized core, faults item;
+       ``make model-twin`` under cc_tenth reads a GBW 9.5 times the clean
+       one, outside its window
    * - R27
      - A block script that draws its straps by hand would draw the start-up
        fault clean once the bias is drawn.
@@ -688,3 +693,37 @@ which the first circuit's THD recovered.
 
 Every current is unchanged, so power stays near 4.64 mW at tt, against the
 5.4 mW allowed to the stretch design.
+
+7.6 Budget against the runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizes of this section were drawn and extracted, and the following
+table sets the budget beside the runs on the extracted core. The grid
+figures are from ``make crossings VIEW=extracted`` at commit 981dbfe
+(doc/crossings.rst), the noise groups from ``make noise-groups`` at commit
+640a521 (doc/noise_groups.rst), and the fitted poles and zeros from the
+model bench at the fast corner at commit 50a33ee.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Figure
+     - Budget
+     - Run on the extracted core
+   * - Noise at 1 kHz, worst grid point
+     - 21.8 nV/rtHz
+     - 21.5 nV/rtHz at ss, bcs, 3.6 V, 85 C (pair 19.4, mirror 8.3,
+       divider 4.3, the rest below 0.3 each)
+   * - Mirror pole, fast
+     - 6.8 MHz
+     - 6.7 MHz (fm of the model fit)
+   * - Zero of Rz, fast
+     - 14.7 MHz
+     - 13.0 MHz (fz of the model fit)
+   * - Phase margin, worst grid point
+     - 78° at fast, 85 C
+     - 74.9° at sf, bcs, 3.0 V, 85 C
+   * - THD at 100 kHz, worst grid point
+     - -72.1 dBc
+     - -72.7 dBc at fs, wcs, 3.6 V, 85 C
