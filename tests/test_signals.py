@@ -6,7 +6,7 @@
 import numpy as np
 import pytest
 
-from zamlo.signals import gain_db, phase_deg, sine_fit, thd_dbc
+from zamlo.signals import gain_db, harmonic_ratios, phase_deg, sine_fit, thd_dbc
 
 FREQ        = 100e3
 AMPLITUDE   = 0.5
@@ -81,6 +81,44 @@ def test_record_just_short_of_whole_periods():
     time = uneven_time(periods=6)
     time = time * (1 - 1e-9)
     assert sine_fit(time, distorted(time), FREQ)["periods"] == 6
+
+
+# ---------------------------------------------------------------------------
+# Harmonic ratios
+# ---------------------------------------------------------------------------
+
+def test_ratios_give_level_and_phase_of_each_harmonic():
+    time = uneven_time()
+    ratios = harmonic_ratios(time, distorted(time), FREQ)
+    first = 0.3 - np.pi / 2
+    assert ratios[0] == 0 and ratios[1] == pytest.approx(1)
+    assert abs(ratios[2]) == pytest.approx(SECOND / AMPLITUDE, rel=1e-9)
+    assert ratios[2] / abs(ratios[2]) == pytest.approx(np.exp(1j * (-1.1 - 2 * first)),
+                                                       abs=1e-6)
+    assert 20 * np.log10(abs(ratios[3])) == pytest.approx(THIRD_DBC, abs=1e-6)
+
+
+def test_ratios_do_not_depend_on_the_record_start():
+    time = uneven_time()
+    early = harmonic_ratios(time, distorted(time), FREQ)
+    late = harmonic_ratios(time, distorted(time + 0.37 / FREQ), FREQ)
+    np.testing.assert_allclose(late, early, atol=1e-12)
+
+
+def test_ratios_of_two_records_subtract_to_the_part_added():
+    time = uneven_time()
+    angle = 2 * np.pi * FREQ * time
+    added = 1e-5 * np.cos(2 * angle + 0.8)
+    with_part = harmonic_ratios(time, distorted(time) + added, FREQ)
+    without_part = harmonic_ratios(time, distorted(time), FREQ)
+    expected = 1e-5 / AMPLITUDE * np.exp(1j * (0.8 - 2 * (0.3 - np.pi / 2)))
+    assert (with_part - without_part)[2] == pytest.approx(expected, rel=1e-6)
+
+
+def test_ratios_need_a_harmonic():
+    time = uneven_time()
+    with pytest.raises(ValueError, match="at least 2"):
+        harmonic_ratios(time, distorted(time), FREQ, harmonics=1)
 
 
 # ---------------------------------------------------------------------------

@@ -142,6 +142,26 @@ def thd_dbc(t, y, freq, harmonics=5, periods=None) -> float:
     return float(10 * np.log10(distortion / fundamental**2))
 
 
+def harmonic_ratios(t, y, freq, harmonics=5, periods=None) -> np.ndarray:
+    """Each harmonic over the fundamental as a complex ratio, index k for harmonic k.
+
+    Harmonic k's phase is taken against k times the fundamental's, so a ratio
+    does not depend on where the record starts, and the ratios of two records
+    of one circuit can be subtracted to give the part one change made.
+    Index 0 is unused and zero.
+    """
+    if int(harmonics) != harmonics or harmonics < 2:
+        raise ValueError(f"harmonic ratios need harmonics of at least 2, not {harmonics}")
+    fit = sine_fit(t, y, freq, harmonics, periods)
+    if fit["amp"][1] == 0:
+        raise ValueError("record has no fundamental")
+    orders = np.arange(harmonics + 1)
+    ratios = (fit["amp"] / fit["amp"][1]
+              * np.exp(1j * (fit["phase"] - orders * fit["phase"][1])))
+    ratios[0] = 0
+    return ratios
+
+
 def _fundamentals(t, x, y, freq, periods, harmonics):
     if int(harmonics) != harmonics or harmonics < 1:
         raise ValueError(f"harmonics must be a whole number of at least 1, not {harmonics}")
