@@ -128,3 +128,42 @@ def test_every_run_spans_whole_periods_at_its_step():
         step, stop = float(words[1]), float(words[2])
         assert stop == pytest.approx(7e-3)
         assert step == pytest.approx(1e-3 / variant.steps)
+
+
+# ---------------------------------------------------------------------------
+# Sections carried over
+# ---------------------------------------------------------------------------
+
+EARLIER = """Model-only records
+==================
+
+Intro.
+
+1 Noise spectrum, 1 Hz to 10 MHz
+--------------------------------
+
+Made by ``make model-noise`` on a day at commit abc1234.
+
+=====  =====
+Freq   tt
+=====  =====
+1 Hz   1154
+=====  =====
+
+2 THD at 1 kHz
+--------------
+
+This record has not been run. It is made by ``make model-thd1k``.
+"""
+
+
+def test_a_section_not_run_is_carried_over(tmp_path, monkeypatch):
+    import model_records
+    doc = tmp_path / "model_records.rst"
+    doc.write_text(EARLIER)
+    monkeypatch.setattr(model_records, "DOC", doc)
+    body = model_records._earlier_section("1 Noise spectrum, 1 Hz to 10 MHz")
+    assert body[0] == "Made by ``make model-noise`` on a day at commit abc1234."
+    assert body[-2:] == ["=====  =====", ""]
+    assert not any("THD" in line for line in body)
+    assert model_records._earlier_section("2 THD at 1 kHz") == []
