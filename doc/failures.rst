@@ -157,7 +157,7 @@ above 0 deg at the crossing as undecided (scripts/zamlo/loop.py,
 tests/test_loop.py), so the row fails.
 
 11 Model fit refused on the resized core
----------------------------------------
+----------------------------------------
 
 On the resized core the model bench's open-loop fit of two poles and a zero
 refused every band at tt, fast and skew (a negative DC gain, a fit that did
