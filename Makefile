@@ -14,7 +14,8 @@ XSCHEM  := $(LEAVES:%=build/xschem/%.spice)
 CELLS   := $(addprefix build/cells/,bias.spice core.spice follower.spice divider.spice)
 
 .PHONY: all cells schematics layout layout-png model model-twin model-noise model-thd1k gmid \
-        crossings mismatch plots noise-groups follower-whatif test signoff tt check pending clean
+        crossings mismatch offset-fingers plots noise-groups follower-whatif test signoff tt check pending \
+        clean
 .SECONDARY:
 
 all: cells
@@ -142,6 +143,11 @@ crossings: cells $(if $(filter extracted,$(VIEW)),layout)
 
 mismatch: cells $(if $(filter extracted,$(VIEW)),layout)
 	$(PYTHON) scripts/crossings.py mismatch --view $(VIEW)
+
+# offset sigma at skew on the schematic, on a copy with every pair and
+# mirror finger an instance of its own, and on the extracted core
+offset-fingers: cells layout
+	$(PYTHON) scripts/offset_fingers.py --jobs 2
 
 pending:
 	@echo "== signoff/pending"
