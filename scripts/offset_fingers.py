@@ -53,7 +53,7 @@ CORE_CELLS   = {"core", "stage1", "stage2"}
 SEED         = re.compile(r"^\.option seed=(\d+)\s*$", re.M)
 
 
-@dataclass
+@dataclass(frozen=True)
 class Census:
     """Instances and fingers of the pair and the mirror in one run's core."""
     pair: int

@@ -164,3 +164,36 @@ def test_views_must_split_as_named():
 def test_removed_variance():
     shift = offset_fingers.Shift("pair", "XMA1", 2e-6, 3e-9, 8, 26, 0.05)
     assert shift.removed == pytest.approx(8 * 0.05**2 * 25 / 26)
+
+
+def write_samples(folder, core, seeds):
+    for sample, seed in enumerate(seeds, 1):
+        run = folder / "spec" / "offset" / f"skew_sample_{sample}"
+        run.mkdir(parents=True)
+        run.joinpath("run.sp").write_text(
+            "* run at sf\n"
+            ".lib /pdk/models/cornerMOShv.lib mos_sf_mismatch\n"
+            ".lib /pdk/models/cornerRES.lib res_bcs_mismatch\n"
+            ".lib /pdk/models/cornerCAP.lib cap_bcs_mismatch\n"
+            f".option seed={seed} \n.temp 85\n.param vdd=3.6\n.end\n")
+        run.joinpath("cells.spice").write_text(core)
+
+
+def test_folder_check_reads_seeds_and_census(tmp_path):
+    corner = dict(CORNER, cap="bcs")
+    write_samples(tmp_path, split(CORE)[0], [1, 2, 3])
+    found, seeds = offset_fingers.check_folder(tmp_path, "fingers", corner, 3)
+    assert (found.pair, found.mirror) == (104, 4)
+    assert seeds == (1, 3)
+
+
+def test_folder_check_refuses_a_repeated_seed(tmp_path):
+    write_samples(tmp_path, CORE, [1, 1])
+    with pytest.raises(offset_fingers.RunError, match="seed"):
+        offset_fingers.check_folder(tmp_path, "schematic", dict(CORNER, cap="bcs"), 2)
+
+
+def test_folder_check_refuses_a_schematic_for_the_extraction(tmp_path):
+    write_samples(tmp_path, CORE, [1])
+    with pytest.raises(offset_fingers.RunError, match="not the extraction"):
+        offset_fingers.check_folder(tmp_path, "extracted", dict(CORNER, cap="bcs"), 1)
