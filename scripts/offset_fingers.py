@@ -394,8 +394,12 @@ def render(results: dict, corner: dict, kit: dict, units: dict, base: float, shi
     verdict = (f"The extracted core reads {extracted.sigma:.3f} mV and the split schematic "
                f"{fingers.sigma:.3f} mV, {abs(gap):.3f} mV apart, which is {abs(gap) / spread:.1f} times "
                f"the standard error of the difference ({spread:.3f} mV). ")
-    verdict += ("The two agree within the sampling error." if agree else
-                "The two differ by more than twice that error.")
+    if abs(gap) <= spread:
+        verdict += "The two agree within the sampling error."
+    elif agree:
+        verdict += "The gap lies within twice that error, so the sampling can account for it, though only just."
+    else:
+        verdict += "The two differ by more than twice that error."
     if "every" in results:
         verdict += (f" With every finger of the core split (tail and second stage too), the schematic "
                     f"reads {results['every'].sigma:.3f} mV.")
@@ -408,13 +412,15 @@ def render(results: dict, corner: dict, kit: dict, units: dict, base: float, shi
     figure = (f"The drawn core is the extracted view, and its {extracted.sigma:.3f} mV at {corner['name']} "
               "is the offset figure that it supports. ")
     if agree and "fingers" in expected:
-        support = figure + ("The split schematic accounts for it, so the extracted core's lower sigma comes "
-                            "from its fingers drawing their mismatch one by one, and within the model from "
+        support = figure + ("Within the sampling error the split schematic accounts for it, so the extracted "
+                            "core's lower sigma comes from its fingers drawing their mismatch one by one, and "
+                            "within the model from "
                             "the length draw that a multi-finger instance shares among its fingers. The "
                             f"schematic's {schematic.sigma:.3f} mV is an upper figure.")
     elif agree:
-        support = figure + ("The split schematic accounts for it, so the extracted core's lower sigma comes "
-                            "from its fingers drawing their mismatch one by one. The length parts alone do "
+        support = figure + ("Within the sampling error the split schematic accounts for it, so the extracted "
+                            "core's lower sigma comes from its fingers drawing their mismatch one by one. The "
+                            "length parts alone do "
                             "not account for the whole of the split's effect at this sample count.")
     else:
         support = figure + ("The split of the pair and the mirror does not account for all of the difference "

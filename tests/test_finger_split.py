@@ -133,7 +133,7 @@ KIT = {f"sg13g2_hv_{kind}_{part}_mm": value for kind in ("nmos", "pmos")
 CORNER = {"name": "skew", "process": "sf", "res": "bcs", "vdd": 3.6, "temp": 85}
 
 
-@pytest.mark.parametrize("extracted, word", [(0.17, "agree"), (0.10, "differ")])
+@pytest.mark.parametrize("extracted, word", [(0.17, "The two agree"), (0.145, "The gap lies"), (0.10, "The two differ")])
 def test_record_parses_and_judges(extracted, word):
     import docutils.core
     import io
@@ -148,7 +148,7 @@ def test_record_parses_and_judges(extracted, word):
               offset_fingers.Shift("mirror", "XMC1", 16e-6, 3e-9, 2, 2, 0.010)]
     text = offset_fingers.render(results, CORNER, KIT, units, -0.045, shifts, "2026-12-26 10:00 UTC",
                                  "abc1234", 100)
-    assert f"The two {word}" in text.replace("\n", " ")
+    assert word in text.replace("\n", " ")
     warnings = io.StringIO()
     docutils.core.publish_doctree(text, settings_overrides={"warning_stream": warnings, "report_level": 2})
     assert warnings.getvalue() == ""
