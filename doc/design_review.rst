@@ -429,15 +429,29 @@ it in this project.
        from a long transient of the transistors, so the model lacks a
        mechanism of the transistors at low frequency.
      - Moderate, a model-only record is optimistic
-     - RESULT_R21
+     - The record gives the transistors' own THD at 1 kHz at tt from a
+       long transient: -105.3 dBc (HD2 -105.9 dBc, HD3 -114.2 dBc) against
+       the model's -113.9 dBc. Reruns with the divider, the follower or
+       both made ideal, and with the channel turned inverting, put most of
+       HD2 in the core: its response to the input's common mode
+       (-116.2 dBc) and the curvature from the pair to o2 (-114.6 dBc).
+       The model holds neither, and the difference is stated beside the
+       record rather than modelled.
      - ``make model-thd1k``, which records the transistors' own THD at
        1 kHz at tt beside the model's (doc/model_records.rst)
    * - R22
      - The datasheet put the extracted core's lower offset sigma down to
        fingers sharing one draw without a run that separated it.
      - Minor, a datasheet explanation
-     - RESULT_R22
-     - RUN_R22
+     - Separated on the resized core at skew with 100 samples: 0.218 mV on
+       the schematic, 0.189 mV with every pair and mirror finger an
+       instance of its own, 0.155 mV on the extracted core. The kit's model
+       draws each instance's length once with a 3 nm sigma that does not
+       scale with area, so all fingers of one unit share that draw. The
+       drawn core supports 0.155 mV. The split copy and the extracted core
+       differ by 1.95 standard errors, which sampling can just explain.
+     - ``make offset-fingers`` at commit e24d442 (doc/offset_fingers.rst),
+       seeds 1 to 100 in each view
    * - R23
      - The measurement package imported a post script for the THD
        settings.
