@@ -50,14 +50,21 @@ schematics:
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
+# The kit's PCell library writes each preprocessed module to the temporary
+# folder under a fixed name and deletes it after loading, so two layout runs
+# at once (sign-off's fault copies) delete each other's files. Each copy of
+# the project gets a temporary folder of its own.
+LAYOUT_TMP := $(CURDIR)/build/tmp/layout
+LAYOUT_RUN  = mkdir -p $(LAYOUT_TMP) && TMPDIR=$(LAYOUT_TMP) $(LAYOUT_PYTHON)
+
 layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py build/xschem/stage1.spice build/xschem/stage2.spice
 	@mkdir -p $(@D)
-	$(LAYOUT_PYTHON) layout/core.py --out $@
+	$(LAYOUT_RUN) layout/core.py --out $@
 
 layout-png: build/gds/core.gds
-	$(LAYOUT_PYTHON) layout/png.py build/gds/core.gds doc/core_layout.png
+	$(LAYOUT_RUN) layout/png.py build/gds/core.gds doc/core_layout.png
 
 # ---------------------------------------------------------------------------
 # Behavioural model

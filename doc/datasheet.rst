@@ -14,8 +14,9 @@ output, the divider's return (ref) and the load's return idle at 0.9 V.
 The op-amp is the classic two-stage CMOS op-amp with a source-follower
 buffer, carried from its 1 um original to SG13G2. A PMOS pair in moderate
 inversion, sized for low 1/f noise, drives an NMOS mirror. An NMOS
-common-source stage with a PMOS load follows, compensated by a 5 pF cap_cmim
-in series with a rppd nulling resistor. An NMOS follower with its bulk at
+common-source stage with a PMOS load follows, compensated by a 2.65 pF
+cap_cmim in series with a rppd nulling resistor at 1.16 times the bias
+resistor. An NMOS follower with its bulk at
 ground drives the output. Ten matched 1 kOhm rsil units close the loop with
 a feedback factor of 0.1. A constant-gm beta multiplier, whose resistor is
 the same rppd as the nulling resistor, biases every stage, so the zero tracks
@@ -221,22 +222,35 @@ en_flicker_1k    nV/rtHz    25.48      21.78      28.47      29.14      flicker 
 af                          1.104      1.105      1.106      1.106      flicker exponent, noise power as 1/f^af
 ===============  =========  =========  =========  =========  =========  ============================================
 
-At slow, the second pole and the zero lie above the fit band, which ends at
-five times the loop crossing (about 17 MHz there), so only their combined
-effect is well fitted at that corner. A designer who moves the model to
-another corner must refit it with the model bench.
+At every corner the fit over five loop crossings does not stay within 1 dB
+and 6 deg of the response, so the band ends at three crossings (21 MHz to 26 MHz),
+where the fit stays within 0.33 dB and 1.8 deg. The second pole (about
+35 MHz) lies above that band, so it is the pole that best continues the
+response rather than one read inside the band. A designer who moves the
+model to another corner must refit it with the model bench.
 
 The following records run on the model alone, outside CI, and are kept in
-doc/model_records.rst with the run that made them (``make model-noise`` and
-``make model-thd1k`` on 2026-12-25 at commit 14f24cf). The model's input
-noise from 1 Hz to 10 MHz at tt reads 1154 nV/rtHz at 1 Hz, 26.2 nV/rtHz at
-1 kHz and 6.33 nV/rtHz at 10 MHz. The transistors' own curve (``make plots``,
-section 9) reads 1175 nV/rtHz at 1 Hz and rises above 1 MHz to 7.28 nV/rtHz
-at 10 MHz, which the model's white level does not follow. The model's THD at 1 kHz for 1 Vpp into
-the rated load is -108.4 dBc at tt and -107.7 dBc at worst (slow). It is
-recorded because the model's THD at 100 kHz lies within 0.8 dB of the
-transistors' at every corner, inside the 3 dB that the record asks for. No
-transistor run of THD at 1 kHz was made.
+doc/model_records.rst with the run that made them (``make model-noise`` at
+commit e4dc1f2 and ``make model-thd1k`` at commit 288d4f9, both on
+2026-12-25). The model's input noise from 1 Hz to 10 MHz at tt reads
+857.6 nV/rtHz at 1 Hz, 18.1 nV/rtHz at 1 kHz and 5.98 nV/rtHz at 10 MHz. The
+transistors' own curve (``make plots``, section 9) reads 864 nV/rtHz at
+1 Hz and rises above 1 MHz to 13.0 nV/rtHz at 10 MHz, which the model's
+white level does not follow.
+
+The model's THD at 1 kHz for 1 Vpp into the rated load is -113.9 dBc at tt
+and -112.6 dBc at worst (skew), recorded because its THD at 100 kHz lies
+within 1.1 dB of the transistors' at every corner. The transistors' own THD
+at 1 kHz at tt, from a transient of 7 periods at a 500 ns step and again at
+250 ns, is -105.3 dBc (HD2 -105.9 dBc, HD3 -114.2 dBc), so the model reads
+about 8.6 dB low there. The same record repeats the run with the divider,
+the follower or both made ideal and with the channel turned inverting. Most
+of the HD2 comes from the core itself, from its response to the input's
+common mode (-116.2 dBc) and the curvature of the gain from the pair to o2
+(-114.6 dBc). The model has neither term, while the parts that it holds
+(the follower and the kit's divider) add to -113.8 dBc. A designer who uses
+the model for distortion below about 10 kHz should allow for that
+difference.
 
 7 Layout
 --------
@@ -283,30 +297,35 @@ following table gives what was changed for SG13G2 and why.
 =====================  ================================  ==========================================
 Part                   Textbook                          Zamlo
 =====================  ================================  ==========================================
-Lengths                1.6 um everywhere                 Pair 2 um, mirror 8 um, tail, M6 and M7
+Lengths                1.6 um everywhere                 Pair 2 um, mirror 16 um, tail, M6 and M7
                                                          1 um, follower 0.6 um. The pair and
                                                          mirror are long for low 1/f noise and
                                                          matching; the follower is short to keep
                                                          its threshold low for the top of the
                                                          swing.
-Pair                   strong inversion                  Moderate inversion (gm/ID about 10,
-                                                         0.2 uA/um, 720 um a side as four
+Pair                   strong inversion                  Moderate inversion (gm/ID about 11,
+                                                         0.15 uA/um, 1040 um a side as four
                                                          common-centroid units), so gm1 is high
                                                          for the white noise at the current of
-                                                         the budget, with 1440 um2 of gate a side
+                                                         the budget, with 2080 um2 of gate a side
                                                          for the 1/f noise.
-Mirror                 --                                Strong inversion, so gm3/gm1 stays near
-                                                         0.3 and the mirror's noise is a small
-                                                         part of the input's.
+Mirror                 --                                Strong inversion at 16 um, with W/L kept
+                                                         at 3.75 so that its Vgs holds and the
+                                                         pair keeps its Vsd. Its 1/f noise falls
+                                                         as 1/L^2 to 8.3 nV/rtHz at the worst
+                                                         grid point.
 Second stage and       sized for gain                    Load and sink at 1 uA/um and 2 uA/um,
 follower                                                 so their saturation voltages leave
                                                          headroom at both ends of a 1 Vpp swing.
-Compensation           Miller capacitor alone            Cc (5 pF cap_cmim) in series with Rz
-                                                         (1.63 kOhm rppd), above 1/gm7
-                                                         (0.75 kOhm), so the zero lies in the
-                                                         left half plane. The bias resistor is
-                                                         the same rppd, so gm7 follows 1/R and
-                                                         the zero keeps its place over corners.
+Compensation           Miller capacitor alone            Cc (2.65 pF cap_cmim) in series with Rz
+                                                         (5.8 kOhm rppd at tt, 1.16 times the
+                                                         bias resistor), well above 1/gm7, so
+                                                         the zero lies in the left half plane
+                                                         near 1.2 times the crossover and takes
+                                                         back the lag of the mirror's doublet.
+                                                         The bias resistor is the same rppd, so
+                                                         gm7 follows 1/R and the zero keeps its
+                                                         place over corners.
 Pair bulk              at the pair's source              At vdd. The body effect raises Vsg, so
                                                          the pair keeps its Vsd at the input's
                                                          low peak at sf, bcs passives, 3.6 V and
@@ -358,7 +377,7 @@ row unmet.
 
 The following curves are drawn by ``make plots`` (scripts/plots.py) at tt
 (3.3 V, 27 C) on the extracted core, from ``signoff sim sweeps/plots.toml``
-on 2026-12-25 at commit 92cf659. Each curve's footer names its run. The
+on 2026-12-25 at commit e4dc1f2. Each curve's footer names its run. The
 noise curve adds the model's spectrum from the record of ``make
 model-noise``.
 

@@ -422,8 +422,8 @@ it in this project.
      - The step bench drives 1 ns edges with a 0.5 ns ceiling on the time
        step over a 3 us record (Zamlo design failures, section 10). The
        slip is kept as the planted fault rz_long.
-     - step_overshoot at every locked corner; the faults rz_long (fails
-       step_overshoot) and rz_long_margin (fails phase_margin)
+     - step_overshoot at every locked corner; the fault rz_long (fails
+       step_overshoot)
    * - R21
      - The model's THD at 1 kHz read -108.4 dBc at tt against -102.5 dBc
        from a long transient of the transistors, so the model lacks a
@@ -517,8 +517,11 @@ it in this project.
      - scripts/zamlo/loop.py refuses a phase above 0° at the crossing as
        undecided, so the loop bench prints no figure and the row fails.
      - tests/test_loop.py (an unstable pole pair that reads about +85° at
-       the crossing must be refused); the fault rz_long_margin, which
-       fails phase_margin at every locked corner as undecided
+       the crossing must be refused); the own check rz_long_undecided,
+       which finds the loop bench's refusal at tt on the faulted copy. The
+       fault rz_long_margin stands in signoff/pending, because sign-off
+       counts a row with no value as no catch (Zamlo design failures,
+       section 13).
 
 The stage2 slips below were rerun on the resized, extracted core, each by
 ``make cells layout`` and ``signoff sim signoff/zamlo.toml loop step`` at every

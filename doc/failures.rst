@@ -171,3 +171,28 @@ pair's signal that passes the mirror), and the fit divides the doublet out
 for each of 161 candidate poles about the band's top and keeps the one that
 leaves the response least. The model bench at the four locked corners on
 the extracted core then read a bandwidth error of 2.87 % to 3.80 %.
+
+12 Fault builds lost to the kit's temporary files
+-------------------------------------------------
+
+The first full sign-off of the resized core failed its faults item. The
+builds of cc_tenth and rz_long stopped in layout/core.py, because the kit's
+PCell library could not find its own via_stack_code.py. The library writes
+each preprocessed PCell module to the temporary folder under a fixed name,
+loads it and deletes it, and sign-off builds its fault copies at the same
+time, so one copy deleted a file that another was loading. The Makefile now
+gives every layout run a temporary folder inside its own copy of the
+project (build/tmp/layout).
+
+13 Phase margin fault not counted as a catch
+--------------------------------------------
+
+In the same run the fault rz_long_margin (Rz at ten times its length,
+planted to fail phase_margin) was not counted as caught. The loop bench
+refuses the ringing loop's phase at the crossing (+107.9 deg at tt) as
+undecided at every corner, so the row has no value, and sign-off counts a
+row with no value as no catch, only a value that fails its limit. The fault
+stays in signoff/zamlo.toml and stands in signoff/pending with a reason
+that starts with 'tool:'. The slip is still caught twice: rz_long fails
+step_overshoot, and the own check rz_long_undecided runs the loop bench at
+tt on the faulted copy and looks for its refusal.

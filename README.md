@@ -2,7 +2,7 @@
 
 Zamlo is a low-noise, non-inverting gain-of-10 amplifier channel for the analog front end of a sensor interface chip, in IHP SG13G2 with sg13_hv devices. It lifts a single-ended sensor signal before the chip's converter, runs from 3.0 V to 3.6 V and from -40 C to 85 C, and drives 10 kOhm in parallel with 5 pF. The input, the output, the divider's return and the load's return sit at 0.9 V (vcm), which the bench supplies.
 
-The op-amp is the classic two-stage CMOS op-amp with a source-follower buffer, carried from its 1 um original to SG13G2. A PMOS pair in moderate inversion, sized for low 1/f noise, drives an NMOS mirror. An NMOS common-source stage with a PMOS load follows, compensated by a 5 pF cap_cmim in series with a rppd nulling resistor. An NMOS follower with its bulk at ground drives the output. Ten matched 1 kOhm rsil units close the loop with a feedback factor of 0.1, and a constant-gm beta multiplier in the same rppd as the nulling resistor biases every stage, so the zero tracks 1/gm of the second stage.
+The op-amp is the classic two-stage CMOS op-amp with a source-follower buffer, carried from its 1 um original to SG13G2. A PMOS pair in moderate inversion, sized for low 1/f noise, drives an NMOS mirror. An NMOS common-source stage with a PMOS load follows, compensated by a 2.65 pF cap_cmim in series with a rppd nulling resistor at 1.16 times the bias resistor. An NMOS follower with its bulk at ground drives the output. Ten matched 1 kOhm rsil units close the loop with a feedback factor of 0.1, and a constant-gm beta multiplier in the same rppd as the nulling resistor biases every stage, so the zero tracks 1/gm of the second stage.
 
 ## 1 Block diagram
 
@@ -77,20 +77,24 @@ signoff/core.toml ended SIGNOFF PASS in the same run: drc clean on the kit's who
 
 ### 2.2 Crossing grid and mismatch
 
-Beyond the locked corners, the rows are run on a grid of every process corner (tt, ss, ff, sf, fs), both passive corners, both supply ends and both temperature ends (21 corners, 42 points), and mismatch of 30 fixed-seed samples at every locked corner. doc/crossings.rst holds every point, failures too, with the commit and date of each run. The following table gives the worst figure of each row over the grid, from `make crossings` and `make crossings VIEW=extracted` on 2026-12-25 at commit 5efa53f. Every binding row held at every point in both views.
+Beyond the locked corners, the rows are run on a grid of every process corner (tt, ss, ff, sf, fs), both passive corners, both supply ends and both temperature ends (21 corners, 42 points), and mismatch of 30 fixed-seed samples at every locked corner. doc/crossings.rst holds every point, failures too, with the commit and date of each run. The following table gives the worst figure of each row over the grid, from `make crossings` and `make crossings VIEW=extracted` on 2026-12-25 at commit 981dbfe, which holds the circuit of this release. Every row, the two stretch rows too, held at every point in both views.
 
 | Row | Limit | Worst, schematic | Worst, extracted core | Where (extracted) |
 |---|---|---|---|---|
 | gain_1k (dB) | 19.9 to 20.1 | 19.998 | 19.998 | ss, bcs, 3.0 V, 85 C |
-| phase_margin (deg) | at least 55 | 80.56 | 80.44 | sf, bcs, 3.0 V, 85 C |
-| step_overshoot (%) | at most 15 | 0 | 0 | all |
-| noise_100k (nV/rtHz) | at most 10 | 8.05 | 8.01 | ss, wcs, 3.0 V, 85 C |
-| noise_1k (nV/rtHz) | at most 40 | 31.27 | 31.26 | ss, bcs, 3.6 V, 85 C |
-| thd (dBc) | at most -60 | -66.10 | -66.07 | fs, wcs, 3.6 V, 85 C |
+| phase_margin (deg) | at least 55 | 73.79 | 74.92 | sf, bcs, 3.0 V, 85 C |
+| step_overshoot (%) | at most 15 | 2.13 | 2.84 | ff, bcs, 3.0 V, 85 C |
+| noise_100k (nV/rtHz) | at most 10 | 7.46 | 7.43 | ss, wcs, 3.0 V, 85 C |
+| noise_1k (nV/rtHz) | at most 40 | 21.55 | 21.54 | ss, bcs, 3.6 V, 85 C |
+| noise_1k_stretch (nV/rtHz) | at most 25 | 21.55 | 21.54 | ss, bcs, 3.6 V, 85 C |
+| thd (dBc) | at most -60 | -72.75 | -72.71 | fs, wcs, 3.6 V, 85 C |
+| thd_stretch (dBc) | at most -70 | -72.75 | -72.71 | fs, wcs, 3.6 V, 85 C |
 | startup (us) | at most 20 | 8.56 | 8.59 | ff, wcs, 3.6 V, -40 C |
-| function (dB) | 19.9 to 20.1 | 19.998 | 19.998 | tt, bcs, 3.0 V, 85 C |
+| function (dB) | 19.9 to 20.1 | 19.998 | 19.998 | ss, bcs, 3.0 V, 85 C |
 
-The stretch rows miss at part of the grid in both views (noise_1k_stretch at 21 of 42 points, thd_stretch at 29 of 42). The mismatch runs (`make mismatch`, with and without `VIEW=extracted`) gave an offset sigma of 0.307, 0.284, 0.332 and 0.331 mV on the schematic and 0.214, 0.212, 0.215 and 0.212 mV on the extracted core at tt, slow, fast and skew (limit at most 2 mV), and a closed-loop gain within its limits in every sample (worst 19.984 dB on the extracted core, fast). The extracted netlist holds each finger as a device of its own, and each draws its own mismatch, while the fingers of one schematic instance share one draw. That is the likely cause of the lower sigma on the extracted core; no run has separated it.
+At the worst point of the 1 kHz noise, one .noise run with every device's contribution gives the pair 19.4 nV/rtHz, the mirror 8.3 nV/rtHz and the divider 4.3 nV/rtHz, with every other group below 0.3 nV/rtHz (`make noise-groups` at commit 640a521 on the extracted core, doc/noise_groups.rst).
+
+The mismatch runs (`make mismatch`, with and without `VIEW=extracted`, at commit 981dbfe) gave an offset sigma of 0.221, 0.201, 0.244 and 0.245 mV on the schematic and 0.144, 0.143, 0.144 and 0.144 mV on the extracted core at tt, slow, fast and skew (limit at most 2 mV), and a closed-loop gain within its limits in every sample (worst 20.023 dB on the extracted core, slow). A run of 100 fixed-seed samples at skew separates the cause (`make offset-fingers` at commit e24d442, doc/offset_fingers.rst). It reads 0.218 mV on the schematic, 0.189 mV on a copy of the schematic with every finger of the pair and the mirror an instance of its own, and 0.155 mV on the extracted core. The kit's model draws each instance's length once with a 3 nm sigma that does not scale with area, so the 26 fingers of a pair unit share one length draw on the schematic, while the extracted core draws each finger's own. The drawn core supports 0.155 mV, and the schematic's figure is an upper bound.
 
 ### 2.3 Follower bulk
 
@@ -108,7 +112,7 @@ The gain at 1 kHz moves by at most 0.0003 dB.
 
 ### 2.4 Curves
 
-The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` at tt on the extracted core, on 2026-12-25 at commit 92cf659, and each names its run. The loop and THD curves come from the sign-off decks themselves, and the noise curve adds the model's spectrum from `make model-noise`.
+The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` at tt on the extracted core, on 2026-12-25 at commit e4dc1f2, and each names its run. The loop and THD curves come from the sign-off decks themselves, and the noise curve adds the model's spectrum from `make model-noise`.
 
 ![Closed-loop response](doc/plots/closedloop.png)
 ![Loop gain](doc/plots/loop.png)
