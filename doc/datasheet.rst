@@ -343,7 +343,7 @@ Bias                   external                          Constant-gm beta multip
 
 The grounded follower bulk was weighed against the textbook's bulk at the
 source by ``make follower-whatif`` (scripts/follower_whatif.py) on
-2026-12-25 at commit 962a423, on the schematic of every cell at the four
+2026-12-25 at commit 2f2cfab, on the schematic of every cell at the four
 locked corners and at -40 C, 27 C and 85 C. The variant with the bulk at
 its source can be simulated but not built, and leaves out the isolated
 well's junction. doc/follower_whatif.rst holds every point. The following
@@ -358,19 +358,19 @@ o2 level for out at 1.4 V, slow, 85 C           2.617 V         2.320 V         
 out with o2 at vdd, skew, 85 C                  2.202 V         2.601 V           311 to 399 mV lower
                                                                                   ceiling
 Follower gain at idle, tt, 27 C                 0.802           0.940             1.29 to 1.46 dB
-Closed-loop bandwidth, tt, 27 C                 4.34 MHz        5.22 MHz          16 to 18 % lower
+Closed-loop bandwidth, tt, 27 C                 9.58 MHz        11.19 MHz         12 to 13 % lower
                                                                                   crossover
-Phase margin, tt, 27 C                          83.6 deg        82.2 deg          1.0 to 1.9 deg more
+Phase margin, tt, 27 C                          80.8 deg        80.2 deg          0.2 to 0.9 deg more
                                                                                   margin
-THD, 1 Vpp at 100 kHz, tt, 27 C                 -69.0 dBc       -76.8 dBc         6.3 to 8.2 dB
-Closed-loop gain at 1 kHz                       19.9985 dB      19.9987 dB        at most 0.0003 dB
+THD, 1 Vpp at 100 kHz, tt, 27 C                 -75.7 dBc       -83.3 dBc         6.0 to 7.9 dB
+Closed-loop gain at 1 kHz                       19.9989 dB      19.9991 dB        at most 0.0002 dB
 ==============================================  ==============  ================  ======================
 
 As built, o2 stays at least 0.383 V below vdd at the top of the swing (slow,
-85 C), so the second stage's load keeps its headroom. With the bulk at its
-source, THD would meet its stretch value of -70 dBc at every point of this
-run (at worst -75.2 dBc), so the grounded bulk is what leaves that stretch
-row unmet.
+85 C), so the second stage's load keeps its headroom. As built, THD meets
+its stretch value of -70 dBc at every point of this run (at worst
+-73.7 dBc, slow, 85 C), and with the bulk at its source it would read
+-81.6 dBc at worst.
 
 9 Typical curves
 ----------------
