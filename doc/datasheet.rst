@@ -96,15 +96,15 @@ bcs) and supply (3.0 V, 3.6 V) at both temperature ends.
 5 Electrical characteristics
 ----------------------------
 
-Every binding row of the specification holds at the four locked corners, and
-every binding row that the crossing grid runs holds at all of its 42 points.
-The figures of the
-following table come from two kinds of run. The locked corners are from
-``make signoff`` (``signoff run signoff/zamlo.toml``) on 2026-12-25 at commit
-e735165, and the grid from ``make crossings VIEW=extracted`` and ``make
-mismatch VIEW=extracted`` on 2026-12-25 at commit 5efa53f, which holds the
-same circuit. Every transistor figure is from the extracted core with the
-bias, follower and divider from their schematics (view "extracted"), and the
+Every row of the specification, the two stretch rows too, holds at the four
+locked corners, and every row that the crossing grid runs holds at all of
+its 42 points. The figures of the following table come from two kinds of
+run. The locked corners are from ``.ci/run`` (``make check``, which runs
+``signoff run signoff/zamlo.toml``) on 2026-12-25 at commit eefffa0, and the
+grid from ``make crossings VIEW=extracted`` and ``make mismatch
+VIEW=extracted`` on 2026-12-25 at commit 981dbfe, which holds the same
+circuit. Every transistor figure is from the extracted core with the bias,
+follower and divider from their schematics (view "extracted"), and the
 model row compares the Verilog-A model with those transistors (view
 "model"). Typical is the tt corner at 3.3 V, at 27 C or, for a row that runs
 at both ends of the temperature range, at -40 C and 85 C. The grid has no
@@ -114,39 +114,67 @@ four locked corners.
 ========================  ============  =======  ===============  ===================  ======================  =========
 Row                       Limit         Unit     Typical (tt)     Worst, locked        Worst, grid             View
 ========================  ============  =======  ===============  ===================  ======================  =========
-Gain at 1 kHz             19.9 to 20.1  dB       19.998           19.998 (fast)        19.998 (ss, bcs,        extracted
+Gain at 1 kHz             19.9 to 20.1  dB       19.999           19.999 (skew)        19.998 (ss, bcs,        extracted
                                                                                        3.0 V, 85 C)
-Phase margin, feedback    at least 55   deg      84.7 / 82.2      80.6 (skew, 85 C)    80.4 (sf, bcs, 3.0 V,   extracted
+Phase margin, feedback    at least 55   deg      84.1 / 78.2      75.5 (skew, 85 C)    74.9 (sf, bcs, 3.0 V,   extracted
 factor 0.1                                                                             85 C)
-Overshoot, 200 mV step    at most 15    %        0                0 (every corner)     0 (every point)         extracted
-Noise at 100 kHz          at most 10    nV/rtHz  5.46 / 7.55      8.01 (slow, 85 C)    8.01 (ss, wcs, 3.0 V,   extracted
+Overshoot, 20 mV step     at most 15    %        1.14             2.67 (fast)          2.84 (ff, bcs, 3.0 V,   extracted
+with 1 ns edges                                                                        85 C)
+Noise at 100 kHz          at most 10    nV/rtHz  5.00 / 6.97      7.43 (slow, 85 C)    7.43 (ss, wcs, 3.0 V,   extracted
                                                                                        85 C)
-Noise at 1 kHz            at most 40    nV/rtHz  22.1 / 29.7      30.2 (slow, 85 C)    31.3 (ss, bcs, 3.6 V,   extracted
+Noise at 1 kHz            at most 40    nV/rtHz  15.4 / 20.5      20.9 (slow, 85 C)    21.5 (ss, bcs, 3.6 V,   extracted
                                                                                        85 C)
-Noise at 1 kHz, stretch   at most 25    nV/rtHz  22.1 / 29.7      30.2 (slow, 85 C),   31.3, missed at 21 of   extracted
-                                                                  missed               42 points
-THD, 1 Vpp at 100 kHz     at most -60   dBc      -69.8 / -67.8    -67.0 (slow, 85 C)   -66.1 (fs, wcs, 3.6 V,  extracted
+Noise at 1 kHz, stretch   at most 25    nV/rtHz  15.4 / 20.5      20.9 (slow, 85 C)    21.5 (ss, bcs, 3.6 V,   extracted
                                                                                        85 C)
-THD, stretch              at most -70   dBc      -69.8 / -67.8    -67.0 (slow, 85 C),  -66.1, missed at 29 of  extracted
-                                                                  missed               42 points
-Offset sigma, untrimmed   at most 2     mV       0.214            0.215 (fast, from    not run on the grid     extracted
+THD, 1 Vpp at 100 kHz     at most -60   dBc      -76.5 / -74.5    -73.7 (slow, 85 C)   -72.7 (fs, wcs, 3.6 V,  extracted
+                                                                                       85 C)
+THD, stretch              at most -70   dBc      -76.5 / -74.5    -73.7 (slow, 85 C)   -72.7 (fs, wcs, 3.6 V,  extracted
+                                                                                       85 C)
+THD at skew, 3.0 V        at most -60   dBc      --               -77.1 (skew, 3.0 V)  --                      extracted
+(own row)
+Offset sigma, untrimmed   at most 2     mV       0.144            0.144 (fast, from    not run on the grid     extracted
                                                                   the mismatch run)
 Supply power              at most 6     mW       4.64             4.64 (tt only)       not run on the grid     extracted
 Start-up, 10 us ramp      at most 20    us       8.46 / 7.99      8.52 (fast, -40 C)   8.59 (ff, wcs, 3.6 V,   extracted
                                                                                        -40 C)
-Channel from a supply     19.9 to 20.1  dB       19.998           19.998 (fast)        19.998 (tt, bcs, 3.0    extracted
+Channel from a supply     19.9 to 20.1  dB       19.999           19.9985 (fast)       19.998 (ss, bcs, 3.0    extracted
 ramp, gain at 10 kHz                                                                   V, 85 C)
-Model closed-loop         at most 10    %        2.38             2.96 (skew)          not run on the grid     model
+Model closed-loop         at most 10    %        2.93             3.80 (fast)          not run on the grid     model
 bandwidth error
 ========================  ============  =======  ===============  ===================  ======================  =========
 
-The stretch rows gate nothing and are printed as missed. The 1 kHz noise is
-set by the flicker noise of the pair and the mirror at 85 C, and the THD by
-the follower's body effect (section 8). The offset sigma is from 30
-fixed-seed mismatch samples at each corner. On the schematic, whose
-multi-finger devices share one mismatch draw, it reads 0.307 mV at tt and
-0.332 mV at worst (fast). The power of 4.64 mW is drawn from the 3.3 V
-supply at idle.
+The stretch rows gate nothing. The 1 kHz noise is set by the flicker noise
+of the pair and the mirror at 85 C. At the worst grid point (ss, bcs,
+3.6 V, 85 C) one .noise run with every device's contribution
+(``make noise-groups`` at commit 640a521 on the extracted core, recorded in
+doc/noise_groups.rst) gives the groups of the following table.
+
+============  =======  =========
+Group         nV/rtHz  Share (%)
+============  =======  =========
+pair          19.39    81.1
+mirror        8.34     15.0
+divider       4.25     3.9
+second stage  0.26     0.0
+bias          0.20     0.0
+tail          0.13     0.0
+follower      0.00     0.0
+total         21.53    100.0
+============  =======  =========
+
+The THD is set by the follower's body effect (section 8). The offset sigma
+is from 30 fixed-seed mismatch samples at each locked corner, 0.143 mV to
+0.144 mV on the extracted core. On the schematic it reads 0.221 mV at tt
+and 0.245 mV at worst (skew). A run of 100 samples at skew (``make
+offset-fingers`` at commit e24d442, doc/offset_fingers.rst) reads 0.218 mV
+on the schematic, 0.189 mV on a copy of the schematic with every finger of
+the pair and the mirror an instance of its own, and 0.155 mV on the
+extracted core. The kit's model draws each instance's length once with a
+3 nm sigma that does not scale with area, so the 26 fingers of a pair unit
+share one length draw on the schematic, while the extracted core draws each
+finger's own. The drawn core supports 0.155 mV, and the schematic's figure
+is an upper bound. The power of 4.64 mW is drawn from the 3.3 V supply at
+idle.
 
 The following table gives further figures of the channel at the locked
 corners, from the model bench of the same run, on the extracted core.
@@ -154,18 +182,20 @@ corners, from the model bench of the same run, on the extracted core.
 ============================================  ======  =========  =========  =========  =========
 Figure                                        Unit    tt         slow       fast       skew
 ============================================  ======  =========  =========  =========  =========
-Closed-loop -3 dB bandwidth, model            MHz     4.432      3.656      5.649      5.650
-Closed-loop -3 dB bandwidth, transistors      MHz     4.329      3.583      5.488      5.488
-Bandwidth error (row model_bw, at most 10)    %       2.38       2.04       2.93       2.96
-GBW                                           MHz     38.40      33.16      46.21      46.00
-DC open-loop gain                             dB      94.11      95.97      91.59      91.29
-First pole                                    Hz      757        527        1217       1254
-Second pole                                   MHz     42.5       122.1      37.4       37.0
-Slew rate, rising                             V/us    43.4       29.7       61.5       60.2
-Slew rate, falling                            V/us    56.5       37.7       84.7       85.7
-Noise, model over transistors, 10 kHz                 0.990      0.991      0.990      0.990
-THD at 100 kHz, model                         dBc     -69.30     -68.19     -69.93     -69.81
-THD at 100 kHz, transistors                   dBc     -68.96     -68.20     -69.15     -69.23
+Closed-loop -3 dB bandwidth, model            MHz     8.990      7.465      11.179     11.202
+Closed-loop -3 dB bandwidth, transistors      MHz     8.734      7.257      10.770     10.797
+Bandwidth error (row model_bw, at most 10)    %       2.93       2.87       3.80       3.75
+GBW                                           MHz     84.55      72.92      102.01     101.67
+DC open-loop gain                             dB      96.96      98.99      94.30      93.78
+First pole                                    Hz      1200       819        1966       2081
+Second pole                                   MHz     35.3       35.6       36.7       35.4
+Zero                                          MHz     10.74      9.23       13.04      12.91
+Mirror pole (its zero at twice)               MHz     6.37       6.28       6.68       6.68
+Slew rate, rising                             V/us    91.9       75.8       112.6      109.8
+Slew rate, falling                            V/us    113.8      77.0       160.5      155.9
+Noise, model over transistors, 10 kHz                 0.999      0.999      0.999      0.999
+THD at 100 kHz, model                         dBc     -76.15     -75.02     -76.80     -76.70
+THD at 100 kHz, transistors                   dBc     -75.65     -74.98     -75.76     -75.87
 ============================================  ======  =========  =========  =========  =========
 
 6 Behavioural model
@@ -192,34 +222,35 @@ transistor runs on the extracted core: the open-loop response for the poles,
 the zero and the mirror's doublet, a large step for the slew rate, a DC sweep of the follower for
 the output terms, and .noise at 10 Hz, 1 kHz and 100 kHz less the divider's
 own noise, since the model's deck adds the kit's divider again. The
-following table gives every parameter at each corner, from ``make signoff``
-on 2026-12-25 at commit e735165. c1 and r2 are fixed scaling values. The
+following table gives every parameter at each corner, from ``.ci/run`` on
+2026-12-25 at commit eefffa0. c1 and r2 are fixed scaling values. The
 model's file holds the tt values as defaults.
 
 ===============  =========  =========  =========  =========  =========  ============================================
 Parameter        Unit       tt         slow       fast       skew       Meaning
 ===============  =========  =========  =========  =========  =========  ============================================
-gm1              mS         1.206      1.042      1.452      1.445      input pair transconductance, 2 pi GBW Cc
-itail            uA         249.8      168.5      365.6      364.7      input stage current limit, slew rate times Cc
-vos              mV         0.048      0.046      0.057      0.067      systematic input offset
-cin_diff         pF         1.284      1.225      1.367      1.345      capacitance between inp and inn
-cin_cm           pF         1.933      1.941      1.934      1.932      capacitance of each input to vss
-r1               MOhm       42.07      60.37      26.15      25.38      first-pole resistance
-c1               pF         5          5          5          5          first-pole capacitance (fixed)
+gm1              mS         1.408      1.214      1.699      1.693      input pair transconductance, 2 pi GBW Cc
+itail            uA         272.5      202.4      361.9      352.0      input stage current limit, slew rate times Cc
+vos              mV         0.031      0.031      0.036      0.045      systematic input offset
+cin_diff         pF         1.632      1.560      1.739      1.713      capacitance between inp and inn
+cin_cm           pF         2.954      2.961      2.965      2.963      capacitance of each input to vss
+r1               MOhm       50.05      73.34      30.55      28.87      first-pole resistance
+c1               pF         2.65       2.65       2.65       2.65       first-pole capacitance (fixed, Cc)
+fm               MHz        6.370      6.276      6.683      6.676      mirror pole, its zero at 2 fm
 gm2              mS         1.246      1.252      1.242      1.252      second-stage transconductance
 r2               kOhm       1          1          1          1          second-pole resistance (fixed)
-c2               pF         3.746      1.304      4.254      4.299      second-pole capacitance
-fz               MHz        67.01      229.31     71.61      75.62      zero, left half plane when positive
-gout                        0.8275     0.8274     0.8276     0.8217     output stage gain
+c2               pF         4.515      4.471      4.341      4.500      second-pole capacitance
+fz               MHz        10.74      9.229      13.04      12.91      zero, left half plane when positive
+gout                        0.8275     0.8274     0.8276     0.8218     output stage gain
 rout             Ohm        157.7      172.7      143.9      147.4      output resistance
-a2               1/V        0.02042    0.02005    0.02261    0.02257    second-order output term
-a3               1/V2       -0.00767   -0.00675   -0.01034   -0.01064   third-order output term
-vout_idle        V          0.8995     0.8995     0.8994     0.8993     output at idle
-vol              V          -0.0313    -0.0276    -0.0380    -0.0391    low limit of the internal output
-voh              V          2.035      1.744      2.330      2.234      high limit of the internal output
-en_white         nV/rtHz    4.974      4.483      5.217      5.207      white input noise
-en_flicker_1k    nV/rtHz    25.48      21.78      28.47      29.14      flicker input noise at 1 kHz
-af                          1.104      1.105      1.106      1.106      flicker exponent, noise power as 1/f^af
+a2               1/V        0.02041    0.02005    0.02260    0.02256    second-order output term
+a3               1/V2       -0.00767   -0.00675   -0.01033   -0.01063   third-order output term
+vout_idle        V          0.8997     0.8997     0.8996     0.8996     output at idle
+vol              V          -0.0316    -0.0282    -0.0382    -0.0394    low limit of the internal output
+voh              V          2.034      1.744      2.328      2.233      high limit of the internal output
+en_white         nV/rtHz    4.522      4.083      4.731      4.722      white input noise
+en_flicker_1k    nV/rtHz    17.10      14.77      19.10      19.53      flicker input noise at 1 kHz
+af                          1.134      1.134      1.134      1.134      flicker exponent, noise power as 1/f^af
 ===============  =========  =========  =========  =========  =========  ============================================
 
 At every corner the fit over five loop crossings does not stay within 1 dB
@@ -257,11 +288,11 @@ difference.
 
 The core (stage1 and stage2 with Cc and Rz) is drawn by layout/core.py from
 the kit's PCells, with every device size and bulk read from the netlisted
-schematic. It measures 195.5 um by 109.7 um (21,444 um2, sign-off's figure
-core.area_um2 from ``make signoff`` on 2026-12-25). The bias, the follower
-and the divider are not drawn yet, so the channel's area beyond the core is
-not stated. The following picture is drawn from build/gds/core.gds by
-``make layout-png``.
+schematic. It covers 26,867 um2 (sign-off's figure core.area_um2 from
+``.ci/run`` on 2026-12-25 at commit eefffa0). The bias, the follower and the
+divider are not drawn yet, so the channel's area beyond the core is not
+stated. The following picture is drawn from build/gds/core.gds by ``make
+layout-png``.
 
 .. image:: core_layout.png
    :width: 600
@@ -274,14 +305,14 @@ straps run side by side with equal length. The following table gives the
 checks of signoff/core.toml on that GDS.
 
 ==================  ==========================================================
-Check               Result (``make signoff``, 2026-12-25)
+Check               Result (``.ci/run``, 2026-12-25, commit eefffa0)
 ==================  ==========================================================
 DRC                 clean on the kit's whole KLayout deck (LU.b and the
                     spaces beside wide lines among its rules); density and
                     antenna rules not run
 LVS                 match
-Extraction          capacitance only, 1,109 fF of wiring capacitance
-Phase margin        80.6 deg at worst (skew, 85 C) on the extracted core
+Extraction          capacitance only, 1,734 fF of wiring capacitance
+Phase margin        75.5 deg at worst (skew, 85 C) on the extracted core
 Layout fault        substrate ties left out (tests/faults/core_no_ties.patch),
                     caught by DRC
 ==================  ==========================================================

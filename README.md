@@ -39,41 +39,54 @@ The cells are listed in the following table. bias, stage2, follower and divider 
 
 ## 2 Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its typical and worst values, the model's parameters at each corner and the typical curves. The core (stage1 and stage2 with Cc and Rz) is drawn and extracted, and every transistor row below runs on its extracted netlist (capacitance only) with the bias, follower and divider from their schematics. The figures come from `make signoff` on 2026-12-25 at commit e735165, which ran `signoff run signoff/core.toml` and `signoff run signoff/zamlo.toml`. Sign-off's own table prints "met on the schematic" for the channel's rows, because not every cell of zamlo.toml is drawn; the core in those runs is its extraction (its cells file holds the extracted core with its wiring capacitors). "Worst" is the worst value over the four locked corners tt (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs, 3.6 V, 85 C) and skew (sf, bcs, 3.6 V, 85 C), with both temperature ends at every corner where the row asks for them.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its typical and worst values, the model's parameters at each corner and the typical curves. The core (stage1 and stage2 with Cc and Rz) is drawn and extracted, and every transistor row below runs on its extracted netlist (capacitance only) with the bias, follower and divider from their schematics. The figures come from `.ci/run` on 2026-12-25 at commit eefffa0, in a clean clone with an empty HOME, whose `make check` ran `signoff run signoff/core.toml` and `signoff run signoff/zamlo.toml`. Sign-off's own table prints "met on the schematic" for the channel's rows, because not every cell of zamlo.toml is drawn; the core in those runs is its extraction (its cells file holds the extracted core with its wiring capacitors). "Worst" is the worst value over the four locked corners tt (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs, 3.6 V, 85 C) and skew (sf, bcs, 3.6 V, 85 C), with both temperature ends at every corner where the row asks for them.
 
 | Row | Limit | Worst | Unit | Where | View | Status |
 |---|---|---|---|---|---|---|
-| Closed-loop gain at 1 kHz | 19.9 to 20.1 | 19.998 | dB | fast | extracted core | met |
-| Loop phase margin, feedback factor 0.1 | at least 55 | 80.6 | deg | skew, 85 C | extracted core | met |
-| Overshoot of a small output step | at most 15 | 0 | % | all | extracted core | met |
-| Input-referred noise at 100 kHz | at most 10 | 8.01 | nV/rtHz | slow, 85 C | extracted core | met |
-| Input-referred noise at 1 kHz | at most 40 | 30.2 | nV/rtHz | slow, 85 C | extracted core | met |
-| Input-referred noise at 1 kHz, stretch | at most 25 | 30.2 | nV/rtHz | slow, 85 C | extracted core | missed (stretch, gates nothing) |
-| THD, 1 Vpp at 100 kHz, rated load | at most -60 | -67.0 | dBc | slow, 85 C | extracted core | met |
-| THD, stretch | at most -70 | -67.0 | dBc | slow, 85 C | extracted core | missed (stretch, gates nothing) |
-| Input offset sigma, untrimmed, 30 samples | at most 2 | 0.214 | mV | tt | extracted core | met |
+| Closed-loop gain at 1 kHz | 19.9 to 20.1 | 19.999 | dB | skew | extracted core | met |
+| Loop phase margin, feedback factor 0.1 | at least 55 | 75.5 | deg | skew, 85 C | extracted core | met |
+| Overshoot of a small output step | at most 15 | 2.67 | % | fast | extracted core | met |
+| Input-referred noise at 100 kHz | at most 10 | 7.43 | nV/rtHz | slow, 85 C | extracted core | met |
+| Input-referred noise at 1 kHz | at most 40 | 20.9 | nV/rtHz | slow, 85 C | extracted core | met |
+| Input-referred noise at 1 kHz, stretch | at most 25 | 20.9 | nV/rtHz | slow, 85 C | extracted core | met (stretch) |
+| THD, 1 Vpp at 100 kHz, rated load | at most -60 | -73.7 | dBc | slow, 85 C | extracted core | met |
+| THD, stretch | at most -70 | -73.7 | dBc | slow, 85 C | extracted core | met (stretch) |
+| THD at skew with the supply at 3.0 V (the project's own row) | at most -60 | -77.1 | dBc | skew, 3.0 V | extracted core | met |
+| Input offset sigma, untrimmed, 30 samples | at most 2 | 0.144 | mV | tt | extracted core | met |
 | Supply power | at most 6 | 4.64 | mW | tt | extracted core | met |
 | Bias start-up after a 10 us supply ramp | at most 20 | 8.52 | us | fast, -40 C | extracted core | met |
-| Whole channel from a supply ramp, 10 kHz, gain at tt | 19.9 to 20.1 | 19.998 | dB | tt | extracted core | met |
-| The same at every corner | 19.9 to 20.1 | 19.998 | dB | fast | extracted core | met |
-| Model against transistors, closed-loop bandwidth | at most 10 | 2.96 | % | skew | model against the extracted core | met |
+| Whole channel from a supply ramp, 10 kHz, gain at tt | 19.9 to 20.1 | 19.999 | dB | tt | extracted core | met |
+| The same at every corner | 19.9 to 20.1 | 19.9985 | dB | fast | extracted core | met |
+| Model against transistors, closed-loop bandwidth | at most 10 | 3.80 | % | fast | model against the extracted core | met |
 
-Both configurations ended SIGNOFF PASS in that run. The stretch rows gate nothing and print as missed. The planted faults are each caught: the start-up branch's drain on the wrong node (tests/faults/startup_drain.patch) by the startup row; Cc drawn at a tenth of its area (tests/faults/cc_tenth.patch) by the phase_margin row, at worst 3.5 deg against at least 55, and, as cc_tenth_model, by the model bench at tt, whose fitted GBW (9.7 times the clean 38.4 MHz) and zero leave their windows; and the substrate ties left out of the layout (tests/faults/core_no_ties.patch) by drc in signoff/core.toml. signoff/pending, the list of unmet figures and parts not built, is empty.
+signoff/core.toml ended SIGNOFF PASS in that run, and signoff/zamlo.toml ended SIGNOFF OPEN: every row passed, and the one item that failed is the fault rz_long_margin, which stands in signoff/pending (see below). The stretch rows gate nothing and are met at every locked corner and at every point of the crossing grid (section 2.2). The planted faults and what caught them in that run are given in the following table.
+
+| Fault | Patch | Caught by | Figure under the fault |
+|---|---|---|---|
+| startup_drain | tests/faults/startup_drain.patch, the start-up branch's drain on the wrong node | startup | 40 us (the record's length, a dead bias) at every corner |
+| cc_tenth | tests/faults/cc_tenth.patch, Cc drawn at a tenth of its area | phase_margin | -17.1 deg to 0.9 deg |
+| cc_tenth_model | the same patch | the model bench at tt (`make model-twin`) | GBW 9.5 times the clean 84.6 MHz, zero in the right half plane |
+| rz_long | tests/faults/rz_long.patch, Rz at ten times its length | step_overshoot | up to 429 %, the loop rings |
+| rz_long_undecided | the same patch | the loop bench at tt (an own check) | the phase at the crossing (+107.9 deg) refused as undecided |
+| rz_long_margin | the same patch | not caught as sign-off counts a catch | phase_margin has no value at any corner, and sign-off counts a row with no value as no catch |
+| core_no_ties | tests/faults/core_no_ties.patch, the substrate ties left out | drc in signoff/core.toml | DRC errors |
+
+signoff/pending, the list of unmet figures and parts not built, holds the rows of the bias, the follower and the divider, which are not drawn yet, and the fault rz_long_margin with a reason that starts with 'tool:' (doc/failures.rst, section 13).
 
 ### 2.1 Drawn core
 
-The core is drawn by layout/core.py from the kit's PCells and measures 195.5 um by 109.7 um (21,444 um2, from sign-off's area figure). The picture below is doc/core_layout.png, drawn from build/gds/core.gds by `make layout-png`.
+The core is drawn by layout/core.py from the kit's PCells and covers 26,867 um2 (sign-off's area figure core.area_um2, in the same run). The picture below is doc/core_layout.png, drawn from build/gds/core.gds by `make layout-png`.
 
 ![Core layout](doc/core_layout.png)
 
-signoff/core.toml ended SIGNOFF PASS in the same run: drc clean on the kit's whole deck, lvs match, capacitance extraction, and the planted layout fault (tests/faults/core_no_ties.patch, the substrate ties left out) caught by drc. Its one row is the loop phase margin at a feedback factor of 0.1 on the extracted core, with the schematic bias, follower and divider. The following table gives its figures.
+signoff/core.toml ended SIGNOFF PASS in the same run: drc clean on the kit's whole deck, lvs match, capacitance extraction with 1,734 fF of wiring capacitance, and the planted layout fault (tests/faults/core_no_ties.patch, the substrate ties left out) caught by drc. Its one row is the loop phase margin at a feedback factor of 0.1 on the extracted core, with the schematic bias, follower and divider. The following table gives its figures.
 
 | Corner | Phase margin at -40 C (deg) | Phase margin at 85 C (deg) |
 |---|---|---|
-| tt | 84.70 | 82.21 |
-| slow | 85.62 | 83.39 |
-| fast | 83.55 | 80.79 |
-| skew | 83.43 | 80.62 |
+| tt | 84.12 | 78.23 |
+| slow | 86.16 | 80.60 |
+| fast | 81.77 | 75.63 |
+| skew | 81.65 | 75.45 |
 
 ### 2.2 Crossing grid and mismatch
 
@@ -160,18 +173,18 @@ Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spic
 
 | Bench | Analysis | Runs | Time per run (s) | Total (s) |
 |---|---|---|---|---|
-| closedloop | .ac, gain of out over inp at 1 kHz | 4 corners | 0.71 to 1.23 | 4.0 |
-| loop | .ac twice, voltage and current injection between fb and inn, return ratio in scripts/post_loop.py | 4 corners x 2 temperatures | 0.71 to 1.72 | 10.7 |
-| step | .tran, 20 mV input step | 4 corners | 15.7 to 19.3 | 69.7 |
-| noise | .noise at 1 kHz and 100 kHz | 4 corners x 2 temperatures | 0.43 to 1.00 | 6.4 |
-| thd | .tran, 7 periods at 5 ns steps, reltol 1e-4, harmonic fit in scripts/post_thd.py | 4 corners x 2 temperatures | 25.2 to 36.7 | 231.6 |
-| offset | .tran at idle, 30 mismatch samples at tt | 30 | 1.46 to 2.54 | 55.2 |
-| power | .tran at idle, supply current averaged | tt | 1.54 | 1.5 |
-| startup | .tran from 0 V with uic, 10 us supply ramp | 4 corners x 2 temperatures | 8.05 to 9.92 | 71.6 |
-| function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 22.9 to 24.4 | 94.9 |
-| model | command bench scripts/model_bench.py: open loop, step, follower sweep, .noise and THD of the transistors, fits, then the model closed loop | 4 corners | 27.6 to 32.5 | 122.1 |
+| closedloop | .ac, gain of out over inp at 1 kHz | 4 corners | 0.74 to 1.25 | 3.9 |
+| loop | .ac twice, voltage and current injection between fb and inn, return ratio in scripts/post_loop.py | 4 corners x 2 temperatures | 0.73 to 1.62 | 9.9 |
+| step | .tran, 20 mV input step with 1 ns edges, time step at most 0.5 ns over a 3 us record | 4 corners | 13.50 to 15.34 | 58.6 |
+| noise | .noise at 1 kHz and 100 kHz | 4 corners x 2 temperatures | 0.49 to 1.06 | 6.8 |
+| thd | .tran, 7 periods at 5 ns steps, reltol 1e-4, harmonic fit in scripts/post_thd.py | 4 corners x 2 temperatures, and skew at 3.0 V | 34.29 to 42.34 | 337.5 |
+| offset | .tran at idle, 30 mismatch samples at tt | 30 | 2.34 to 3.22 | 82.3 |
+| power | .tran at idle, supply current averaged | tt | 2.69 | 2.7 |
+| startup | .tran from 0 V with uic, 10 us supply ramp | 4 corners x 2 temperatures | 13.13 to 15.75 | 116.1 |
+| function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 34.49 to 38.19 | 146.0 |
+| model | command bench scripts/model_bench.py: open loop, step, follower sweep, .noise and THD of the transistors, fits, then the model closed loop | 4 corners | 44.59 to 47.41 | 182.2 |
 
-The model bench is a command bench: its decks include sign-off's header and netlist (the extracted core and the schematic bias, follower and divider) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations add up to 668 s of one core. The extracted core holds every finger as a device of its own and 1,109 fF of wiring capacitance (sign-off's figure core.wiring_fF), so each transient takes several times as long as on the schematic. The whole of `make signoff` took 2 min 34 s on 8 cores (the rows of zamlo.toml 94 s and its three planted faults 42 s). The whole of `.ci/run` took 2 min 58 s on 8 cores in a clean clone with an empty HOME, at commit b0c71eb, against the 30 minutes that CI aims at; both configurations ended SIGNOFF PASS there, with 216 tests passed.
+The model bench is a command bench: its decks include sign-off's header and netlist (the extracted core and the schematic bias, follower and divider) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations of zamlo.toml's rows add up to 946 s of one core. The extracted core holds every finger as a device of its own and 1,734 fF of wiring capacitance (sign-off's figure core.wiring_fF), so each transient takes several times as long as on the schematic. In that run the rows of zamlo.toml took 146 s on 8 cores and its six planted faults 199 s. The whole of `.ci/run` took 6 min 22 s on 8 cores in a clean clone with an empty HOME, at commit eefffa0, against the 30 minutes that CI aims at, with 264 tests passed.
 
 The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV/rtHz at 27 C, which is 4kTR, in a deck outside sign-off. The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
 
