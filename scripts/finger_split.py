@@ -75,6 +75,19 @@ def parse_device(line: str) -> Device:
     return Device(plain[0], plain[1:5], plain[5], params)
 
 
+def subcircuit_lines(text: str):
+    """Each line of a netlist with its keyword and the subcircuit that holds it."""
+    inside = None
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = words[1].lower()
+        elif keyword.startswith(".ends"):
+            inside = None
+        yield line, keyword, inside
+
+
 def device_line(device: Device) -> str:
     params = " ".join(f"{key}={value}" for key, value in device.params.items())
     return " ".join([device.name, *device.nets, device.model, params])
@@ -90,15 +103,8 @@ def split(text: str, every: bool = False) -> tuple[str, dict]:
     With every, the other MOS of the core (tail, second stage) are split too.
     """
     out, groups = [], {}
-    inside = None
-    for line in text.splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            inside = words[1].lower()
-        elif keyword.startswith(".ends"):
-            inside = None
-        elif keyword.startswith("+") and inside in SUBCIRCUITS:
+    for line, keyword, inside in subcircuit_lines(text):
+        if keyword.startswith("+") and inside in SUBCIRCUITS:
             raise SplitError(f"{inside} has a continued line, which is not split: {line!r}")
 
         if inside not in SUBCIRCUITS or not is_mos(line):
@@ -128,15 +134,8 @@ def split(text: str, every: bool = False) -> tuple[str, dict]:
 def count(text: str, every: bool = False) -> dict:
     """{group: (instances, fingers, total width)} of the core's MOS."""
     totals = {}
-    inside = None
-    for line in text.splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            inside = words[1].lower()
-        elif keyword.startswith(".ends"):
-            inside = None
-        elif inside in SUBCIRCUITS and is_mos(line):
+    for line, _, inside in subcircuit_lines(text):
+        if inside in SUBCIRCUITS and is_mos(line):
             device = parse_device(line)
             if group := device.group(inside, every):
                 instances, fingers, width = totals.get(group, (0, 0, 0.0))

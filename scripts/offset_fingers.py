@@ -139,15 +139,10 @@ def kit_mismatch() -> dict:
 
 def census(cells: Path) -> Census:
     pair, mirror = [0, 0, 0.0], [0, 0, 0.0]
-    inside, hierarchical = None, False
-    for line in cells.read_text().splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
+    hierarchical = False
+    for line, keyword, inside in finger_split.subcircuit_lines(cells.read_text()):
         if keyword == ".subckt":
-            inside = words[1].lower()
             hierarchical |= inside in ("stage1", "stage2")
-        elif keyword.startswith(".ends"):
-            inside = None
         elif inside in CORE_CELLS and finger_split.is_mos(line):
             device = finger_split.parse_device(line)
             group = pair if device.nets[1] in PAIR_GATES else mirror if device.nets[1] in MIRROR_GATES else None
@@ -289,15 +284,8 @@ def length_shifts(corner: dict, kit: dict, units: dict, jobs: int) -> tuple[floa
 def units_of(core: Path) -> dict:
     """{group: (first unit, units)} of the pair and the mirror in the schematic."""
     units = {}
-    inside = None
-    for line in core.read_text().splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            inside = words[1].lower()
-        elif keyword.startswith(".ends"):
-            inside = None
-        elif inside == finger_split.SUBCIRCUIT and finger_split.is_mos(line):
+    for line, _, inside in finger_split.subcircuit_lines(core.read_text()):
+        if inside == finger_split.SUBCIRCUIT and finger_split.is_mos(line):
             device = finger_split.parse_device(line)
             if group := device.group(inside):
                 first, count = units.get(group, (device, 0))
