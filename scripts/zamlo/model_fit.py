@@ -201,7 +201,7 @@ def fit_open_loop_bands(freq, gain, f_low, f_highs) -> dict:
 
 
 def check_open_loop(fit: dict) -> None:
-    if fit["error_db"] > FIT_ERROR_DB or fit["error_deg"] > FIT_ERROR_DEG:
+    if _error_share(fit) > 1:
         low, high = fit["band_hz"]
         raise FitError(f"open loop: fit leaves the response by up to {fit['error_db']:.2f} dB "
                        f"and {fit['error_deg']:.1f} deg between {low:g} Hz and {high:g} Hz")
