@@ -59,7 +59,7 @@ LAYOUT_RUN  = mkdir -p $(LAYOUT_TMP) && TMPDIR=$(LAYOUT_TMP) $(LAYOUT_PYTHON)
 
 layout: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py build/xschem/stage1.spice build/xschem/stage2.spice
+build/gds/core.gds: layout/core.py layout/drawing.py build/xschem/stage1.spice build/xschem/stage2.spice
 	@mkdir -p $(@D)
 	$(LAYOUT_RUN) layout/core.py --out $@
 

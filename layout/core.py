@@ -3,45 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import os
-import re
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from drawing import (ROOT, WELL_NET, Canvas, Device, db, fail, read_devices,
+                     ring_sides, um)
+
 NETLISTS = [ROOT / "build/xschem/stage1.spice", ROOT / "build/xschem/stage2.spice"]
-
-if "PDK_ROOT" not in os.environ:
-    sys.exit("core.py: PDK_ROOT is not set")
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-# ---------------------------------------------------------------------------
-# Kit layers and rules
-# ---------------------------------------------------------------------------
-
-LAYERS = {
-    "Activ":     (1, 0),   "GatPoly":   (5, 0),   "Cont":      (6, 0),
-    "Metal1":    (8, 0),   "Via1":      (19, 0),  "Metal2":    (10, 0),
-    "Via2":      (29, 0),  "Metal3":    (30, 0),  "Via3":      (49, 0),
-    "Metal4":    (50, 0),  "Via4":      (66, 0),  "Metal5":    (67, 0),
-    "TopVia1":   (125, 0), "TopMetal1": (126, 0), "NWell":     (31, 0),
-    "ThickGateOx": (44, 0), "pSD":       (14, 0),
-}
-GRID   = 0.005
-LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS   = {"Cont": (0.16, 0.20), "Via1": (0.19, 0.22), "Via2": (0.19, 0.22),
-          "Via3": (0.19, 0.22), "Via4": (0.19, 0.22), "TopVia1": (0.42, 0.42)}
-
-PCELLS = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV",
-          "cap_cmim": "cmim", "rppd": "rppd"}
-WELL_NET = {"sg13_hv_pmos": "vdd", "sg13_hv_nmos": "vss"}
 
 # ---------------------------------------------------------------------------
 # Floorplan
@@ -87,191 +55,12 @@ CAP_RIGHT  = 60.0
 TRUNK_W    = 1.5
 
 # ---------------------------------------------------------------------------
-# Netlist
-# ---------------------------------------------------------------------------
-
-SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
-
-
-def microns(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([munp]?)", text.lower())
-    if not match:
-        sys.exit(f"core.py: the size {text!r} is not read")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
-@dataclass
-class Device:
-    name: str
-    model: str
-    nets: list
-    w: float
-    l: float
-    ng: int = 1
-    bends: int = 0
-
-
-TERMINALS = {"sg13_hv_pmos": 4, "sg13_hv_nmos": 4, "cap_cmim": 2, "rppd": 3}
-
-
-def read_devices(paths):
-    devices = {}
-    for path in paths:
-        lines = []
-        for line in path.read_text().splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        for line in lines:
-            if not line.strip() or line[0] in "*.":
-                continue
-            fields = line.split()
-            if fields[0][0] not in "Xx":
-                sys.exit(f"core.py: {path.name}: {fields[0]} is no kit device and is not drawn")
-            params = dict(item.split("=", 1) for item in fields if "=" in item)
-            plain = [item for item in fields[1:] if "=" not in item]
-            name, model = fields[0][1:], plain[-1]
-            if model not in PCELLS or len(plain) - 1 != TERMINALS[model]:
-                sys.exit(f"core.py: {fields[0]} ({model}) is not drawn")
-            if int(params.get("m", "1")) != 1:
-                sys.exit(f"core.py: {fields[0]} has m={params['m']}, which is not drawn")
-            if name in devices:
-                sys.exit(f"core.py: {fields[0]} is listed twice")
-            devices[name] = Device(name, model, plain[:-1], microns(params["w"]),
-                                   microns(params["l"]), int(params.get("ng", "1")),
-                                   int(params.get("b", "0")))
-    return devices
-
-
-# ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("core")
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(
-        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.DText(text, x, y))
-
-
-def cuts(layer, x1, y1, x2, y2):
-    size, space = CUTS[layer]
-    pitch = size + space
-    columns = int((x2 - x1 - size) / pitch + 1e-6) + 1
-    rows = int((y2 - y1 - size) / pitch + 1e-6) + 1
-    if columns > 3 and rows > 3 and layer.startswith("Via"):
-        # arrays over 3 x 3 need the wider space (V1.b1, Vn.b1)
-        pitch = size + 0.29
-        columns = int((x2 - x1 - size) / pitch + 1e-6) + 1
-        rows = int((y2 - y1 - size) / pitch + 1e-6) + 1
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no room for {layer} in {x1:.2f},{y1:.2f} {x2:.2f},{y2:.2f}")
-    x0 = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
-    y0 = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = x0 + column * pitch, y0 + row * pitch
-            box(layer, x, y, x + size, y + size)
-
-
-def stack(x1, y1, x2, y2, low, high):
-    for metal in METALS[low - 1:high]:
-        box(metal, x1, y1, x2, y2)
-    for level in range(low, high):
-        cuts(f"Via{level}", x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
-
-
-def pcell(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
-    return cell
-
-
-def cell_boxes(cell, layer):
-    found = []
-    shapes = cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))
-    while not shapes.at_end():
-        found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
-        shapes.next()
-    return sorted(found, key=lambda item: item.left)
-
-
-def um(value):
-    return f"{value:.4g}u"
-
-
-# ---------------------------------------------------------------------------
-# Transistors
-# ---------------------------------------------------------------------------
-
-@dataclass
-class Placed:
-    device: Device
-    dummy: bool
-    y: float
-    columns: list     # Metal1 source and drain columns, absolute
-    fingers: list     # GatPoly fingers, absolute
-    height: float
-
-    @property
-    def left(self):
-        return self.columns[0].left - 0.07
-
-    @property
-    def right(self):
-        return self.columns[-1].right + 0.07
-
-    @property
-    def centre(self):
-        return (self.left + self.right) / 2
-
-    def column_net(self, index):
-        if self.dummy:
-            return WELL_NET[self.device.model]
-        drain, _, source, _ = self.device.nets
-        return source if index % 2 == 0 else drain
-
-
-def place_mos(device, dummy, x, y):
-    cell = pcell(PCELLS[device.model], {"w": um(device.w), "l": um(device.l),
-                                        "ng": device.ng}, x, y)
-    shift = db.DTrans(x, y)
-    columns = [item.transformed(shift) for item in cell_boxes(cell, "Metal1")]
-    fingers = [item.transformed(shift) for item in cell_boxes(cell, "GatPoly")]
-    return Placed(device, dummy, y, columns, fingers, columns[0].height())
-
-
-def gate_strip(placed, side):
-    # gates joined by a poly bar past the active, contacted along its length
-    sign = 1 if side == "top" else -1
-    edge = placed.y + placed.height if side == "top" else placed.y
-
-    def level(offset):
-        return edge + sign * offset
-
-    left, right = placed.fingers[0].left, placed.fingers[-1].right
-    box("GatPoly", left, level(0.18), right, level(0.48))
-    cuts("Cont", left + 0.1, min(level(0.25), level(0.41)),
-         right - 0.1, max(level(0.25), level(0.41)))
-    box("Metal1", left, level(0.2), right, level(0.46))
-    if placed.dummy:
-        box("Metal1", placed.left, level(0.2), placed.right, level(0.46))
-        for column in placed.columns:
-            box("Metal1", column.left, level(0), column.right, level(0.3))
-    return min(level(0.2), level(0.46)), max(level(0.2), level(0.46))
+canvas = Canvas("core")
+box, label, cuts, stack = canvas.box, canvas.label, canvas.cuts, canvas.stack
+pcell, place_mos, gate_strip = canvas.pcell, canvas.place_mos, canvas.gate_strip
 
 
 def lane_bands(height, count, side):
@@ -313,7 +102,7 @@ def draw_row(row, devices, y, channel):
     x = row.x
     for index, name in enumerate(row.devices):
         if name and devices[name].model not in WELL_NET:
-            sys.exit(f"core.py: {name} ({devices[name].model}) is placed in a transistor row")
+            fail(f"{name} ({devices[name].model}) is placed in a transistor row")
         if name:
             device = devices[name]
         else:
@@ -328,8 +117,8 @@ def draw_row(row, devices, y, channel):
     well = WELL_NET[matched[0].model]
     for device in matched:
         if WELL_NET.get(device.model) != well or device.nets[3] != well:
-            sys.exit(f"core.py: {device.name} ({device.model}, bulk {device.nets[3]}) "
-                     f"does not fit the {well} row {row.name}")
+            fail(f"{device.name} ({device.model}, bulk {device.nets[3]}) "
+                 f"does not fit the {well} row {row.name}")
 
     # lanes, one for each source and drain net of the row
     nets = {net for device in matched for net in (device.nets[0], device.nets[2])}
@@ -363,7 +152,7 @@ def draw_buses(channels):
         nets = sorted({tap[0] for tap in taps if tap[3] == key},
                       key=lambda net: (BUS_ORDER + [net]).index(net))
         if len(nets) > len(levels):
-            sys.exit(f"core.py: gate nets {nets} do not fit the {key} channel")
+            fail(f"gate nets {nets} do not fit the {key} channel")
         for net, level in zip(nets, levels):
             bus = Track(net, level, level + 1.0, 1e9, -1e9)
             tracks.append(bus)
@@ -375,16 +164,16 @@ def draw_buses(channels):
 
 def draw_trunks(trunks):
     for net in set(pins) - set(trunks):
-        sys.exit(f"core.py: net {net} has a pad but no trunk")
+        fail(f"net {net} has a pad but no trunk")
     for net in {track.net for track in tracks} - set(trunks):
         own = [track for track in tracks if track.net == net]
         if len(own) > 1 and not all(track.ring_sides for track in own):
-            sys.exit(f"core.py: net {net} is drawn in {len(own)} places with no trunk")
+            fail(f"net {net} is drawn in {len(own)} places with no trunk")
     for net, xs in trunks.items():
         own = [track for track in tracks if track.net == net]
         spans = [(track.y1, track.y2) for track in own] + pins.get(net, [])
         if len(spans) < 2:
-            sys.exit(f"core.py: the {net} trunk joins nothing")
+            fail(f"the {net} trunk joins nothing")
         low, high = min(span[0] for span in spans), max(span[1] for span in spans)
         for x in xs:
             box("Metal3", x - TRUNK_W / 2, low, x + TRUNK_W / 2, high)
@@ -397,31 +186,6 @@ def draw_trunks(trunks):
 # ---------------------------------------------------------------------------
 # Wells and taps
 # ---------------------------------------------------------------------------
-
-def ring_sides(inner, rungs=()):
-    x1, y1, x2, y2 = inner.left - 1, inner.bottom - 1, inner.right + 1, inner.top + 1
-    sides = {"bottom": db.DBox(x1, y1, x2, y1 + 1), "top": db.DBox(x1, y2 - 1, x2, y2),
-             "left": db.DBox(x1, y1 + 1, x1 + 1, y2 - 1),
-             "right": db.DBox(x2 - 1, y1 + 1, x2, y2 - 1)}
-    for index, y in enumerate(rungs):
-        sides[f"rung{index}"] = db.DBox(x1 + 1, y, x2 - 1, y + 1)
-    return sides
-
-
-def draw_ties(sides, tap):
-    # side pieces and rungs stop 0.3 um short, or the contacts of abutting
-    # pieces come too close (Cnt.b); one pSD then covers the gaps (pSD.b)
-    for name, side in sides.items():
-        piece = side
-        if name in ("left", "right"):
-            piece = side.enlarged(0, -0.3)
-        elif name.startswith("rung"):
-            piece = side.enlarged(-0.3, 0)
-        pcell(tap, {"w": um(piece.width()), "l": um(piece.height())}, piece.left, piece.bottom)
-        if tap == "ptap1":
-            implant = side.enlarged(0.03, 0.03)
-            box("pSD", implant.left, implant.bottom, implant.right, implant.top)
-
 
 def ring_metal(sides, net):
     for side in sides.values():
@@ -456,12 +220,12 @@ def inner_box(rows, channel_top):
 
 def draw_compensation(cc, rz, cap_top, rz_top, channel):
     if rz.nets[0] != cc.nets[1]:
-        sys.exit(f"core.py: RZ ends on {rz.nets[0]} and CC on {cc.nets[1]}, "
-                 f"which the floorplan joins")
+        fail(f"RZ ends on {rz.nets[0]} and CC on {cc.nets[1]}, "
+             f"which the floorplan joins")
     if rz.bends:
-        sys.exit(f"core.py: RZ has {rz.bends} bends; only a straight Rz is drawn")
+        fail(f"RZ has {rz.bends} bends; only a straight Rz is drawn")
     if rz.nets[2] != WELL_NET["sg13_hv_nmos"]:
-        sys.exit(f"core.py: RZ's bulk {rz.nets[2]} is not the substrate (vss)")
+        fail(f"RZ's bulk {rz.nets[2]} is not the substrate (vss)")
 
     cap_x = CAP_RIGHT - 0.6 - cc.w
     pcell("cmim", {"w": um(cc.w), "l": um(cc.l)}, cap_x, cap_top - cc.l)
@@ -499,14 +263,11 @@ def main():
     parser.add_argument("--out", required=True, type=Path)
     args = parser.parse_args()
 
-    for path in NETLISTS:
-        if not path.is_file():
-            sys.exit(f"core.py: {path} is missing")
     devices = read_devices(NETLISTS)
     drawn = {name for row in ROWS for name in row.devices if name} | {"CC", "RZ"}
     if set(devices) != drawn:
-        sys.exit(f"core.py: the floorplan and the schematic differ in "
-                 f"{sorted(set(devices) ^ drawn)}")
+        fail(f"the floorplan and the schematic differ in "
+             f"{sorted(set(devices) ^ drawn)}")
     rows = {row.name: row for row in ROWS}
 
     def finger(name):
@@ -558,8 +319,8 @@ def main():
     nmos = ring_sides(inner_box([rows["mirror"], rows["second"]], nmos_channel[-1] + 1.0))
     pmos = ring_sides(inner_box([rows["pair_lower"], rows["pair_upper"], rows["load"]],
                                 load_channel[-1] + 1.0), [rung])
-    draw_ties(nmos, "ptap1")
-    draw_ties(pmos, "ntap1")
+    canvas.draw_ties(nmos, "ptap1")
+    canvas.draw_ties(pmos, "ntap1")
     ring_metal(nmos, "vss")
     ring_metal(pmos, "vdd")
     rings = {"vss": nmos, "vdd": pmos}
@@ -583,13 +344,10 @@ def main():
     for port in PORTS:
         track = next((track for track in tracks if track.net == port), None)
         if track is None:
-            sys.exit(f"core.py: port {port} has no drawn track")
+            fail(f"port {port} has no drawn track")
         label("Metal2", port, track.x1 + 0.5, (track.y1 + track.y2) / 2)
 
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(str(args.out), options)
+    canvas.write(args.out)
 
 
 if __name__ == "__main__":
