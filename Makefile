@@ -57,14 +57,23 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 LAYOUT_TMP := $(CURDIR)/build/tmp/layout
 LAYOUT_RUN  = mkdir -p $(LAYOUT_TMP) && TMPDIR=$(LAYOUT_TMP) $(LAYOUT_PYTHON)
 
-layout: build/gds/core.gds
+DRAWN := core bias follower divider
+GDS   := $(DRAWN:%=build/gds/%.gds)
+
+layout: $(GDS)
 
 build/gds/core.gds: layout/core.py layout/drawing.py build/xschem/stage1.spice build/xschem/stage2.spice
 	@mkdir -p $(@D)
 	$(LAYOUT_RUN) layout/core.py --out $@
 
-layout-png: build/gds/core.gds
-	$(LAYOUT_RUN) layout/png.py build/gds/core.gds doc/core_layout.png
+build/gds/%.gds: layout/%.py layout/drawing.py build/xschem/%.spice
+	@mkdir -p $(@D)
+	$(LAYOUT_RUN) layout/$*.py --out $@
+
+layout-png: $(GDS)
+	@for cell in $(DRAWN); do \
+	    $(LAYOUT_RUN) layout/png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # ---------------------------------------------------------------------------
 # Behavioural model
