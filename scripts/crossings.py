@@ -29,11 +29,12 @@ from zamlo.records import commit_name, heading, simple_table
 CONFIGS = {"grid": Path("sweeps/crossings.toml"), "mismatch": Path("sweeps/mismatch.toml")}
 TARGETS = {"grid": "make crossings", "mismatch": "make mismatch"}
 TITLES  = {"grid": "Crossing grid", "mismatch": "Mismatch"}
-VIEWS   = {"schematic": "Schematic", "extracted": "Extracted core"}
-NETLIST = {"schematic": "schematic", "extracted": "extracted core"}
+VIEWS   = {"schematic": "Schematic", "extracted": "Extracted blocks"}
+NETLIST = {"schematic": "schematic", "extracted": "extracted"}
 
-CORE_LAYOUT    = "build/gds/core.gds"
-CORE_SCHEMATIC = Path("build/cells/core.spice")
+DRAWN   = ["bias", "core", "follower", "divider"]
+LAYOUTS = {cell: f"build/gds/{cell}.gds" for cell in DRAWN}
+CELLS   = Path("build/cells")
 DOC            = Path("doc/crossings.rst")
 OUT            = Path("build/signoff")
 
@@ -131,7 +132,7 @@ class Run:
     schematic_cells: list
     results: list
     seconds: dict
-    layout: str = ""
+    layouts: dict = field(default_factory=dict)
 
 
 def pick_worst(row: Row, points: list) -> Point | None:
@@ -359,11 +360,14 @@ def read_run(out: Path, config: Path, view: str, since: float = 0.0) -> Run:
 
     schematic = [match[1].split(", ") for note in notes if (match := SCHEMATIC_NOTE.match(note))]
     schematic_cells = sorted(schematic[0]) if schematic else []
-    if view == "schematic" and "core" not in schematic_cells:
-        raise RunError(f"the run was asked for the schematic view, and its report does not list core as schematic "
-                       f"(schematic: {', '.join(schematic_cells) or 'none'})")
-    if view == "extracted" and "core" in schematic_cells:
-        raise RunError("the run was asked for the extracted core, and its report lists core as schematic")
+    missing = [cell for cell in DRAWN if cell not in schematic_cells]
+    if view == "schematic" and missing:
+        raise RunError(f"the run was asked for the schematic view, and its report does not list {listed(missing)} "
+                       f"as schematic (schematic: {', '.join(schematic_cells) or 'none'})")
+    simulated = [cell for cell in DRAWN if cell in schematic_cells]
+    if view == "extracted" and simulated:
+        raise RunError(f"the run was asked for the extracted blocks, and its report lists {listed(simulated)} "
+                       f"as schematic")
     seconds = {name: check.get("seconds", 0.0) for name, check in report["checks"].items()}
     return Run(out.name, report["verdict"], view, schematic_cells, results, seconds)
 
@@ -380,10 +384,10 @@ def netlist_lines(text: str) -> set:
 
 
 def check_folders(out: Path, settings: dict, view: str) -> int:
-    """Every run's deck is at its corner, and its core is the one that the view asks for."""
+    """Every run's deck is at its corner, and each block is the netlist that the view asks for."""
     benches = {bench["name"]: bench for bench in settings.get("bench", [])}
-    core = netlist_lines(CORE_SCHEMATIC.read_text())
-    drawn = {"core"} if view == "extracted" else set()
+    schematics = {cell: netlist_lines((CELLS / f"{cell}.spice").read_text()) for cell in DRAWN}
+    drawn = set(DRAWN) if view == "extracted" else set()
     problems = []
     runs = expected_runs(benches, settings)
     for (bench, name), corner in sorted(runs.items()):
@@ -394,8 +398,10 @@ def check_folders(out: Path, settings: dict, view: str) -> int:
             continue
         problems += [f"{folder}: {problem}" for problem in check_deck(deck, corner)]
         problems += check_devices(cells, drawn)
-        if (view == "schematic") != (core <= netlist_lines(cells.read_text())):
-            problems.append(f"{cells}: the core is not the {NETLIST[view]}")
+        simulated = netlist_lines(cells.read_text())
+        for cell, schematic in schematics.items():
+            if (view == "schematic") != (schematic <= simulated):
+                problems.append(f"{cells}: the {cell} is not the {NETLIST[view]} one")
     if problems:
         raise RunError(f"{len(problems)} problems in the run folders, the first: {problems[0]}")
     return len(runs)
@@ -446,11 +452,11 @@ def listed(names: list) -> str:
 
 
 def view_sentence(run: Run) -> str:
-    others = [cell for cell in run.schematic_cells if cell != "core"]
     if run.view == "schematic":
         return f"Every block ({', '.join(run.schematic_cells)}) was simulated from its schematic."
-    sentence = f"The core was simulated from its extracted layout ({CORE_LAYOUT}, SHA-256 {run.layout[:12]})"
-    return sentence + (f", and the {listed(others)} from their schematics." if others else ".")
+    layouts = [f"{LAYOUTS[cell]} {run.layouts[cell][:12]}" for cell in DRAWN]
+    return (f"The {listed(DRAWN)} were simulated from their extracted layouts (SHA-256 of "
+            f"{listed(layouts)}).")
 
 
 def miss_sentences(run: Run) -> list:
@@ -517,7 +523,7 @@ locked corner. A miss is recorded with its point and gates nothing.
 
 This document is generated by scripts/crossings.py. ``make crossings`` writes
 the crossing grid and ``make mismatch`` the mismatch runs, on the schematic by
-default and on the extracted core with ``VIEW=extracted``. Each run rewrites
+default and on the four extracted blocks with ``VIEW=extracted``. Each run rewrites
 its own section and keeps the others as they are. Each section names the
 commit and the netlist of its run, and a section that has not been run says
 so."""
@@ -603,8 +609,10 @@ def make_jobs() -> int | None:
 
 
 def run_signoff(config: Path, view: str, out: Path, jobs: int | None) -> int:
-    layout = CORE_LAYOUT if view == "extracted" else ""
-    command = ["signoff", "run", str(config), "-D", f"view={view}", "-D", f"core_layout={layout}", "--out", str(out)]
+    command = ["signoff", "run", str(config), "-D", f"view={view}"]
+    for cell in DRAWN:
+        command += ["-D", f"{cell}_layout={LAYOUTS[cell] if view == 'extracted' else ''}"]
+    command += ["--out", str(out)]
     command += ["-j", str(jobs)] if jobs else []
     print("crossings:", " ".join(command), flush=True)
     try:
@@ -625,24 +633,27 @@ def main(argv: list | None = None) -> int:
     jobs = args.jobs or make_jobs()
     try:
         grid, mismatch = load_config(CONFIGS["grid"]), load_config(CONFIGS["mismatch"])
-        if args.view == "extracted" and not Path(CORE_LAYOUT).is_file():
-            raise RunError(f"{CORE_LAYOUT} does not exist, so the extracted view can't be run")
+        absent = [LAYOUTS[cell] for cell in DRAWN if not Path(LAYOUTS[cell]).is_file()]
+        if args.view == "extracted" and absent:
+            raise RunError(f"{listed(absent)} {'does' if len(absent) == 1 else 'do'} not exist, "
+                           f"so the extracted view can't be run")
         stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         commit = git_commit()
-        layout = file_hash(CORE_LAYOUT) if args.view == "extracted" else ""
+        layouts = {cell: file_hash(LAYOUTS[cell]) for cell in DRAWN} if args.view == "extracted" else {}
 
         started, wall = time.monotonic(), time.time()
         code = run_signoff(config, args.view, out, jobs)
         seconds = time.monotonic() - started
         if code not in (0, 1):
             raise RunError(f"signoff exited with {code}, so the run did not run in full")
-        # The core is extracted once, early in the run, so a GDS rewritten
+        # Each block is extracted once, early in the run, so a GDS rewritten
         # meanwhile leaves open which layout was simulated.
-        if layout and file_hash(CORE_LAYOUT) != layout:
-            raise RunError(f"{CORE_LAYOUT} changed during the run; run it again on a settled layout")
+        for cell, digest in layouts.items():
+            if file_hash(LAYOUTS[cell]) != digest:
+                raise RunError(f"{LAYOUTS[cell]} changed during the run; run it again on a settled layout")
 
         run = read_run(out, config, args.view, since=wall)
-        run.layout = layout
+        run.layouts = layouts
         folders = check_folders(out, load_config(config), args.view)
         used = f"with at most {jobs} simulations at a time" if jobs else f"on {len(os.sched_getaffinity(0))} cores"
         write_doc(DOC, args.view, args.kind, section_body(args.kind, run, stamp, commit, seconds, used), grid, mismatch)

@@ -205,24 +205,42 @@ def test_table_and_values_that_disagree_fail(crossings, case_folder, run_copy):
 
 
 def test_a_run_of_the_wrong_view_fails(crossings, case_folder):
-    with pytest.raises(crossings.RunError, match="lists core as schematic"):
+    with pytest.raises(crossings.RunError, match="lists bias, core, follower and divider as schematic"):
         read(crossings, case_folder, case_folder / CASE, view="extracted")
 
 
-def test_a_run_on_the_extracted_core(crossings, case_folder, run_copy):
+def note_schematic(run_copy, cells):
     report = json.loads((run_copy / "report.json").read_text())
     notes = report["checks"]["spec"]["notes"]
-    notes[0] = notes[0].replace("core, ", "")
+    notes[:] = [note for note in notes if "simulated from the SPICE netlist" not in note]
+    if cells:
+        notes.insert(0, f"{', '.join(cells)}: simulated from the SPICE netlist, with no layout extracted")
     (run_copy / "report.json").write_text(json.dumps(report))
-    with pytest.raises(crossings.RunError, match="does not list core as schematic"):
+
+
+@pytest.mark.parametrize("cells, missing", [(["divider", "bias", "follower"], "core"),
+                                            (["core", "bias"], "follower and divider")])
+def test_a_schematic_run_with_a_drawn_block_fails(crossings, case_folder, run_copy, cells, missing):
+    note_schematic(run_copy, cells)
+    with pytest.raises(crossings.RunError, match=f"does not list {missing} as schematic"):
         read(crossings, case_folder, run_copy)
 
+
+def test_an_extracted_run_with_one_schematic_block_fails(crossings, case_folder, run_copy):
+    note_schematic(run_copy, ["divider"])
+    with pytest.raises(crossings.RunError, match="lists divider as schematic"):
+        read(crossings, case_folder, run_copy, view="extracted")
+
+
+def test_a_run_on_the_extracted_blocks(crossings, case_folder, run_copy):
+    note_schematic(run_copy, [])
     run = read(crossings, case_folder, run_copy, view="extracted")
-    run.layout = "0123456789abcdef"
-    assert run.schematic_cells == ["bias", "divider", "follower"]
-    assert crossings.view_sentence(run) == ("The core was simulated from its extracted layout (build/gds/core.gds, "
-                                            "SHA-256 0123456789ab), and the bias, divider and follower from their "
-                                            "schematics.")
+    run.layouts = {cell: f"{index}123456789abcdef" for index, cell in enumerate(crossings.DRAWN)}
+    assert run.schematic_cells == []
+    assert crossings.view_sentence(run) == (
+        "The bias, core, follower and divider were simulated from their extracted layouts (SHA-256 of "
+        "build/gds/bias.gds 0123456789ab, build/gds/core.gds 1123456789ab, build/gds/follower.gds 2123456789ab "
+        "and build/gds/divider.gds 3123456789ab).")
 
 
 # ---------------------------------------------------------------------------
@@ -273,11 +291,14 @@ def test_garbled_document_is_not_overwritten(crossings, case_folder, tmp_path):
 
 def test_extracted_view_with_no_layout_fails(crossings, root, tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(root)
-    monkeypatch.setattr(crossings, "CORE_LAYOUT", str(tmp_path / "core.gds"))
+    for cell in crossings.DRAWN:
+        monkeypatch.setitem(crossings.LAYOUTS, cell, str(tmp_path / f"{cell}.gds"))
+        if cell != "divider":
+            (tmp_path / f"{cell}.gds").write_text("drawn")
     monkeypatch.setattr(crossings, "DOC", tmp_path / "crossings.rst")
     monkeypatch.setattr(crossings, "run_signoff", lambda *args: pytest.fail("sign-off was started"))
     assert crossings.main(["grid", "--view", "extracted"]) == 1
-    assert "does not exist" in capsys.readouterr().err
+    assert "divider.gds does not exist" in capsys.readouterr().err
     assert not (tmp_path / "crossings.rst").exists()
 
 
