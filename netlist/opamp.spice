@@ -8,7 +8,9 @@ xb vdd vss vbp vbn bias
 xc vdd vss inp inn vbp o2 core
 xf vdd vss o2 vbn out follower
 
-* wire loads, estimated
+* wire loads between the blocks, estimated
+* Every block is drawn, but the wiring between them is not, so no
+* extraction gives these loads and they stay here.
 * vbp feeds the tail and the M6 load across the core, about 150 um
 xcvbp vbp vss cparasitic C=30f
 * vbn crosses from the bias to the follower sink, about 100 um

@@ -8,7 +8,9 @@
 xo vdd vss inp inn out opamp
 xd out fb ref vss divider
 
-* wire loads, estimated
+* wire loads between the blocks, estimated
+* Every block is drawn, but the wiring between them is not, so no
+* extraction gives these loads and they stay here.
 * fb runs from the divider tap back to the pair gate, about 80 um
 xcfb fb vss cparasitic C=15f
 * the inp pin route to the pair gate, about 80 um
