@@ -110,7 +110,7 @@ gmid:
 # ---------------------------------------------------------------------------
 # Datasheet
 # ---------------------------------------------------------------------------
-# Both run outside CI. plots draws the extracted core at the typical corner,
+# Both run outside CI. plots draws the extracted blocks at the typical corner,
 # and CORNER=slow (or fast, skew) draws another into files named after it.
 
 CORNER ?= tt

@@ -31,12 +31,12 @@ from zamlo.signals import THD_FREQ, THD_HARMONICS, THD_PERIODS, sine_fit, thd_db
 
 CONFIG      = Path("sweeps/plots.toml")
 LIMITS      = Path("signoff/zamlo.limits.toml")
-CORE_LAYOUT = Path("build/gds/core.gds")
+LAYOUTS = [Path(f"build/gds/{cell}.gds") for cell in ("bias", "core", "follower", "divider")]
 RUNS        = Path("build/plots")
 PLOTS       = Path("doc/plots")
 
 BENCHES = ["closedloop", "loop", "noise", "thd", "step", "startup"]
-VIEWS   = {"extracted": "extracted core", "schematic": "schematic"}
+VIEWS   = {"extracted": "extracted blocks", "schematic": "schematic"}
 
 # 800 x 500 px
 SIZE_IN = (8.0, 5.0)
@@ -114,8 +114,9 @@ def git_commit() -> str:
 
 def simulate(corner: str, view: str, jobs: int) -> Run:
     conditions = corner_conditions(load_toml(CONFIG), corner)
-    if view == "extracted" and not CORE_LAYOUT.is_file():
-        raise PlotError(f"{CORE_LAYOUT} does not exist; run make layout first")
+    absent = [str(path) for path in LAYOUTS if not path.is_file()]
+    if view == "extracted" and absent:
+        raise PlotError(f"{', '.join(absent)} missing; run make layout first")
     folder = RUNS / f"{view}-{corner}"
     command = ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", corner,
                "-j", str(jobs), "--out", str(folder)]
@@ -382,7 +383,7 @@ def main(argv: list | None = None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        extra = ([noise_from_csv(args.model_noise, args.corner, "model, fitted on the extracted core")]
+        extra = ([noise_from_csv(args.model_noise, args.corner, "model, fitted on the extracted blocks")]
                  if args.model_noise else [])
         run = simulate(args.corner, args.view, args.jobs)
         paths = [plot_closedloop(run), plot_loop(run), plot_noise(run, extra),
