@@ -8,11 +8,11 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-WIDTH = 900
+SIDE = 900    # the picture's longer side, in pixels
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # drawn layers shown; implants, markers and cuts are left out to keep it legible
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (36, 0), (67, 0), (126, 0)}
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (36, 0), (67, 0), (126, 0), (128, 0)}
 
 
 def main():
@@ -37,12 +37,14 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     box = view.cellview(0).layout().top_cell().dbbox()
-    box = box.enlarged(0.02 * box.width(), 0.02 * box.width())
-    height = round(WIDTH * box.height() / box.width())
-    view.resize(WIDTH, height)
+    margin = 0.02 * max(box.width(), box.height())
+    box = box.enlarged(margin, margin)
+    scale = SIDE / max(box.width(), box.height())
+    width, height = round(scale * box.width()), round(scale * box.height())
+    view.resize(width, height)
     view.zoom_box(box)
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), WIDTH, height)
+    view.save_image(str(png), width, height)
     if not png.is_file():
         sys.exit(f"png.py: {png} was not written")
 
