@@ -8,9 +8,9 @@ L 4 -360 -480 1700 -480 {}
 T {bias.sch  beta-multiplier bias with start-up} -360 -520 0 0 0.4 0.4 {}
 T {beta multiplier, Ib about 21 uA at tt} -60 -440 0 0 0.3 0.3 {}
 T {start-up branch} 900 -440 0 0 0.3 0.3 {}
-T {PMOS mirror unit, 1 uA/um
+T {PMOS mirror, two 10u units, 1 uA/um
 like the tail and the M6 load} 150 -290 0 0 0.2 0.2 {}
-T {K = 4 times MN1,
+T {K = 4, four units of MN1's size,
 sets gm of MN1 near 1/R} 150 -30 0 0 0.2 0.2 {}
 T {4.98 kOhm rppd, Ib = 21 uA.
 Same rppd as Rz, so Rz
@@ -26,6 +26,8 @@ T {pulls nsu low once vbn
 is up, turning MS3 off} 1110 -30 0 0 0.2 0.2 {}
 T {kick, pulls vbp low
 while the bias is dead} 1590 -30 0 0 0.2 0.2 {}
+T {units of one size for the drawn common centroid:
+MN1 amid the four MN2 units, MP1 and MP2 interleaved} -60 260 0 0 0.2 0.2 {}
 N -60 -330 20 -330 {lab=vdd}
 N 20 -330 500 -330 {lab=vdd}
 N 500 -330 980 -330 {lab=vdd}
@@ -69,21 +71,41 @@ N 980 30 980 200 {lab=vss}
 N 1460 -30 1460 -80 {lab=vbp}
 N 1460 0 1540 0 {lab=vss}
 N 1460 30 1460 200 {lab=vss}
+N 20 370 20 330 {lab=vdd}
+N -20 400 -60 400 {lab=vbp}
+N 20 400 100 400 {lab=vdd}
+N 20 430 20 470 {lab=vbp}
+N 500 370 500 330 {lab=vdd}
+N 460 400 420 400 {lab=vbp}
+N 500 400 580 400 {lab=vdd}
+N 500 430 500 470 {lab=vbn}
+N 20 590 20 550 {lab=vbp}
+N -20 620 -60 620 {lab=vbn}
+N 20 620 100 620 {lab=vss}
+N 20 650 20 690 {lab=nr}
+N 260 590 260 550 {lab=vbp}
+N 220 620 180 620 {lab=vbn}
+N 260 620 340 620 {lab=vss}
+N 260 650 260 690 {lab=nr}
+N 500 590 500 550 {lab=vbp}
+N 460 620 420 620 {lab=vbn}
+N 500 620 580 620 {lab=vss}
+N 500 650 500 690 {lab=nr}
 C {devices/iopin.sym} -340 -260 0 1 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -340 -220 0 1 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/opin.sym} -340 -180 0 0 {name=p3 lab=vbp sim_pinnumber=3}
 C {devices/opin.sym} -340 -140 0 0 {name=p4 lab=vbn sim_pinnumber=4}
 C {devices/lab_pin.sym} -60 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -60 200 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP1A l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 -260 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -60 -160 0 0 {name=l4 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN2 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN2A l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l5 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 55 0 1 {name=l7 sig_type=std_logic lab=nr}
 C {sg13g2_pr/rppd.sym} 20 110 0 0 {name=RB w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 -260 0 0 {name=MP2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 -260 0 0 {name=MP2A l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -260 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -260 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=MN1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -99,3 +121,28 @@ C {devices/lab_pin.sym} 1060 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MS3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -80 0 1 {name=l17 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MP1B l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -60 400 0 0 {name=l20 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 100 400 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l22 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 400 0 0 {name=MP2B l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 330 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l24 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 580 400 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 470 0 1 {name=l26 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 620 0 0 {name=MN2B l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l27 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -60 620 0 0 {name=l28 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 100 620 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l30 sig_type=std_logic lab=nr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 620 0 0 {name=MN2C l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 550 0 1 {name=l31 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 180 620 0 0 {name=l32 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 340 620 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 690 0 1 {name=l34 sig_type=std_logic lab=nr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 620 0 0 {name=MN2D l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 550 0 1 {name=l35 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 420 620 0 0 {name=l36 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 580 620 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 690 0 1 {name=l38 sig_type=std_logic lab=nr}
