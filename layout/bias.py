@@ -3,12 +3,11 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from drawing import (ROOT, WELL_NET, Canvas, Device, db, fail, read_devices,
-                     ring_sides, um)
+from drawing import (ROOT, WELL_NET, Canvas, Track, db, fail, read_devices, read_ports,
+                     ring_sides, row_device, um)
 
 NETLIST = ROOT / "build/xschem/bias.spice"
 
@@ -74,29 +73,9 @@ canvas = Canvas("bias")
 box, label, cuts, stack = canvas.box, canvas.label, canvas.cuts, canvas.stack
 
 
-@dataclass
-class Track:
-    net: str
-    y1: float
-    y2: float
-    x1: float = 1e9
-    x2: float = -1e9
-    ring_sides: tuple = ()
-
-    def reach(self, x1, x2):
-        self.x1, self.x2 = min(self.x1, x1), max(self.x2, x2)
-
-
 tracks = []
 pins = {}      # Metal3 pads that a trunk of the net must reach
 taps = []      # gate taps: net, x, strip
-
-
-def read_ports(path):
-    match = re.search(r"^\.subckt\s+bias\s+(.*)$", path.read_text(), re.M)
-    if not match:
-        fail(f"{path.name} holds no subcircuit bias")
-    return match.group(1).split()
 
 
 def ordered(nets, order):
@@ -131,12 +110,7 @@ def lane_bands(row, count):
 def draw_row(row, devices):
     x = row.x
     for index, name in enumerate(row.devices):
-        if name:
-            device = devices[name]
-        else:
-            twin = devices[row.devices[1] if index == 0 else row.devices[index - 1]]
-            device = Device(f"{row.name}_dummy{index}", twin.model, [],
-                            2 * twin.w / twin.ng, twin.l, 2)
+        device = row_device(devices, row.devices, index, row.name)
         if device.model not in WELL_NET:
             fail(f"{device.name} ({device.model}) is placed in the transistor row {row.name}")
         placed = canvas.place_mos(device, name is None, x, row.y)
@@ -194,9 +168,7 @@ def draw_buses(levels, row_taps):
         bus = Track(net, level, level + 1.0)
         tracks.append(bus)
         for _, x, strip in (tap for tap in row_taps if tap[0] == net):
-            bus.reach(x - 0.25, x + 0.25)
-            box("Metal1", x - 0.25, min(strip[0], bus.y1), x + 0.25, max(strip[1], bus.y2))
-            cuts("Via1", x - 0.2, bus.y1 + 0.1, x + 0.2, bus.y2 - 0.1)
+            canvas.gate_tap(bus, x, strip)
 
 
 def gate_nets(devices, *rows):
@@ -257,46 +229,14 @@ def join_resistor_ends(ends, sides, ring_net):
 
 
 # ---------------------------------------------------------------------------
-# Trunks and rings
+# Rings
 # ---------------------------------------------------------------------------
-# Metal2 runs along x (lanes and buses), Metal3 along y (trunks). A trunk
-# drops Via2 on every track of its own net.
-
-def draw_trunks(trunks):
-    for net in set(pins) - set(trunks):
-        fail(f"net {net} has a pad but no trunk")
-    for net in {track.net for track in tracks} - set(trunks):
-        own = [track for track in tracks if track.net == net]
-        if len(own) > 1 and not all(track.ring_sides for track in own):
-            fail(f"net {net} is drawn in {len(own)} places with no trunk")
-    for net, x in trunks.items():
-        own = [track for track in tracks if track.net == net]
-        spans = [(track.y1, track.y2) for track in own] + \
-                [(pin[0], pin[1]) for pin in pins.get(net, [])]
-        if len(spans) < 2:
-            fail(f"the {net} trunk joins nothing")
-        low, high = min(span[0] for span in spans), max(span[1] for span in spans)
-        box("Metal3", x - TRUNK_W / 2, low, x + TRUNK_W / 2, high)
-        for track in own:
-            track.reach(x - TRUNK_W / 2, x + TRUNK_W / 2)
-            cuts("Via2", x - TRUNK_W / 2 + 0.1, track.y1 + 0.1,
-                 x + TRUNK_W / 2 - 0.1, track.y2 - 0.1)
-
 
 def draw_ring(inner, tap):
     sides = ring_sides(inner)
     canvas.draw_ties(sides, tap)
-    for side in sides.values():
-        box("Metal1", side.left, side.bottom, side.right, side.top)
+    canvas.ring_metal(sides)
     return sides
-
-
-def tie_lanes(sides, net, lanes):
-    for track in lanes:
-        for name in track.ring_sides if track.net == net else ():
-            side = sides[name]
-            track.reach(side.left, side.right)
-            cuts("Via1", side.left + 0.1, track.y1 + 0.1, side.right - 0.1, track.y2 - 0.1)
 
 
 def oxide(rows):
@@ -318,7 +258,7 @@ def main():
     args = parser.parse_args()
 
     devices = read_devices([NETLIST])
-    ports = read_ports(NETLIST)
+    ports = read_ports(NETLIST, "bias")
     drawn = {name for row in (MATCHED_N, STARTUP_N, MATCHED_P, STARTUP_P)
              for name in row.devices if name} | {name for name in RESISTORS if name}
     if set(devices) != drawn:
@@ -344,7 +284,7 @@ def main():
     inner = area.enlarged(RING_GAP, RING_GAP)
     nmos_sides = draw_ring(inner, "ptap1")
     join_resistor_ends(ends, nmos_sides, vss)
-    tie_lanes(nmos_sides, vss, MATCHED_N.tracks + STARTUP_N.tracks)
+    canvas.tie_tracks(nmos_sides, vss, MATCHED_N.tracks + STARTUP_N.tracks)
 
     # n-well ring: the matched PMOS row over its gate channel, and the long
     # start-up PMOS over a channel of its own
@@ -367,12 +307,8 @@ def main():
     inner = area.enlarged(RING_GAP, RING_GAP)
     inner = db.DBox(inner.left, p_inner, inner.right, inner.top)
     pmos_sides = draw_ring(inner, "ntap1")
-    tie_lanes(pmos_sides, vdd, MATCHED_P.tracks + STARTUP_P.tracks)
-    well = db.DBox()
-    for side in pmos_sides.values():
-        well += side
-    well = well.enlarged(0.3, 0.3)
-    box("NWell", well.left, well.bottom, well.right, well.top)
+    canvas.tie_tracks(pmos_sides, vdd, MATCHED_P.tracks + STARTUP_P.tracks)
+    canvas.well(pmos_sides)
     oxide([MATCHED_N, STARTUP_N])
     oxide([MATCHED_P, STARTUP_P])
 
@@ -381,15 +317,9 @@ def main():
     trunks = {net: spans[0][2] for net, spans in pins.items()}
     for name, terminal, index in (("MN2A", 0, 1), ("MN1", 0, 3), ("MS2", 0, 5), ("MS1", 1, 6)):
         trunks[devices[name].nets[terminal]] = MATCHED_N.placed[index].centre
-    draw_trunks(trunks)
+    canvas.trunks({net: [x] for net, x in trunks.items()}, tracks, pins, TRUNK_W)
 
-    for track in tracks:
-        box("Metal2", track.x1, track.y1, track.x2, track.y2)
-    for port in ports:
-        track = next((track for track in tracks if track.net == port), None)
-        if track is None:
-            fail(f"port {port} has no drawn track")
-        label("Metal2", port, track.x1 + 0.5, (track.y1 + track.y2) / 2)
+    canvas.tracks_and_ports(tracks, ports)
 
     canvas.write(args.out)
 

@@ -6,8 +6,8 @@ import argparse
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from drawing import (ROOT, WELL_NET, Canvas, Device, db, fail, read_devices,
-                     ring_sides, um)
+from drawing import (ROOT, WELL_NET, Canvas, Track, db, fail, read_devices, ring_sides,
+                     row_device, um)
 
 NETLISTS = [ROOT / "build/xschem/stage1.spice", ROOT / "build/xschem/stage2.spice"]
 
@@ -79,19 +79,6 @@ def lane_bands(height, count, side):
 # Metal2 runs along x (lanes over the active, buses between rows), Metal3
 # along y (trunks). A trunk drops Via2 on every Metal2 track of its own net.
 
-@dataclass
-class Track:
-    net: str
-    y1: float
-    y2: float
-    x1: float
-    x2: float
-    ring_sides: tuple = ()
-
-    def reach(self, x1, x2):
-        self.x1, self.x2 = min(self.x1, x1), max(self.x2, x2)
-
-
 tracks = []
 pins = {}          # Metal3 pads that a trunk of the net must reach
 taps = []          # gate taps: net, x, strip, channel
@@ -103,12 +90,7 @@ def draw_row(row, devices, y, channel):
     for index, name in enumerate(row.devices):
         if name and devices[name].model not in WELL_NET:
             fail(f"{name} ({devices[name].model}) is placed in a transistor row")
-        if name:
-            device = devices[name]
-        else:
-            twin = devices[row.devices[1] if index == 0 else row.devices[index - 1]]
-            device = Device(f"{row.name}_dummy{index}", twin.model, [],
-                            2 * twin.w / twin.ng, twin.l, 2)
+        device = row_device(devices, row.devices, index, row.name)
         placed = place_mos(device, name is None, x, y)
         row.placed.append(placed)
         x = placed.right + DEVICE_GAP
@@ -157,45 +139,12 @@ def draw_buses(channels):
             bus = Track(net, level, level + 1.0, 1e9, -1e9)
             tracks.append(bus)
             for _, x, strip, _ in (tap for tap in taps if tap[3] == key and tap[0] == net):
-                bus.reach(x - 0.25, x + 0.25)
-                box("Metal1", x - 0.25, min(strip[0], bus.y1), x + 0.25, max(strip[1], bus.y2))
-                cuts("Via1", x - 0.2, bus.y1 + 0.1, x + 0.2, bus.y2 - 0.1)
-
-
-def draw_trunks(trunks):
-    for net in set(pins) - set(trunks):
-        fail(f"net {net} has a pad but no trunk")
-    for net in {track.net for track in tracks} - set(trunks):
-        own = [track for track in tracks if track.net == net]
-        if len(own) > 1 and not all(track.ring_sides for track in own):
-            fail(f"net {net} is drawn in {len(own)} places with no trunk")
-    for net, xs in trunks.items():
-        own = [track for track in tracks if track.net == net]
-        spans = [(track.y1, track.y2) for track in own] + pins.get(net, [])
-        if len(spans) < 2:
-            fail(f"the {net} trunk joins nothing")
-        low, high = min(span[0] for span in spans), max(span[1] for span in spans)
-        for x in xs:
-            box("Metal3", x - TRUNK_W / 2, low, x + TRUNK_W / 2, high)
-            for track in own:
-                track.reach(x - TRUNK_W / 2, x + TRUNK_W / 2)
-                cuts("Via2", x - TRUNK_W / 2 + 0.1, track.y1 + 0.1,
-                     x + TRUNK_W / 2 - 0.1, track.y2 - 0.1)
+                canvas.gate_tap(bus, x, strip)
 
 
 # ---------------------------------------------------------------------------
 # Wells and taps
 # ---------------------------------------------------------------------------
-
-def ring_metal(sides, net):
-    for side in sides.values():
-        box("Metal1", side.left, side.bottom, side.right, side.top)
-    for track in tracks:
-        for name in track.ring_sides if track.net == net else ():
-            side = sides[name]
-            track.reach(side.left, side.right)
-            cuts("Via1", side.left + 0.1, track.y1 + 0.1, side.right - 0.1, track.y2 - 0.1)
-
 
 def extent(rows):
     area = db.DBox()
@@ -310,10 +259,10 @@ def main():
 
     # trunks named by the drain they serve
     drain = {name: device.nets[0] for name, device in devices.items()}
-    draw_trunks({drain["MT"]: [centre("MT", 0.25), centre("MT", 0.75)],
+    canvas.trunks({drain["MT"]: [centre("MT", 0.25), centre("MT", 0.75)],
                  drain["MD1"]: [centre("MD1"), centre("MD2")],
                  drain["MC1"]: [centre("MC1"), centre("MC2")],
-                 drain["M6"]: [O2_X]})
+                 drain["M6"]: [O2_X]}, tracks, pins, TRUNK_W)
 
     # rings: substrate ties round the NMOS, well ties round the n-well
     nmos = ring_sides(inner_box([rows["mirror"], rows["second"]], nmos_channel[-1] + 1.0))
@@ -321,31 +270,22 @@ def main():
                                 load_channel[-1] + 1.0), [rung])
     canvas.draw_ties(nmos, "ptap1")
     canvas.draw_ties(pmos, "ntap1")
-    ring_metal(nmos, "vss")
-    ring_metal(pmos, "vdd")
+    for sides, net in ((nmos, "vss"), (pmos, "vdd")):
+        canvas.ring_metal(sides)
+        canvas.tie_tracks(sides, net, tracks)
     rings = {"vss": nmos, "vdd": pmos}
     for net, side, strip, placed in dummy_ties:
         ring = rings[net][side]
         box("Metal1", ring.left if side == "left" else ring.right, strip[0],
             placed.centre, strip[1])
 
-    well = db.DBox()
-    for side in pmos.values():
-        well += side
-    well = well.enlarged(0.3, 0.3)
-    box("NWell", well.left, well.bottom, well.right, well.top)
+    canvas.well(pmos)
     for group in ([rows["mirror"], rows["second"]],
                   [rows["pair_lower"], rows["pair_upper"], rows["load"]]):
         oxide = extent(group).enlarged(0.62, 0.62)
         box("ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
 
-    for track in tracks:
-        box("Metal2", track.x1, track.y1, track.x2, track.y2)
-    for port in PORTS:
-        track = next((track for track in tracks if track.net == port), None)
-        if track is None:
-            fail(f"port {port} has no drawn track")
-        label("Metal2", port, track.x1 + 0.5, (track.y1 + track.y2) / 2)
+    canvas.tracks_and_ports(tracks, PORTS)
 
     canvas.write(args.out)
 

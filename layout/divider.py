@@ -3,11 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from drawing import ROOT, Canvas, db, fail, read_devices, ring_sides, um
+from drawing import ROOT, Canvas, db, fail, read_devices, read_ports, ring_sides, um
 
 NETLIST = ROOT / "build/xschem/divider.spice"
 
@@ -41,13 +40,6 @@ RING_GAP    = 1.0    # keeps the ring's pSD clear of the heads (Rsil.d)
 
 canvas = Canvas("divider")
 box, label, cuts, stack = canvas.box, canvas.label, canvas.cuts, canvas.stack
-
-
-def read_ports(path):
-    match = re.search(r"^\.subckt\s+divider\s+(.*)$", path.read_text(), re.M)
-    if not match:
-        fail(f"{path.name} holds no subcircuit divider")
-    return match.group(1).split()
 
 
 @dataclass
@@ -106,7 +98,7 @@ def main():
     args = parser.parse_args()
 
     devices = read_devices([NETLIST])
-    ports = read_ports(NETLIST)
+    ports = read_ports(NETLIST, "divider")
     first = check_units(devices)
     bulk = first.nets[2]
     pitch = first.w + GAP

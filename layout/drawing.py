@@ -113,12 +113,50 @@ def read_devices(paths):
     return devices
 
 
+def row_device(devices, names, index, row):
+    """The device at a place in a row; None there is a dummy of its neighbour.
+
+    A dummy is a two-finger copy of its inner neighbour's finger, with no
+    nets, so that its columns and gate all go to its well's net.
+    """
+    if names[index]:
+        return devices[names[index]]
+    twin = devices[names[1] if index == 0 else names[index - 1]]
+    return Device(f"{row}_dummy{index}", twin.model, [], 2 * twin.w / twin.ng, twin.l, 2)
+
+
+def read_ports(path, cell):
+    """The port names of the subcircuit, in the schematic's order."""
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", path.read_text(), re.M)
+    if not match:
+        fail(f"{path.name} holds no subcircuit {cell}")
+    return match.group(1).split()
+
+
 def um(value):
     return f"{value:.4g}u"
 
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+# ---------------------------------------------------------------------------
+# Tracks
+# ---------------------------------------------------------------------------
+# A Metal2 strap along x that grows to every point it must reach.
+
+@dataclass
+class Track:
+    net: str
+    y1: float
+    y2: float
+    x1: float = 1e9
+    x2: float = -1e9
+    ring_sides: tuple = ()    # sides of a tie ring that the track reaches
+
+    def reach(self, x1, x2):
+        self.x1, self.x2 = min(self.x1, x1), max(self.x2, x2)
 
 
 # ---------------------------------------------------------------------------
@@ -180,6 +218,74 @@ class Canvas:
             found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
             shapes.next()
         return sorted(found, key=lambda item: item.left)
+
+    def trunk(self, x, low, high, width, tracks):
+        """A Metal3 trunk along y, with Via2 down to each of its net's tracks."""
+        self.box("Metal3", x - width / 2, low, x + width / 2, high)
+        for track in tracks:
+            track.reach(x - width / 2, x + width / 2)
+            self.cuts("Via2", x - width / 2 + 0.1, track.y1 + 0.1,
+                      x + width / 2 - 0.1, track.y2 - 0.1)
+
+    def trunks(self, trunks, tracks, pins, width):
+        """Trunks of each net at the x positions given, spanning its tracks and pins.
+
+        pins holds, by net, the (y1, y2, ...) spans of pads that a trunk must
+        reach. A net with tracks in several places and no trunk stops the
+        script, unless every one of them is tied to a ring.
+        """
+        for net in set(pins) - set(trunks):
+            fail(f"net {net} has a pad but no trunk")
+        for net in {track.net for track in tracks} - set(trunks):
+            own = [track for track in tracks if track.net == net]
+            if len(own) > 1 and not all(track.ring_sides for track in own):
+                fail(f"net {net} is drawn in {len(own)} places with no trunk")
+        for net, xs in trunks.items():
+            own = [track for track in tracks if track.net == net]
+            spans = [(track.y1, track.y2) for track in own] + \
+                    [(pin[0], pin[1]) for pin in pins.get(net, [])]
+            if len(spans) < 2:
+                fail(f"the {net} trunk joins nothing")
+            low, high = min(span[0] for span in spans), max(span[1] for span in spans)
+            for x in xs:
+                self.trunk(x, low, high, width, own)
+
+    def gate_tap(self, bus, x, strip):
+        """Metal1 from a gate strip to its bus, with Via1 onto the bus."""
+        bus.reach(x - 0.25, x + 0.25)
+        self.box("Metal1", x - 0.25, min(strip[0], bus.y1), x + 0.25, max(strip[1], bus.y2))
+        self.cuts("Via1", x - 0.2, bus.y1 + 0.1, x + 0.2, bus.y2 - 0.1)
+
+    def ring_metal(self, sides):
+        for side in sides.values():
+            self.box("Metal1", side.left, side.bottom, side.right, side.top)
+
+    def tie_tracks(self, sides, net, tracks):
+        """Via1 from each track of the ring's net down to the sides that it names."""
+        for track in tracks:
+            for name in track.ring_sides if track.net == net else ():
+                side = sides[name]
+                track.reach(side.left, side.right)
+                self.cuts("Via1", side.left + 0.1, track.y1 + 0.1,
+                          side.right - 0.1, track.y2 - 0.1)
+
+    def well(self, sides):
+        """NWell over a well-tie ring and all that it holds."""
+        area = db.DBox()
+        for side in sides.values():
+            area += side
+        area = area.enlarged(0.3, 0.3)
+        self.box("NWell", area.left, area.bottom, area.right, area.top)
+
+    def tracks_and_ports(self, tracks, ports):
+        """Every track on Metal2, and each port labelled on its net's first track."""
+        for track in tracks:
+            self.box("Metal2", track.x1, track.y1, track.x2, track.y2)
+        for port in ports:
+            track = next((track for track in tracks if track.net == port), None)
+            if track is None:
+                fail(f"port {port} has no drawn track")
+            self.label("Metal2", port, track.x1 + 0.5, (track.y1 + track.y2) / 2)
 
     def write(self, path):
         path.parent.mkdir(parents=True, exist_ok=True)
