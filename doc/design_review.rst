@@ -744,3 +744,70 @@ model bench at the fast corner at commit 50a33ee.
    * - THD at 100 kHz, worst grid point
      - -72.1 dBc
      - -72.7 dBc at fs, wcs, 3.6 V, 85 C
+
+8 The bias, the follower and the divider drawn
+----------------------------------------------
+
+The three remaining leaves are drawn by layout/bias.py, layout/follower.py
+and layout/divider.py on the primitives of layout/drawing.py, which
+layout/core.py shares, and each is signed off in a configuration of kind
+analog of its own. The plan's care for each block (plan section 11) and the
+findings R27 and R28 were checked against the drawings as follows. No
+finding of this section changed the architecture, so no new review of the
+plan was held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Item
+     - As drawn
+     - Run or check
+   * - R27, every net from the netlist
+     - Each script takes every device's size and every terminal's net from
+       build/xschem/BLOCK.spice and stops where the schematic and its
+       floorplan disagree.
+     - startup_drain, which moves MS3's drain to vbn, is caught on the drawn
+       bias in signoff/bias.toml and signoff/zamlo.toml (40 us at every
+       corner). The divider's script was also run on a netlist with R6 moved
+       to net4 and R2 turned round, and LVS matched that netlist.
+   * - R28, the pending rows
+     - bias:spec:startup, follower:spec:thd and divider:spec:gain_1k stood
+       in signoff/pending until their configurations passed, and left it
+       then.
+     - ``make pending``
+   * - Bias, MN1 and MN2
+     - The schematic holds MN2 as four 10 um / 1 um units (MN2A to MN2D)
+       beside MN1 of the same size. They are drawn as one row, MN2A MN2B
+       MN1 MN2C MN2D, with a dummy at each end.
+     - lvs in signoff/bias.toml (13 devices, the dummies dropped as shorted)
+   * - Bias, MP1 and MP2
+     - Both are two 10 um / 1 um units in the schematic, drawn as MP1A MP2A
+       MP2B MP1B with a dummy at each end.
+     - lvs in signoff/bias.toml
+   * - Bias, RB and start-up
+     - RB lies under MN2's sources between two dummy rppd bodies, whose
+       ends are both on the substrate ring. MS2 and MS3 sit a gate channel
+       above the matched NMOS row, and MS1 (0.5 um by 100 um) has its own
+       row at the top of the n-well, so its length sets the bias's width.
+     - drc and lvs in signoff/bias.toml
+   * - Follower, straps for 1 mA at 85 C
+     - The limits are those of the SG13G2 process specification, section
+       2.15 (Maximum Current Densities, 11 years at 105 C): Metal1 1 mA/um,
+       Metal2 2 mA/um, 0.36 mA for a Metal1 line of 0.16 um to 0.36 um and
+       0.4 mA a Via1 cut. The vdd, out and vss lanes are 2.83 um of Metal2
+       (5.7 mA), and each PCell column carries at most 0.17 mA.
+     - the script stops if a lane, its columns or its cuts fall short of
+       1 mA
+   * - Follower, one ring
+     - M8 and M9 are one row in one ptap ring, the vss lane tied to it.
+     - drc (LU.b) in signoff/follower.toml
+   * - Divider, one row
+     - The units are drawn in one orientation as dummy, R1 to R5, R10, R6
+       to R9, dummy. Ten units have no middle one, so R10 sits half a pitch
+       from their centroid, and a linear gradient g per pitch moves the
+       ratio by 20 log10(1 + 0.5 g), about 4.34 g dB. 0.01 dB takes
+       g = 2.3e-3 per 2 um pitch (1150 ppm/um), and a gradient of
+       10 ppm/um moves the ratio by 0.0001 dB.
+     - gain_1k in signoff/divider.toml; the dummies extract as rsil with
+       every terminal on vss and are dropped by LVS

@@ -21,8 +21,7 @@ NETLIST = ROOT / "build/xschem/divider.spice"
 # centroid (the x_i add up to zero), the ratio R10 / (R1 + ... + R10) is
 # exactly (1 + g x10) / 10, and x10 = 0.5 moves it by 20 log10(1 + 0.5 g),
 # about 4.34 g dB. A shift of 0.01 dB takes g = 2.3e-3 per pitch, which is
-# 1150 ppm/um at the 2 um pitch. Poly sheet resistance gradients are of the
-# order of 1 to 10 ppm/um, so the row has a margin of more than a hundred.
+# 1150 ppm/um at the 2 um pitch, and 10 ppm/um moves the ratio by 0.0001 dB.
 
 DUMMY = None
 ROW = [DUMMY, "R1", "R2", "R3", "R4", "R5", "R10", "R6", "R7", "R8", "R9", DUMMY]
