@@ -15,10 +15,15 @@ NETLIST = ROOT / "build/xschem/bias.spice"
 # Floorplan
 # ---------------------------------------------------------------------------
 # Placement only: every size and net comes from the netlisted schematic.
-# Rows are stacked, each in a band of its own, so that a track can run
-# along x to its net's trunk without meeting another net's track. DUMMY
-# stands for a two-finger copy of its neighbour's finger, and in the
-# resistor stack for a copy of RB with both ends on the substrate ring.
+# MS1 sets the width, so its row runs along the top of an L-shaped n-well
+# whose leg holds the matched PMOS row. The substrate ring sits under MS1
+# beside the leg. Within a ring each net's tracks keep to a band of their
+# own, so that a track can run along x to its net's trunk without meeting
+# another net's track. vbp and vbn cross from one ring to the other on two
+# tracks under the matched PMOS leg, in the clearance between RB and the
+# matched NMOS row. DUMMY stands for a two-finger copy of its neighbour's
+# finger, and in the resistor stack for a copy of RB with both ends on the
+# substrate ring.
 
 DUMMY = None
 
@@ -33,6 +38,7 @@ class Row:
     ties: tuple = ()          # ring sides that the well net's lane reaches
     drain_left: tuple = ()    # devices turned round, drain column on the left
     tap_x: float = None       # gate tap, where not at each device's centre
+    lane_gap: float = 0.6     # active edge to the first lane beside it
     x: float = 0.0
     y: float = 0.0
     placed: list = field(default_factory=list)
@@ -44,8 +50,8 @@ class Row:
 
 
 MATCHED_N = Row("matched_n", [DUMMY, "MN2A", "MN2B", "MN1", "MN2C", "MN2D", DUMMY],
-                "top", "over", True, ("left", "right"))
-STARTUP_N = Row("startup_n", ["MS2", "MS3"], "bottom", "beside", ties=("right",))
+                "top", "over", True, ("left",))
+STARTUP_N = Row("startup_n", ["MS2", "MS3"], "top", "beside", ties=("right",))
 MATCHED_P = Row("matched_p", [DUMMY, "MP1A", "MP2A", "MP2B", "MP1B", DUMMY],
                 "bottom", "over", True, ("left", "right"))
 STARTUP_P = Row("startup_p", ["MS1"], "bottom", "beside", ties=("right",),
@@ -64,6 +70,7 @@ LANE_W       = 0.8    # lanes beside a short device
 RES_PITCH    = 2.0
 OXIDE_CLEAR  = 2.5    # RB's EXTBlock to the NMOS row's active, clear of its ThickGateOx
 STARTUP_LIFT = 1.7    # gate strip edge to its bus, as in the core
+STARTUP_GAP  = 4.0    # matched NMOS row to MS2, room for the vbp and vbn trunks
 
 # ---------------------------------------------------------------------------
 # Drawing
@@ -97,22 +104,38 @@ def lane_bands(row, count):
         size = (height - 0.5 - 0.5 * (count - 1)) / count
         bands = [(0.25 + index * (size + 0.5), 0.25 + index * (size + 0.5) + size)
                  for index in range(count)]
-        if row.gate == "top":
-            bands = [(height - high, height - low) for low, high in bands]
     else:
-        bands = [(height + 0.6 + index * (LANE_W + 0.5),
-                  height + 0.6 + index * (LANE_W + 0.5) + LANE_W) for index in range(count)]
-        if row.gate == "top":
-            bands = [(-high, -low) for low, high in bands]
+        start = height + row.lane_gap
+        bands = [(start + index * (LANE_W + 0.5), start + index * (LANE_W + 0.5) + LANE_W)
+                 for index in range(count)]
+    if row.gate == "top":
+        bands = [(height - high, height - low) for low, high in bands]
     return [(row.y + low, row.y + high) for low, high in bands]
+
+
+def row_devices(row, devices):
+    found = []
+    for index in range(len(row.devices)):
+        device = row_device(devices, row.devices, index, row.name)
+        if device.model not in WELL_NET:
+            fail(f"{device.name} ({device.model}) is placed in the transistor row {row.name}")
+        found.append(device)
+    return found
+
+
+def measure(row, devices):
+    """Left and right offsets and height of a row, from a trial placement on a canvas of its own."""
+    trial = Canvas("trial")
+    placed, x = [], 0.0
+    for name, device in zip(row.devices, row_devices(row, devices)):
+        placed.append(trial.place_mos(device, name is None, x, 0.0))
+        x = placed[-1].right + DEVICE_GAP
+    return placed[0].left, placed[-1].right, placed[0].height
 
 
 def draw_row(row, devices):
     x = row.x
-    for index, name in enumerate(row.devices):
-        device = row_device(devices, row.devices, index, row.name)
-        if device.model not in WELL_NET:
-            fail(f"{device.name} ({device.model}) is placed in the transistor row {row.name}")
+    for name, device in zip(row.devices, row_devices(row, devices)):
         placed = canvas.place_mos(device, name is None, x, row.y)
         row.placed.append(placed)
         x = placed.right + DEVICE_GAP
@@ -164,11 +187,15 @@ def draw_buses(levels, row_taps):
     nets = ordered({tap[0] for tap in row_taps}, BUS_ORDER)
     if len(nets) > len(levels):
         fail(f"gate nets {nets} do not fit a channel of {len(levels)} buses")
+    buses = []
     for net, level in zip(nets, levels):
         bus = Track(net, level, level + 1.0)
-        tracks.append(bus)
+        buses.append(bus)
         for _, x, strip in (tap for tap in row_taps if tap[0] == net):
             canvas.gate_tap(bus, x, strip)
+    tracks.extend(buses)
+    row_taps.clear()
+    return buses
 
 
 def gate_nets(devices, *rows):
@@ -232,19 +259,43 @@ def join_resistor_ends(ends, sides, ring_net):
 # Rings
 # ---------------------------------------------------------------------------
 
-def draw_ring(inner, tap):
-    sides = ring_sides(inner)
+def draw_ring(sides, tap):
     canvas.draw_ties(sides, tap)
     canvas.ring_metal(sides)
     return sides
 
 
-def oxide(rows):
-    """One ThickGateOx over the rows of a ring, so that no narrow gap is left between them."""
+def well_ring(band, leg):
+    """An ntap ring round an L: a band along the top, and a leg under its left end.
+
+    band and leg are the inner boxes, with the leg's top on the band's
+    bottom. Returns the sides of the band and those of the leg; both share
+    the left side, and the band's bottom runs from the leg's right side.
+    The NWell is drawn as two overlapping boxes, one over each arm.
+    """
+    x1, x2, x3 = band.left - 1, leg.right, band.right
+    y1, y2, y3 = leg.bottom - 1, band.bottom - 1, band.top
+    band_sides = {"top":    db.DBox(x1, y3, x3 + 1, y3 + 1),
+                  "bottom": db.DBox(x2, y2, x3 + 1, y2 + 1),
+                  "left":   db.DBox(x1, y1 + 1, x1 + 1, y3),
+                  "right":  db.DBox(x3, y2 + 1, x3 + 1, y3)}
+    leg_sides = {"bottom": db.DBox(x1, y1, x2 + 1, y1 + 1),
+                 "right":  db.DBox(x2, y1 + 1, x2 + 1, y2)}
+    draw_ring(band_sides, "ntap1")
+    draw_ring(leg_sides, "ntap1")
+    canvas.well({"band": db.DBox(x1, y2, x3 + 1, y3 + 1)})
+    canvas.well({"leg": db.DBox(x1, y1, x2 + 1, y2 + 1)})
+    return band_sides, dict(leg_sides, left=band_sides["left"])
+
+
+def oxide_area(rows):
     area = db.DBox()
     for row in rows:
         area += devices_box(row)
-    area = area.enlarged(0.62, 0.62)
+    return area.enlarged(0.62, 0.62)
+
+
+def oxide(area):
     box("ThickGateOx", area.left, area.bottom, area.right, area.top)
 
 
@@ -265,59 +316,100 @@ def main():
         fail(f"the floorplan and the schematic differ in {sorted(set(devices) ^ drawn)}")
     vss, vdd = WELL_NET["sg13_hv_nmos"], WELL_NET["sg13_hv_pmos"]
 
-    # substrate ring: RB between its dummies, the matched NMOS row over it,
-    # the gate channel, and the start-up NMOS over the row's right half
+    # substrate ring
     ends, resistor_top = draw_resistors(devices, 0.6)
     MATCHED_N.y = resistor_top + OXIDE_CLEAR
     draw_row(MATCHED_N, devices)
+
+    # MS2 and MS3 beside the matched row, tops level, sharing its gate
+    # channel. Their lanes run below the matched row's vbp and vbn lanes,
+    # which reach out to trunks in the gap between the two.
+    gap_nets = {devices["MN2A"].nets[0], devices["MN1"].nets[0]}
+    left, _, height = measure(STARTUP_N, devices)
+    STARTUP_N.x = MATCHED_N.placed[-1].right + STARTUP_GAP - left
+    STARTUP_N.y = MATCHED_N.top - height
+    lowest = min(track.y1 for track in MATCHED_N.tracks if track.net in gap_nets)
+    STARTUP_N.lane_gap = STARTUP_N.y - lowest + 0.3
+    draw_row(STARTUP_N, devices)
     n_channel = [MATCHED_N.top + 1.7 + 1.5 * slot
                  for slot in range(len(gate_nets(devices, MATCHED_N, STARTUP_N)))]
-    STARTUP_N.x = MATCHED_N.placed[4].left
-    STARTUP_N.y = n_channel[-1] + 1.0 + STARTUP_LIFT
-    draw_row(STARTUP_N, devices)
-    draw_buses(n_channel, taps)
-    taps.clear()
+    n_buses = draw_buses(n_channel, taps)
 
     area = extent(MATCHED_N) + extent(STARTUP_N)
+    for bus in n_buses:
+        area += db.DBox(area.left, bus.y1, area.right, bus.y2)
     for _, pad in ends:
         area += pad.enlarged(0.5, 0)
-    inner = area.enlarged(RING_GAP, RING_GAP)
-    nmos_sides = draw_ring(inner, "ptap1")
+    nmos_sides = draw_ring(ring_sides(area.enlarged(RING_GAP, RING_GAP)), "ptap1")
     join_resistor_ends(ends, nmos_sides, vss)
     canvas.tie_tracks(nmos_sides, vss, MATCHED_N.tracks + STARTUP_N.tracks)
 
-    # n-well ring: the matched PMOS row over its gate channel, and the long
-    # start-up PMOS over a channel of its own
-    p_inner = nmos_sides["top"].top + WELL_GAP + 1.0
-    p_channel = [p_inner + 0.5 + 1.5 * slot
-                 for slot in range(len(gate_nets(devices, MATCHED_P)))]
-    MATCHED_P.y = p_channel[-1] + 1.0 + 1.7
-    draw_row(MATCHED_P, devices)
-    draw_buses(p_channel, taps)
-    taps.clear()
+    # the leg's trunk nets cross under the leg, between RB and the matched row
+    p_trunk_nets = ordered({devices["MP1B"].nets[0], devices["MP2B"].nets[0]}, LANE_ORDER)
+    crossing = []
+    for slot, net in enumerate(p_trunk_nets):
+        low = resistor_top + 0.15 + slot * (LANE_W + 0.5)
+        crossing.append(Track(net, low, low + LANE_W))
+    if crossing[-1].y2 > MATCHED_N.y - 0.15:
+        fail(f"the crossing tracks do not fit between RB and the row {MATCHED_N.name}")
+    tracks.extend(crossing)
 
-    s_channel = [MATCHED_P.top + 1.0 + 1.5 * slot
+    # n-well: MS1 along the band over the substrate ring, its gate channel
+    # under it, and the matched PMOS row in the leg to the ring's left
+    band_bottom = nmos_sides["top"].top + WELL_GAP + 1.0
+    s_channel = [band_bottom + 0.5 + 1.5 * slot
                  for slot in range(len(gate_nets(devices, STARTUP_P)))]
-    STARTUP_P.y = s_channel[-1] + 1.0 + 1.7
-    STARTUP_P.tap_x = MATCHED_N.placed[-1].centre
+    left, right, height = measure(MATCHED_P, devices)
+    MATCHED_P.x = nmos_sides["left"].left - WELL_GAP - 1.0 - RING_GAP - right
+    MATCHED_P.y = s_channel[0] - 1.0 - height
+    p_channel = [MATCHED_P.y - STARTUP_LIFT - 1.0 - 1.5 * slot
+                 for slot in reversed(range(len(gate_nets(devices, MATCHED_P))))]
+    draw_row(MATCHED_P, devices)
+    p_buses = draw_buses(p_channel, taps)
+
+    STARTUP_P.x = MATCHED_P.x + left - measure(STARTUP_P, devices)[0]
+    STARTUP_P.y = s_channel[-1] + 1.0 + STARTUP_LIFT
+    STARTUP_P.tap_x = STARTUP_N.placed[-1].centre
     draw_row(STARTUP_P, devices)
-    draw_buses(s_channel, taps)
+    s_buses = draw_buses(s_channel, taps)
 
-    area = extent(MATCHED_P) + extent(STARTUP_P)
-    inner = area.enlarged(RING_GAP, RING_GAP)
-    inner = db.DBox(inner.left, p_inner, inner.right, inner.top)
-    pmos_sides = draw_ring(inner, "ntap1")
-    canvas.tie_tracks(pmos_sides, vdd, MATCHED_P.tracks + STARTUP_P.tracks)
-    canvas.well(pmos_sides)
-    oxide([MATCHED_N, STARTUP_N])
-    oxide([MATCHED_P, STARTUP_P])
+    leg = extent(MATCHED_P).enlarged(RING_GAP, RING_GAP)
+    band = extent(STARTUP_P).enlarged(RING_GAP, RING_GAP)
+    band = db.DBox(min(band.left, leg.left), band_bottom,
+                   max(band.right, nmos_sides["right"].right + WELL_GAP), band.top)
+    leg = db.DBox(band.left, p_channel[0] - 0.5, leg.right, band_bottom)
+    band_sides, leg_sides = well_ring(band, leg)
+    canvas.tie_tracks(leg_sides, vdd, MATCHED_P.tracks)
+    canvas.tie_tracks(band_sides, vdd, STARTUP_P.tracks)
 
-    # trunks over the matched NMOS row, named by the net each one serves;
-    # the resistor's lifted end brings its own
-    trunks = {net: spans[0][2] for net, spans in pins.items()}
-    for name, terminal, index in (("MN2A", 0, 1), ("MN1", 0, 3), ("MS2", 0, 5), ("MS1", 1, 6)):
-        trunks[devices[name].nets[terminal]] = MATCHED_N.placed[index].centre
-    canvas.trunks({net: [x] for net, x in trunks.items()}, tracks, pins, TRUNK_W)
+    # ThickGateOx: the leg's reaches up to MS1's, to leave no narrow gap
+    oxide(oxide_area([MATCHED_N, STARTUP_N]))
+    band_oxide = oxide_area([STARTUP_P])
+    leg_oxide = oxide_area([MATCHED_P])
+    oxide(band_oxide)
+    oxide(db.DBox(leg_oxide.left, leg_oxide.bottom, leg_oxide.right, band_oxide.bottom))
+
+    # trunks: one set in the substrate ring rising to MS1's drain, one for
+    # MS1's gate, and one in the leg; only the crossing tracks reach two sets
+    gap = MATCHED_N.placed[-1].right
+    n_trunks = {net: [spans[0][2]] for net, spans in pins.items()}
+    n_trunks[devices["MN2A"].nets[0]] = [gap + 1.0]
+    n_trunks[devices["MN1"].nets[0]] = [gap + 2.5]
+    n_trunks[devices["MS2"].nets[0]] = [STARTUP_N.placed[0].centre]
+    for track in STARTUP_N.tracks:
+        if any(x < gap for x in n_trunks.get(track.net, [])):
+            fail(f"the {track.net} lane of {STARTUP_N.name} would cross the row "
+                 f"{MATCHED_N.name} to reach its trunk")
+    n_tracks = MATCHED_N.tracks + STARTUP_N.tracks + n_buses + crossing + STARTUP_P.tracks
+    canvas.trunks(n_trunks, n_tracks, pins, TRUNK_W)
+
+    gate = devices["MS1"].nets[1]
+    gate_tracks = [track for track in STARTUP_N.tracks if track.net == gate] + s_buses
+    canvas.trunks({gate: [STARTUP_P.tap_x]}, gate_tracks, {}, TRUNK_W)
+
+    p_trunks = {devices["MP1B"].nets[0]: [MATCHED_P.placed[4].centre],
+                devices["MP2B"].nets[0]: [MATCHED_P.placed[3].centre]}
+    canvas.trunks(p_trunks, MATCHED_P.tracks + p_buses + crossing, {}, TRUNK_W)
 
     canvas.tracks_and_ports(tracks, ports)
 
