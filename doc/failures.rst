@@ -196,3 +196,29 @@ stays in signoff/zamlo.toml and stands in signoff/pending with a reason
 that starts with 'tool:'. The slip is still caught twice: rz_long fails
 step_overshoot, and the own check rz_long_undecided runs the loop bench at
 tt on the faulted copy and looks for its refusal.
+
+14 Layout fault patch out of place
+----------------------------------
+
+The first sign-off of the core after its drawing primitives moved into
+layout/drawing.py failed its faults item, because the patch of the planted
+fault core_no_ties did not apply to layout/core.py. Its one hunk removes
+the call that draws the substrate ties, and that call had moved and taken
+a new form (canvas.draw_ties). The patch was written again on the moved
+call, and ``signoff run signoff/core.toml --only faults`` then caught the
+fault by drc. The same happened once more when the ring and trunk code
+moved, and was mended the same way. A patch that does not apply fails the
+faults item, so such a move can't pass unseen.
+
+15 Via arrays stacked on one spot in the bias
+---------------------------------------------
+
+The first drawing of the compacted bias (the NMOS ring under the start-up
+PMOS, beside the matched PMOS row) failed DRC on V1.a, V1.b, V2.a and V2.b.
+Where two tracks of one net overlapped in height, each dropped its own via
+array at the same place (the vss lanes of the matched NMOS row and of MS2
+and MS3 at the ring's right side and under MS1's gate trunk, and the vbp
+lane with MS3's drain lane under the vbp trunk), and the arrays overlapped.
+The lanes of MS2 and MS3 now run below the matched row's vbp and vbn lanes,
+the matched row's vss lane is tied to the ring's left side only, and MS1's
+gate trunk is fed from the start-up vss lane alone. DRC then passed.
