@@ -22,9 +22,9 @@ a feedback factor of 0.1. A constant-gm beta multiplier, whose resistor is
 the same rppd as the nulling resistor, biases every stage, so the zero tracks
 1/gm of the second stage over process and temperature.
 
-The IP is delivered as xschem schematics and SPICE netlists, a drawn and
-extracted core (stage1 and stage2 with Cc and Rz), and a Verilog-A model of
-the op-amp compiled with OpenVAF.
+The IP is delivered as xschem schematics and SPICE netlists, the four leaf
+blocks (bias, core, follower and divider) drawn and extracted, and a
+Verilog-A model of the op-amp compiled with OpenVAF.
 
 2 Block diagram
 ---------------
@@ -100,12 +100,12 @@ Every row of the specification, the two stretch rows too, holds at the four
 locked corners, and every row that the crossing grid runs holds at all of
 its 42 points. The figures of the following table come from two kinds of
 run. The locked corners are from ``.ci/run`` (``make check``, which runs
-``signoff run signoff/zamlo.toml``) on 2026-12-25 at commit eefffa0, and the
-grid from ``make crossings VIEW=extracted`` and ``make mismatch
-VIEW=extracted`` on 2026-12-25 at commit 981dbfe, which holds the same
-circuit. Every transistor figure is from the extracted core with the bias,
-follower and divider from their schematics (view "extracted"), and the
-model row compares the Verilog-A model with those transistors (view
+``signoff run signoff/zamlo.toml``) on 2026-12-25 at commit b072d3e, and the
+grid from ``make crossings VIEW=extracted`` at commit 0e522e9 and ``make
+mismatch VIEW=extracted`` at commit df78f30, both on 2026-12-25 and on the
+same circuit and layouts. Every transistor figure is from the four
+extracted blocks (bias, core, follower and divider, view "extracted"), and
+the model row compares the Verilog-A model with those transistors (view
 "model"). Typical is the tt corner at 3.3 V, at 27 C or, for a row that runs
 at both ends of the temperature range, at -40 C and 85 C. The grid has no
 power, offset or model row, and the mismatch runs give the offset at the
@@ -116,9 +116,9 @@ Row                       Limit         Unit     Typical (tt)     Worst, locked 
 ========================  ============  =======  ===============  ===================  ======================  =========
 Gain at 1 kHz             19.9 to 20.1  dB       19.999           19.999 (skew)        19.998 (ss, bcs,        extracted
                                                                                        3.0 V, 85 C)
-Phase margin, feedback    at least 55   deg      84.1 / 78.2      75.5 (skew, 85 C)    74.9 (sf, bcs, 3.0 V,   extracted
+Phase margin, feedback    at least 55   deg      84.0 / 78.0      75.2 (skew, 85 C)    74.7 (sf, bcs, 3.0 V,   extracted
 factor 0.1                                                                             85 C)
-Overshoot, 20 mV step     at most 15    %        1.14             2.67 (fast)          2.84 (ff, bcs, 3.0 V,   extracted
+Overshoot, 20 mV step     at most 15    %        1.14             2.68 (fast)          2.85 (ff, bcs, 3.0 V,   extracted
 with 1 ns edges                                                                        85 C)
 Noise at 100 kHz          at most 10    nV/rtHz  5.00 / 6.97      7.43 (slow, 85 C)    7.43 (ss, wcs, 3.0 V,   extracted
                                                                                        85 C)
@@ -126,20 +126,20 @@ Noise at 1 kHz            at most 40    nV/rtHz  15.4 / 20.5      20.9 (slow, 85
                                                                                        85 C)
 Noise at 1 kHz, stretch   at most 25    nV/rtHz  15.4 / 20.5      20.9 (slow, 85 C)    21.5 (ss, bcs, 3.6 V,   extracted
                                                                                        85 C)
-THD, 1 Vpp at 100 kHz     at most -60   dBc      -76.5 / -74.5    -73.7 (slow, 85 C)   -72.7 (fs, wcs, 3.6 V,  extracted
+THD, 1 Vpp at 100 kHz     at most -60   dBc      -76.6 / -74.5    -73.8 (slow, 85 C)   -72.9 (fs, wcs, 3.6 V,  extracted
                                                                                        85 C)
-THD, stretch              at most -70   dBc      -76.5 / -74.5    -73.7 (slow, 85 C)   -72.7 (fs, wcs, 3.6 V,  extracted
+THD, stretch              at most -70   dBc      -76.6 / -74.5    -73.8 (slow, 85 C)   -72.9 (fs, wcs, 3.6 V,  extracted
                                                                                        85 C)
-THD at skew, 3.0 V        at most -60   dBc      --               -77.1 (skew, 3.0 V)  --                      extracted
+THD at skew, 3.0 V        at most -60   dBc      --               -77.2 (skew, 3.0 V)  --                      extracted
 (own row)
-Offset sigma, untrimmed   at most 2     mV       0.144            0.144 (fast, from    not run on the grid     extracted
+Offset sigma, untrimmed   at most 2     mV       0.155            0.155 (fast, from    not run on the grid     extracted
                                                                   the mismatch run)
 Supply power              at most 6     mW       4.64             4.64 (tt only)       not run on the grid     extracted
-Start-up, 10 us ramp      at most 20    us       8.46 / 7.99      8.52 (fast, -40 C)   8.59 (ff, wcs, 3.6 V,   extracted
+Start-up, 10 us ramp      at most 20    us       8.44 / 7.97      8.50 (fast, -40 C)   8.57 (ff, wcs, 3.6 V,   extracted
                                                                                        -40 C)
 Channel from a supply     19.9 to 20.1  dB       19.999           19.9985 (fast)       19.998 (ss, bcs, 3.0    extracted
 ramp, gain at 10 kHz                                                                   V, 85 C)
-Model closed-loop         at most 10    %        2.93             3.80 (fast)          not run on the grid     model
+Model closed-loop         at most 10    %        2.96             3.87 (fast)          not run on the grid     model
 bandwidth error
 ========================  ============  =======  ===============  ===================  ======================  =========
 
@@ -163,39 +163,44 @@ total         21.53    100.0
 ============  =======  =========
 
 The THD is set by the follower's body effect (section 8). The offset sigma
-is from 30 fixed-seed mismatch samples at each locked corner, 0.143 mV to
-0.144 mV on the extracted core. On the schematic it reads 0.221 mV at tt
-and 0.245 mV at worst (skew). A run of 100 samples at skew (``make
-offset-fingers`` at commit e24d442, doc/offset_fingers.rst) reads 0.218 mV
-on the schematic, 0.189 mV on a copy of the schematic with every finger of
-the pair and the mirror an instance of its own, and 0.155 mV on the
-extracted core. The kit's model draws each instance's length once with a
-3 nm sigma that does not scale with area, so the 26 fingers of a pair unit
-share one length draw on the schematic, while the extracted core draws each
-finger's own. The drawn core supports 0.155 mV, and the schematic's figure
-is an upper bound. The power of 4.64 mW is drawn from the 3.3 V supply at
-idle.
+is from 30 fixed-seed mismatch samples at each locked corner, 0.154 mV to
+0.155 mV on the four extracted blocks. On the schematic it reads 0.225 mV at
+tt and 0.246 mV at worst (skew). With the core alone extracted it read 0.143
+to 0.144 mV (commit 981dbfe). Both runs use the same seeds, but the
+extracted bias, follower and divider add device instances, each with a
+mismatch draw of its own, so the samples are not the same draws. The two
+sigmas differ by 8 %, within the spread of a 30-sample estimate (about 13
+%). A run of 100 samples at skew (``make offset-fingers`` at commit e24d442,
+doc/offset_fingers.rst) reads 0.218 mV on the schematic, 0.189 mV on a copy
+of the schematic with every finger of the pair and the mirror an instance of
+its own, and 0.155 mV on the extracted core. The kit's model draws each
+instance's length once with a 3 nm sigma that does not scale with area, so
+the 26 fingers of a pair unit share one length draw on the schematic, while
+the extracted core draws each finger's own. The drawn core supports 0.155
+mV, and the schematic's figure is an upper bound. The power of 4.64 mW is
+drawn from the 3.3 V supply at idle.
 
 The following table gives further figures of the channel at the locked
-corners, from the model bench of the same run, on the extracted core.
+corners, from the model bench of the same run, on the four extracted
+blocks.
 
 ============================================  ======  =========  =========  =========  =========
 Figure                                        Unit    tt         slow       fast       skew
 ============================================  ======  =========  =========  =========  =========
-Closed-loop -3 dB bandwidth, model            MHz     8.990      7.465      11.179     11.202
-Closed-loop -3 dB bandwidth, transistors      MHz     8.734      7.257      10.770     10.797
-Bandwidth error (row model_bw, at most 10)    %       2.93       2.87       3.80       3.75
-GBW                                           MHz     84.55      72.92      102.01     101.67
-DC open-loop gain                             dB      96.96      98.99      94.30      93.78
+Closed-loop -3 dB bandwidth, model            MHz     9.047      7.500      11.274     11.291
+Closed-loop -3 dB bandwidth, transistors      MHz     8.787      7.288      10.854     10.873
+Bandwidth error (row model_bw, at most 10)    %       2.96       2.91       3.87       3.84
+GBW                                           MHz     84.57      72.93      102.06     101.70
+DC open-loop gain                             dB      96.96      98.99      94.31      93.78
 First pole                                    Hz      1200       819        1966       2081
-Second pole                                   MHz     35.3       35.6       36.7       35.4
-Zero                                          MHz     10.74      9.23       13.04      12.91
-Mirror pole (its zero at twice)               MHz     6.37       6.28       6.68       6.68
-Slew rate, rising                             V/us    91.9       75.8       112.6      109.8
-Slew rate, falling                            V/us    113.8      77.0       160.5      155.9
+Second pole                                   MHz     34.9       35.3       36.2       35.0
+Zero                                          MHz     10.69      9.196      12.97      12.84
+Mirror pole (its zero at twice)               MHz     6.38       6.29       6.70       6.69
+Slew rate, rising                             V/us    91.8       76.0       112.5      109.9
+Slew rate, falling                            V/us    113.8      77.3       160.3      155.3
 Noise, model over transistors, 10 kHz                 0.999      0.999      0.999      0.999
-THD at 100 kHz, model                         dBc     -76.15     -75.02     -76.80     -76.70
-THD at 100 kHz, transistors                   dBc     -75.65     -74.98     -75.76     -75.87
+THD at 100 kHz, model                         dBc     -76.23     -75.05     -77.00     -76.91
+THD at 100 kHz, transistors                   dBc     -75.73     -75.00     -75.94     -76.05
 ============================================  ======  =========  =========  =========  =========
 
 6 Behavioural model
@@ -218,38 +223,40 @@ divider's tap and sets about 8 % of the closed-loop bandwidth.
 
 The model bench (scripts/model_bench.py, the command bench model of
 signoff/zamlo.toml) fits every parameter at each locked corner from
-transistor runs on the extracted core: the open-loop response for the poles,
+transistor runs on the four extracted blocks: the open-loop response for the poles,
 the zero and the mirror's doublet, a large step for the slew rate, a DC sweep of the follower for
 the output terms, and .noise at 10 Hz, 1 kHz and 100 kHz less the divider's
 own noise, since the model's deck adds the kit's divider again. The
 following table gives every parameter at each corner, from ``.ci/run`` on
-2026-12-25 at commit eefffa0. c1 and r2 are fixed scaling values. The
-model's file holds the tt values as defaults.
+2026-12-25 at commit b072d3e. c1 and r2 are fixed scaling values. The
+model's file holds as defaults the tt values of the fit with the core alone
+extracted (``.ci/run`` at commit eefffa0), which differ from the tt column
+by at most 1.7 % (a3).
 
 ===============  =========  =========  =========  =========  =========  ============================================
 Parameter        Unit       tt         slow       fast       skew       Meaning
 ===============  =========  =========  =========  =========  =========  ============================================
 gm1              mS         1.408      1.214      1.699      1.693      input pair transconductance, 2 pi GBW Cc
-itail            uA         272.5      202.4      361.9      352.0      input stage current limit, slew rate times Cc
+itail            uA         272.4      203.1      361.4      351.3      input stage current limit, slew rate times Cc
 vos              mV         0.031      0.031      0.036      0.045      systematic input offset
-cin_diff         pF         1.632      1.560      1.739      1.713      capacitance between inp and inn
-cin_cm           pF         2.954      2.961      2.965      2.963      capacitance of each input to vss
+cin_diff         pF         1.629      1.556      1.736      1.709      capacitance between inp and inn
+cin_cm           pF         2.963      2.969      2.976      2.973      capacitance of each input to vss
 r1               MOhm       50.05      73.34      30.55      28.87      first-pole resistance
 c1               pF         2.65       2.65       2.65       2.65       first-pole capacitance (fixed, Cc)
-fm               MHz        6.370      6.276      6.683      6.676      mirror pole, its zero at 2 fm
-gm2              mS         1.246      1.252      1.242      1.252      second-stage transconductance
+fm               MHz        6.382      6.286      6.699      6.688      mirror pole, its zero at 2 fm
+gm2              mS         1.246      1.252      1.242      1.251      second-stage transconductance
 r2               kOhm       1          1          1          1          second-pole resistance (fixed)
-c2               pF         4.515      4.471      4.341      4.500      second-pole capacitance
-fz               MHz        10.74      9.229      13.04      12.91      zero, left half plane when positive
-gout                        0.8275     0.8274     0.8276     0.8218     output stage gain
-rout             Ohm        157.7      172.7      143.9      147.4      output resistance
-a2               1/V        0.02041    0.02005    0.02260    0.02256    second-order output term
-a3               1/V2       -0.00767   -0.00675   -0.01033   -0.01063   third-order output term
+c2               pF         4.557      4.506      4.392      4.545      second-pole capacitance
+fz               MHz        10.69      9.196      12.97      12.84      zero, left half plane when positive
+gout                        0.8275     0.8274     0.8278     0.8220     output stage gain
+rout             Ohm        157.7      172.7      144.0      147.5      output resistance
+a2               1/V        0.02024    0.02000    0.02213    0.02206    second-order output term
+a3               1/V2       -0.00754   -0.00670   -0.01004   -0.01027   third-order output term
 vout_idle        V          0.8997     0.8997     0.8996     0.8996     output at idle
-vol              V          -0.0316    -0.0282    -0.0382    -0.0394    low limit of the internal output
-voh              V          2.034      1.744      2.328      2.233      high limit of the internal output
+vol              V          -0.0313    -0.0280    -0.0373    -0.0383    low limit of the internal output
+voh              V          2.034      1.744      2.328      2.232      high limit of the internal output
 en_white         nV/rtHz    4.522      4.083      4.731      4.722      white input noise
-en_flicker_1k    nV/rtHz    17.10      14.77      19.10      19.53      flicker input noise at 1 kHz
+en_flicker_1k    nV/rtHz    17.1       14.77      19.1       19.53      flicker input noise at 1 kHz
 af                          1.134      1.134      1.134      1.134      flicker exponent, noise power as 1/f^af
 ===============  =========  =========  =========  =========  =========  ============================================
 
@@ -262,11 +269,11 @@ model to another corner must refit it with the model bench.
 
 The following records run on the model alone, outside CI, and are kept in
 doc/model_records.rst with the run that made them (``make model-noise`` at
-commit e4dc1f2 and ``make model-thd1k`` at commit 288d4f9, both on
-2026-12-25). The model's input noise from 1 Hz to 10 MHz at tt reads
+commit de749c2 on the four extracted blocks, and ``make model-thd1k`` at
+commit 288d4f9 with the core alone extracted, both on 2026-12-25). The model's input noise from 1 Hz to 10 MHz at tt reads
 857.6 nV/rtHz at 1 Hz, 18.1 nV/rtHz at 1 kHz and 5.98 nV/rtHz at 10 MHz. The
 transistors' own curve (``make plots``, section 9) reads 864 nV/rtHz at
-1 Hz and rises above 1 MHz to 13.0 nV/rtHz at 10 MHz, which the model's
+1 Hz and rises above 1 MHz to 12.9 nV/rtHz at 10 MHz, which the model's
 white level does not follow.
 
 The model's THD at 1 kHz for 1 Vpp into the rated load is -113.9 dBc at tt
@@ -286,36 +293,82 @@ difference.
 7 Layout
 --------
 
-The core (stage1 and stage2 with Cc and Rz) is drawn by layout/core.py from
-the kit's PCells, with every device size and bulk read from the netlisted
-schematic. It covers 26,867 um2 (sign-off's figure core.area_um2 from
-``.ci/run`` on 2026-12-25 at commit eefffa0). The bias, the follower and the
-divider are not drawn yet, so the channel's area beyond the core is not
-stated. The following picture is drawn from build/gds/core.gds by ``make
-layout-png``.
+Every leaf block is drawn by a short KLayout script of its own in layout/
+from the kit's PCells, on the drawing primitives of layout/drawing.py. Each
+script reads every device size and every terminal's net from the block's
+netlisted schematic, so a slip in a schematic reaches its GDS, and stops
+where the schematic and its floorplan disagree. Each block is signed off on
+its own in a configuration of kind analog (signoff/BLOCK.toml) with DRC on
+the kit's whole KLayout deck, LVS, capacitance extraction and one row on
+that block's extraction, and ended SIGNOFF PASS in ``.ci/run`` on
+2026-12-25 at commit b072d3e. The following table gives each block's area
+and wiring capacitance (sign-off's figures BLOCK.area_um2 and
+BLOCK.wiring_fF) and its row from that run. The channel's total is the sum
+of the four blocks, since the wiring between them is not drawn yet, and
+its estimated loads stay in netlist/opamp.spice and netlist/zamlo.spice.
+
+==========  ===================  ==========  ===========  ============================  =====================
+Block       Script               Area (um2)  Wiring (fF)  Row on the extracted block    Worst
+==========  ===================  ==========  ===========  ============================  =====================
+core        layout/core.py       26,867      1,734        phase margin, at least 55     75.5 deg (skew, 85 C)
+bias        layout/bias.py       4,263       109          start-up, at most 20 us       8.48 us (fast, -40 C)
+follower    layout/follower.py   1,224       115          THD, at most -60 dBc          -73.8 dBc (slow, 85 C)
+divider     layout/divider.py    4,170       372          gain at 1 kHz, 19.9 to 20.1   19.9985 dB (skew)
+channel     sum of the four      36,524      2,329
+==========  ===================  ==========  ===========  ============================  =====================
+
+Each block's row runs with the other three from their schematics, and the
+channel's rows (section 5) run on all four extractions. DRC does not run the
+density and antenna rules. Of the divider's 372 fF, about 305 fF lies on the
+rsil bodies, which Magic extracts as floating nodes of their own.
+
+The core (stage1 and stage2 with Cc and Rz) follows the signal. The pair is
+two rows of ABBA over BAAB with a dummy at each end of each row, in the vdd
+n-well with the tail. The mirror is one row of C D D C with dummies, with
+M7 beside it. Cc's top plate is on the o2 side and Rz lies between Cc and
+o1. The inp and inn straps run side by side with equal length. The planted
+layout fault (tests/faults/core_no_ties.patch, the substrate ties left out)
+is caught by DRC on LU.b.
 
 .. image:: core_layout.png
    :width: 600
 
-The floorplan follows the signal. The pair is two rows of ABBA over BAAB
-with a dummy at each end of each row, in the vdd n-well with the tail. The
-mirror is one row of C D D C with dummies, with M7 beside it. Cc's top
-plate is on the o2 side and Rz lies between Cc and o1. The inp and inn
-straps run side by side with equal length. The following table gives the
-checks of signoff/core.toml on that GDS.
+The bias holds MN1 and MN2 as 10 um / 1 um units in one row, MN2A MN2B MN1
+MN2C MN2D, and MP1 and MP2 as two such units each, interleaved as MP1A MP2A
+MP2B MP1B, each row with a dummy at each end. RB lies under MN2's sources
+between two dummy rppd bodies with both ends on the substrate ring. The
+n-well is L-shaped: the start-up PMOS MS1 (0.5 um by 100 um) runs along its
+top, apart from the matched devices, and sets the block's width, the matched
+PMOS row sits in its leg, and the substrate ring with the NMOS rows and RB
+sits under MS1 beside the leg. The start-up fault (MS3's drain on vbn) is
+drawn as the schematic says and caught by the start-up row on the extracted
+bias.
 
-==================  ==========================================================
-Check               Result (``.ci/run``, 2026-12-25, commit eefffa0)
-==================  ==========================================================
-DRC                 clean on the kit's whole KLayout deck (LU.b and the
-                    spaces beside wide lines among its rules); density and
-                    antenna rules not run
-LVS                 match
-Extraction          capacitance only, 1,734 fF of wiring capacitance
-Phase margin        75.5 deg at worst (skew, 85 C) on the extracted core
-Layout fault        substrate ties left out (tests/faults/core_no_ties.patch),
-                    caught by DRC
-==================  ==========================================================
+.. image:: bias_layout.png
+   :width: 600
+
+The follower is one row in one ptap ring, M8 (12 fingers of 10 um) beside
+M9 (30 fingers of 10 um), since M8's bulk is the substrate. Its vdd, out and
+vss straps are Metal2 lanes 2.83 um wide over the active. The SG13G2
+process specification, section 2.15 (Maximum Current Densities, rated for
+11 years at 105 C), allows 2 mA/um in Metal2, 0.36 mA in a Metal1 line of
+0.16 um to 0.36 um and 0.4 mA a Via1 cut. Each lane can carry 5.7 mA, and
+each PCell column carries at most 0.17 mA of the 1 mA that the straps must
+carry at 85 C. The script stops if a lane, its columns or its cuts fall
+short.
+
+.. image:: follower_layout.png
+   :width: 600
+
+The divider is one row of like rsil units (1 um by 144.4 um) in one
+orientation at a 2 um pitch: a dummy, R1 to R5, R10, R6 to R9 and a dummy,
+in a ptap ring. Ten units have no middle one, so R10 sits half a pitch from
+their centroid, and a linear gradient g per pitch moves the ratio by about
+4.34 g dB. A shift of 0.01 dB takes 1150 ppm/um. Metal3 straps over the gaps
+join the series chain in the netlist's order.
+
+.. image:: divider_layout.png
+   :width: 200
 
 8 Changes from the textbook design
 ----------------------------------
@@ -407,8 +460,8 @@ its stretch value of -70 dBc at every point of this run (at worst
 ----------------
 
 The following curves are drawn by ``make plots`` (scripts/plots.py) at tt
-(3.3 V, 27 C) on the extracted core, from ``signoff sim sweeps/plots.toml``
-on 2026-12-25 at commit e4dc1f2. Each curve's footer names its run. The
+(3.3 V, 27 C) on the four extracted blocks, from ``signoff sim
+sweeps/plots.toml`` on 2026-12-25 at commit 601a7d8. Each curve's footer names its run. The
 noise curve adds the model's spectrum from the record of ``make
 model-noise``.
 

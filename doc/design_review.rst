@@ -787,9 +787,13 @@ plan was held.
      - lvs in signoff/bias.toml
    * - Bias, RB and start-up
      - RB lies under MN2's sources between two dummy rppd bodies, whose
-       ends are both on the substrate ring. MS2 and MS3 sit a gate channel
-       above the matched NMOS row, and MS1 (0.5 um by 100 um) has its own
-       row at the top of the n-well, so its length sets the bias's width.
+       ends are both on the substrate ring. MS2 and MS3 sit 4 um beside the
+       matched NMOS row and share its gate channel. MS1 (0.5 um by 100 um)
+       runs along the top of an L-shaped n-well, whose leg holds the matched
+       PMOS row, and the substrate ring sits under MS1 beside the leg. The
+       first floorplan, with MS1 in a row of its own above both rings, left
+       about 40 % of its 6,541 um2 empty, and the L-shaped one covers
+       4,263 um2.
      - drc and lvs in signoff/bias.toml
    * - Follower, straps for 1 mA at 85 C
      - The limits are those of the SG13G2 process specification, section

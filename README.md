@@ -23,15 +23,15 @@ The op-amp is the classic two-stage CMOS op-amp with a source-follower buffer, c
                           ref (vcm)
 ```
 
-The cells are listed in the following table. bias, stage2, follower and divider are xschem sheets kept by hand. The stage1 sheet is typed out by xschem/gen/stage1.py (`make schematics`), since its pair, mirror and dummies are regular units; the script is committed beside its output and a test holds the committed sheet to it. core, opamp and zamlo are hand-written SPICE above the leaves. The core (stage1 and stage2 with Cc and Rz) is also drawn, by layout/core.py, and sign-off simulates its extraction wherever the core appears.
+The cells are listed in the following table. bias, stage2, follower and divider are xschem sheets kept by hand. The stage1 sheet is typed out by xschem/gen/stage1.py (`make schematics`), since its pair, mirror and dummies are regular units; the script is committed beside its output and a test holds the committed sheet to it. core, opamp and zamlo are hand-written SPICE above the leaves. Every leaf block is also drawn, by layout/bias.py, core.py, follower.py and divider.py on the shared primitives of layout/drawing.py, and sign-off simulates the four extractions wherever the blocks appear.
 
 | Cell | Source | Ports |
 |---|---|---|
-| bias | xschem/bias.sch, by hand | vdd vss vbp vbn |
+| bias | xschem/bias.sch, by hand; drawn by layout/bias.py | vdd vss vbp vbn |
 | stage1 | xschem/stage1.sch, typed out by xschem/gen/stage1.py | vdd vss inp inn vbp o1 |
 | stage2 | xschem/stage2.sch, by hand | vdd vss o1 vbp o2 |
-| follower | xschem/follower.sch, by hand | vdd vss o2 vbn out |
-| divider | xschem/divider.sch, by hand | out fb ref vss |
+| follower | xschem/follower.sch, by hand; drawn by layout/follower.py | vdd vss o2 vbn out |
+| divider | xschem/divider.sch, by hand; drawn by layout/divider.py | out fb ref vss |
 | core | netlist/core.spice; drawn by layout/core.py | vdd vss inp inn vbp o2 |
 | opamp | netlist/opamp.spice | vdd vss inp inn out |
 | zamlo_loop | netlist/zamlo.spice | vdd vss inp inn fb out ref |
@@ -39,75 +39,88 @@ The cells are listed in the following table. bias, stage2, follower and divider 
 
 ## 2 Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its typical and worst values, the model's parameters at each corner and the typical curves. The core (stage1 and stage2 with Cc and Rz) is drawn and extracted, and every transistor row below runs on its extracted netlist (capacitance only) with the bias, follower and divider from their schematics. The figures come from `.ci/run` on 2026-12-25 at commit eefffa0, in a clean clone with an empty HOME, whose `make check` ran `signoff run signoff/core.toml` and `signoff run signoff/zamlo.toml`. Sign-off's own table prints "met on the schematic" for the channel's rows, because not every cell of zamlo.toml is drawn; the core in those runs is its extraction (its cells file holds the extracted core with its wiring capacitors). "Worst" is the worst value over the four locked corners tt (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs, 3.6 V, 85 C) and skew (sf, bcs, 3.6 V, 85 C), with both temperature ends at every corner where the row asks for them.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its typical and worst values, the model's parameters at each corner and the typical curves. Every leaf block (bias, core, follower and divider) is drawn and extracted, and every transistor row below runs on the four extracted netlists (capacitance only). The figures come from `.ci/run` on 2026-12-25 at commit b072d3e, in a clean clone with an empty HOME, whose `make check` ran `signoff run` on signoff/bias.toml, core.toml, divider.toml, follower.toml and zamlo.toml. "Worst" is the worst value over the four locked corners tt (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs, 3.6 V, 85 C) and skew (sf, bcs, 3.6 V, 85 C), with both temperature ends at every corner where the row asks for them.
 
 | Row | Limit | Worst | Unit | Where | View | Status |
 |---|---|---|---|---|---|---|
-| Closed-loop gain at 1 kHz | 19.9 to 20.1 | 19.999 | dB | skew | extracted core | met |
-| Loop phase margin, feedback factor 0.1 | at least 55 | 75.5 | deg | skew, 85 C | extracted core | met |
-| Overshoot of a small output step | at most 15 | 2.67 | % | fast | extracted core | met |
-| Input-referred noise at 100 kHz | at most 10 | 7.43 | nV/rtHz | slow, 85 C | extracted core | met |
-| Input-referred noise at 1 kHz | at most 40 | 20.9 | nV/rtHz | slow, 85 C | extracted core | met |
-| Input-referred noise at 1 kHz, stretch | at most 25 | 20.9 | nV/rtHz | slow, 85 C | extracted core | met (stretch) |
-| THD, 1 Vpp at 100 kHz, rated load | at most -60 | -73.7 | dBc | slow, 85 C | extracted core | met |
-| THD, stretch | at most -70 | -73.7 | dBc | slow, 85 C | extracted core | met (stretch) |
-| THD at skew with the supply at 3.0 V (the project's own row) | at most -60 | -77.1 | dBc | skew, 3.0 V | extracted core | met |
-| Input offset sigma, untrimmed, 30 samples | at most 2 | 0.144 | mV | tt | extracted core | met |
-| Supply power | at most 6 | 4.64 | mW | tt | extracted core | met |
-| Bias start-up after a 10 us supply ramp | at most 20 | 8.52 | us | fast, -40 C | extracted core | met |
-| Whole channel from a supply ramp, 10 kHz, gain at tt | 19.9 to 20.1 | 19.999 | dB | tt | extracted core | met |
-| The same at every corner | 19.9 to 20.1 | 19.9985 | dB | fast | extracted core | met |
-| Model against transistors, closed-loop bandwidth | at most 10 | 3.80 | % | fast | model against the extracted core | met |
+| Closed-loop gain at 1 kHz | 19.9 to 20.1 | 19.999 | dB | skew | extracted blocks | met |
+| Loop phase margin, feedback factor 0.1 | at least 55 | 75.2 | deg | skew, 85 C | extracted blocks | met |
+| Overshoot of a small output step | at most 15 | 2.68 | % | fast | extracted blocks | met |
+| Input-referred noise at 100 kHz | at most 10 | 7.43 | nV/rtHz | slow, 85 C | extracted blocks | met |
+| Input-referred noise at 1 kHz | at most 40 | 20.9 | nV/rtHz | slow, 85 C | extracted blocks | met |
+| Input-referred noise at 1 kHz, stretch | at most 25 | 20.9 | nV/rtHz | slow, 85 C | extracted blocks | met (stretch) |
+| THD, 1 Vpp at 100 kHz, rated load | at most -60 | -73.8 | dBc | slow, 85 C | extracted blocks | met |
+| THD, stretch | at most -70 | -73.8 | dBc | slow, 85 C | extracted blocks | met (stretch) |
+| THD at skew with the supply at 3.0 V (the project's own row) | at most -60 | -77.2 | dBc | skew, 3.0 V | extracted blocks | met |
+| Input offset sigma, untrimmed, 30 samples | at most 2 | 0.155 | mV | tt | extracted blocks | met |
+| Supply power | at most 6 | 4.64 | mW | tt | extracted blocks | met |
+| Bias start-up after a 10 us supply ramp | at most 20 | 8.50 | us | fast, -40 C | extracted blocks | met |
+| Whole channel from a supply ramp, 10 kHz, gain at tt | 19.9 to 20.1 | 19.999 | dB | tt | extracted blocks | met |
+| The same at every corner | 19.9 to 20.1 | 19.9985 | dB | fast | extracted blocks | met |
+| Model against transistors, closed-loop bandwidth | at most 10 | 3.87 | % | fast | model against the extracted blocks | met |
 
-signoff/core.toml ended SIGNOFF PASS in that run, and signoff/zamlo.toml ended SIGNOFF OPEN: every row passed, and the one item that failed is the fault rz_long_margin, which stands in signoff/pending (see below). The stretch rows gate nothing and are met at every locked corner and at every point of the crossing grid (section 2.2). The planted faults and what caught them in that run are given in the following table.
+signoff/bias.toml, core.toml, divider.toml and follower.toml ended SIGNOFF PASS in that run, and signoff/zamlo.toml ended SIGNOFF OPEN: every row passed, and the one item that failed is the fault rz_long_margin, which stands in signoff/pending (see below). The stretch rows gate nothing and are met at every locked corner and at every point of the crossing grid (section 2.2). The planted faults and what caught them in that run are given in the following table.
 
 | Fault | Patch | Caught by | Figure under the fault |
 |---|---|---|---|
-| startup_drain | tests/faults/startup_drain.patch, the start-up branch's drain on the wrong node | startup | 40 us (the record's length, a dead bias) at every corner |
-| cc_tenth | tests/faults/cc_tenth.patch, Cc drawn at a tenth of its area | phase_margin | -17.1 deg to 0.9 deg |
-| cc_tenth_model | the same patch | the model bench at tt (`make model-twin`) | GBW 9.5 times the clean 84.6 MHz, zero in the right half plane |
-| rz_long | tests/faults/rz_long.patch, Rz at ten times its length | step_overshoot | up to 429 %, the loop rings |
-| rz_long_undecided | the same patch | the loop bench at tt (an own check) | the phase at the crossing (+107.9 deg) refused as undecided |
+| startup_drain | tests/faults/startup_drain.patch, the start-up branch's drain on the wrong node, which the bias's drawing follows | startup, in zamlo.toml and in bias.toml | 40 us (the record's length, a dead bias) at every corner |
+| cc_tenth | tests/faults/cc_tenth.patch, Cc drawn at a tenth of its area | phase_margin | -18.0 deg to 0.1 deg |
+| cc_tenth_model | the same patch | the model bench at tt (`make model-twin`) | GBW 9.6 times the clean 84.6 MHz, zero in the right half plane |
+| rz_long | tests/faults/rz_long.patch, Rz at ten times its length | step_overshoot | 1377 % at tt; the loop oscillates, and the other corners read -102.2 % to -100.5 %, which sign-off refuses as meeting the limit by sign alone |
+| rz_long_undecided | the same patch | the loop bench at tt (an own check) | the phase at the crossing (+107.6 deg) refused as undecided |
 | rz_long_margin | the same patch | not caught as sign-off counts a catch | phase_margin has no value at any corner, and sign-off counts a row with no value as no catch |
-| core_no_ties | tests/faults/core_no_ties.patch, the substrate ties left out | drc in signoff/core.toml | DRC errors |
+| core_no_ties | tests/faults/core_no_ties.patch, the substrate ties left out | drc in signoff/core.toml | 7 LU.b errors |
 
-signoff/pending, the list of unmet figures and parts not built, holds the rows of the bias, the follower and the divider, which are not drawn yet, and the fault rz_long_margin with a reason that starts with 'tool:' (doc/failures.rst, section 13).
+signoff/pending, the list of unmet figures and parts not built, holds one row: the fault rz_long_margin, with a reason that starts with 'tool:' (doc/failures.rst, section 13). The rows of the bias, the follower and the divider left it when their configurations passed.
 
-### 2.1 Drawn core
+### 2.1 Drawn blocks
 
-The core is drawn by layout/core.py from the kit's PCells and covers 26,867 um2 (sign-off's area figure core.area_um2, in the same run). The picture below is doc/core_layout.png, drawn from build/gds/core.gds by `make layout-png`.
+Each leaf block is drawn by its own script in layout/ from the kit's PCells, reading every size and every terminal's net from its netlisted schematic, and is signed off alone in a configuration of kind analog: DRC on the kit's whole deck (density and antenna rules not run), LVS, capacitance extraction, and one row on its extraction with the other three blocks from their schematics. The following table gives each block's area and wiring capacitance (sign-off's figures BLOCK.area_um2 and BLOCK.wiring_fF) and its row, from the same run. The channel's area is the sum of the four, because the wiring between the blocks is not drawn yet; its estimated loads stay in netlist/opamp.spice and netlist/zamlo.spice.
 
-![Core layout](doc/core_layout.png)
+| Block | Configuration | Area (um2) | Wiring (fF) | Row | Worst | Verdict |
+|---|---|---|---|---|---|---|
+| core | signoff/core.toml | 26,867 | 1,734 | phase margin, at least 55 deg | 75.5 deg (skew, 85 C) | SIGNOFF PASS |
+| bias | signoff/bias.toml | 4,263 | 109 | start-up, at most 20 us | 8.48 us (fast, -40 C) | SIGNOFF PASS |
+| follower | signoff/follower.toml | 1,224 | 115 | THD, at most -60 dBc | -73.8 dBc (slow, 85 C) | SIGNOFF PASS |
+| divider | signoff/divider.toml | 4,170 | 372 | gain at 1 kHz, 19.9 to 20.1 dB | 19.9985 dB (skew) | SIGNOFF PASS |
+| channel | sum of the four | 36,524 | 2,329 | | | |
 
-signoff/core.toml ended SIGNOFF PASS in the same run: drc clean on the kit's whole deck, lvs match, capacitance extraction with 1,734 fF of wiring capacitance, and the planted layout fault (tests/faults/core_no_ties.patch, the substrate ties left out) caught by drc. Its one row is the loop phase margin at a feedback factor of 0.1 on the extracted core, with the schematic bias, follower and divider. The following table gives its figures.
+The core's phase margin on its extraction, with the schematic bias, follower and divider, is given in the following table.
 
 | Corner | Phase margin at -40 C (deg) | Phase margin at 85 C (deg) |
 |---|---|---|
-| tt | 84.12 | 78.23 |
-| slow | 86.16 | 80.60 |
-| fast | 81.77 | 75.63 |
-| skew | 81.65 | 75.45 |
+| tt | 84.13 | 78.24 |
+| slow | 86.17 | 80.60 |
+| fast | 81.77 | 75.64 |
+| skew | 81.66 | 75.46 |
+
+The matching of each block follows the plan: the pair in ABBA over BAAB and the mirror in C D D C, each with dummies; the bias's MN1 amid MN2's four units and MP1 and MP2 interleaved, with RB between two dummy resistors and the 100 um start-up PMOS apart; the follower in one ptap ring with straps sized for 1 mA at 85 C from the kit's current densities; the divider as one row of like units in one orientation with R10 at the centre and a dummy at each end. The datasheet's section 7 gives the details. The pictures are doc/core_layout.png, bias_layout.png, follower_layout.png and divider_layout.png, drawn from build/gds by `make layout-png`.
+
+![Core layout](doc/core_layout.png)
+![Bias layout](doc/bias_layout.png)
+![Follower layout](doc/follower_layout.png)
+<img src="doc/divider_layout.png" alt="Divider layout" height="450">
 
 ### 2.2 Crossing grid and mismatch
 
-Beyond the locked corners, the rows are run on a grid of every process corner (tt, ss, ff, sf, fs), both passive corners, both supply ends and both temperature ends (21 corners, 42 points), and mismatch of 30 fixed-seed samples at every locked corner. doc/crossings.rst holds every point, failures too, with the commit and date of each run. The following table gives the worst figure of each row over the grid, from `make crossings` and `make crossings VIEW=extracted` on 2026-12-25 at commit 981dbfe, which holds the circuit of this release. Every row, the two stretch rows too, held at every point in both views.
+Beyond the locked corners, the rows are run on a grid of every process corner (tt, ss, ff, sf, fs), both passive corners, both supply ends and both temperature ends (21 corners, 42 points), and mismatch of 30 fixed-seed samples at every locked corner. doc/crossings.rst holds every point, failures too, with the commit and date of each run. The following table gives the worst figure of each row over the grid, from `make crossings VIEW=extracted` at commit 0e522e9 on the four extracted blocks and `make crossings` at commit df78f30 on the schematic, both on 2026-12-25 and on the circuit of this release. Every row, the two stretch rows too, held at every point in both views.
 
-| Row | Limit | Worst, schematic | Worst, extracted core | Where (extracted) |
+| Row | Limit | Worst, schematic | Worst, extracted blocks | Where (extracted) |
 |---|---|---|---|---|
 | gain_1k (dB) | 19.9 to 20.1 | 19.998 | 19.998 | ss, bcs, 3.0 V, 85 C |
-| phase_margin (deg) | at least 55 | 73.79 | 74.92 | sf, bcs, 3.0 V, 85 C |
-| step_overshoot (%) | at most 15 | 2.13 | 2.84 | ff, bcs, 3.0 V, 85 C |
+| phase_margin (deg) | at least 55 | 73.80 | 74.70 | sf, bcs, 3.0 V, 85 C |
+| step_overshoot (%) | at most 15 | 2.14 | 2.85 | ff, bcs, 3.0 V, 85 C |
 | noise_100k (nV/rtHz) | at most 10 | 7.46 | 7.43 | ss, wcs, 3.0 V, 85 C |
 | noise_1k (nV/rtHz) | at most 40 | 21.55 | 21.54 | ss, bcs, 3.6 V, 85 C |
 | noise_1k_stretch (nV/rtHz) | at most 25 | 21.55 | 21.54 | ss, bcs, 3.6 V, 85 C |
-| thd (dBc) | at most -60 | -72.75 | -72.71 | fs, wcs, 3.6 V, 85 C |
-| thd_stretch (dBc) | at most -70 | -72.75 | -72.71 | fs, wcs, 3.6 V, 85 C |
-| startup (us) | at most 20 | 8.56 | 8.59 | ff, wcs, 3.6 V, -40 C |
+| thd (dBc) | at most -60 | -72.75 | -72.85 | fs, wcs, 3.6 V, 85 C |
+| thd_stretch (dBc) | at most -70 | -72.75 | -72.85 | fs, wcs, 3.6 V, 85 C |
+| startup (us) | at most 20 | 8.55 | 8.57 | ff, wcs, 3.6 V, -40 C |
 | function (dB) | 19.9 to 20.1 | 19.998 | 19.998 | ss, bcs, 3.0 V, 85 C |
 
-At the worst point of the 1 kHz noise, one .noise run with every device's contribution gives the pair 19.4 nV/rtHz, the mirror 8.3 nV/rtHz and the divider 4.3 nV/rtHz, with every other group below 0.3 nV/rtHz (`make noise-groups` at commit 640a521 on the extracted core, doc/noise_groups.rst).
+At the worst point of the 1 kHz noise, one .noise run with every device's contribution gives the pair 19.4 nV/rtHz, the mirror 8.3 nV/rtHz and the divider 4.3 nV/rtHz, with every other group below 0.3 nV/rtHz (`make noise-groups` at commit 640a521 on the extracted core with the other blocks from their schematics, doc/noise_groups.rst).
 
-The mismatch runs (`make mismatch`, with and without `VIEW=extracted`, at commit 981dbfe) gave an offset sigma of 0.221, 0.201, 0.244 and 0.245 mV on the schematic and 0.144, 0.143, 0.144 and 0.144 mV on the extracted core at tt, slow, fast and skew (limit at most 2 mV), and a closed-loop gain within its limits in every sample (worst 20.023 dB on the extracted core, slow). A run of 100 fixed-seed samples at skew separates the cause (`make offset-fingers` at commit e24d442, doc/offset_fingers.rst). It reads 0.218 mV on the schematic, 0.189 mV on a copy of the schematic with every finger of the pair and the mirror an instance of its own, and 0.155 mV on the extracted core. The kit's model draws each instance's length once with a 3 nm sigma that does not scale with area, so the 26 fingers of a pair unit share one length draw on the schematic, while the extracted core draws each finger's own. The drawn core supports 0.155 mV, and the schematic's figure is an upper bound.
+The mismatch runs (`make mismatch`, with and without `VIEW=extracted`, at commit df78f30) gave an offset sigma of 0.225, 0.207, 0.245 and 0.246 mV on the schematic and 0.155, 0.154, 0.155 and 0.154 mV on the four extracted blocks at tt, slow, fast and skew (limit at most 2 mV), and a closed-loop gain within its limits in every sample (worst 19.977 dB on the extracted blocks, fast). With the core alone extracted the sigma read 0.143 to 0.144 mV (commit 981dbfe); the extracted bias, follower and divider add device instances with draws of their own, so the samples differ, and the two figures lie within the spread of a 30-sample estimate. A run of 100 fixed-seed samples at skew separates the cause (`make offset-fingers` at commit e24d442, doc/offset_fingers.rst). It reads 0.218 mV on the schematic, 0.189 mV on a copy of the schematic with every finger of the pair and the mirror an instance of its own, and 0.155 mV on the extracted core. The kit's model draws each instance's length once with a 3 nm sigma that does not scale with area, so the 26 fingers of a pair unit share one length draw on the schematic, while the extracted core draws each finger's own. The drawn core supports 0.155 mV, and the schematic's figure is an upper bound.
 
 ### 2.3 Follower bulk
 
@@ -125,7 +138,7 @@ The gain at 1 kHz moves by at most 0.0002 dB.
 
 ### 2.4 Curves
 
-The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` at tt on the extracted core, on 2026-12-25 at commit e4dc1f2, and each names its run. The loop and THD curves come from the sign-off decks themselves, and the noise curve adds the model's spectrum from `make model-noise`.
+The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` at tt on the four extracted blocks, on 2026-12-25 at commit 601a7d8, and each names its run. The loop and THD curves come from the sign-off decks themselves, and the noise curve adds the model's spectrum from `make model-noise`.
 
 ![Closed-loop response](doc/plots/closedloop.png)
 ![Loop gain](doc/plots/loop.png)
@@ -136,7 +149,7 @@ The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` 
 
 ## 3 Set-up and use
 
-Two commands do all of the set-up on a fresh machine of this project's kind and then run the work. The first runs every bench of the channel once at the typical corner (the main job). The second builds everything, draws the core, runs the tests and the sign-off on every configuration in signoff/, and prints signoff/pending.
+Two commands do all of the set-up on a fresh machine of this project's kind and then run the work. The first runs every bench of the channel once at the typical corner (the main job). The second builds everything, draws the four blocks, runs the tests and the sign-off on every configuration in signoff/, and prints signoff/pending.
 
 ```
 bash scripts/setup.sh && make tt
@@ -153,38 +166,38 @@ The other make targets are:
 |---|---|
 | `cells` | xschem netlists and the cell files that sign-off reads, in build/cells |
 | `schematics` | types out xschem/stage1.sch from xschem/gen/stage1.py |
-| `layout` | draws the core into build/gds/core.gds with KLayout ($PYTHON_EXE) from the kit's PCells, reading every size from the netlisted schematic |
-| `layout-png` | redraws doc/core_layout.png from that GDS (outside CI) |
+| `layout` | draws the bias, core, follower and divider into build/gds with KLayout ($PYTHON_EXE) from the kit's PCells, reading every size and net from the netlisted schematics |
+| `layout-png` | redraws doc/BLOCK_layout.png of each block from its GDS (outside CI) |
 | `model` | compiles model/zamlo_opamp.va with OpenVAF into build/model/zamlo_opamp.osdi |
 | `model-twin` | the model bench at tt with `ZAMLO_MODEL_TWIN=1`, which fails when the fitted GBW or zero leaves its window about the clean circuit's (the twin of the model-figure fault) |
 | `model-noise`, `model-thd1k` | the model-only noise spectrum from 1 Hz to 10 MHz and THD at 1 kHz at every locked corner (outside CI), written to build/model/*.csv and doc/model_records.rst |
 | `gmid` | gm/ID tables and the follower's threshold at 1.4 V source-to-bulk, in build/gmid |
 | `test` | pytest |
 | `signoff`, `pending` | sign-off of every configuration in signoff/, and the pending list |
-| `crossings`, `mismatch` | the crossing grid and the mismatch runs (outside CI), written into doc/crossings.rst; `VIEW=extracted` runs them on the extracted core |
-| `plots` | the datasheet curves on the extracted core at tt (outside CI), drawn into doc/plots by scripts/plots.py with the model's noise from the record of `model-noise`, and the core's picture by `layout-png`; `CORNER=slow` draws another locked corner |
+| `crossings`, `mismatch` | the crossing grid and the mismatch runs (outside CI), written into doc/crossings.rst; `VIEW=extracted` runs them on the four extracted blocks |
+| `plots` | the datasheet curves on the four extracted blocks at tt (outside CI), drawn into doc/plots by scripts/plots.py with the model's noise from the record of `model-noise`, and the blocks' pictures by `layout-png`; `CORNER=slow` draws another locked corner |
 | `noise-groups` | the input noise at 1 kHz by device group at one grid point on the extracted core (outside CI; `NOISE_POINT` and `NOISE_TEMP`, by default ss_bcs_3v6 and 85), written into doc/noise_groups.rst |
 | `offset-fingers` | the offset sigma at skew with 100 samples on the schematic, on a copy with every pair and mirror finger an instance of its own, and on the extracted core (outside CI), written into doc/offset_fingers.rst |
 | `follower-whatif` | the follower with its bulk at ground and at its source on the schematic at the four locked corners (outside CI), written into doc/follower_whatif.rst |
 
 ## 4 Benches
 
-Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spice and netlist/zamlo.spice. The input is fed from a source through 100 Ohm, and the output is loaded with 10 kOhm in parallel with 5 pF to vcm (benches/fixture.spice). The source and load are noiseless, so the noise figure is the channel's own. The core's own loop deck, benches/core_loop.sp, includes the schematic bias, follower and divider from build/cells, since signoff/core.toml supplies the core alone. The following table gives each bench's analysis and its wall time per run in the sign-off of section 2, measured from the write of the deck to the last write of its log with the other runs in parallel on 8 cores (`python3 scripts/bench_times.py`).
+Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spice and netlist/zamlo.spice. The input is fed from a source through 100 Ohm, and the output is loaded with 10 kOhm in parallel with 5 pF to vcm (benches/fixture.spice). The source and load are noiseless, so the noise figure is the channel's own. Each drawn block's configuration supplies that block alone, so its deck includes the other three from their schematics in build/cells: benches/core_loop.sp (the core's loop gain), bias_startup.sp, follower_thd.sp and divider_gain.sp. These share their bodies with the channel's decks (loop_inject.spice, startup_run.spice, thd_run.spice and closedloop_run.spice), so a block's row runs exactly the channel's bench. The following table gives each bench's analysis and its wall time per run in the sign-off of section 2, measured from the write of the deck to the last write of its log with the other runs in parallel on 8 cores (`python3 scripts/bench_times.py`).
 
 | Bench | Analysis | Runs | Time per run (s) | Total (s) |
 |---|---|---|---|---|
-| closedloop | .ac, gain of out over inp at 1 kHz | 4 corners | 0.74 to 1.25 | 3.9 |
-| loop | .ac twice, voltage and current injection between fb and inn, return ratio in scripts/post_loop.py | 4 corners x 2 temperatures | 0.73 to 1.62 | 9.9 |
-| step | .tran, 20 mV input step with 1 ns edges, time step at most 0.5 ns over a 3 us record | 4 corners | 13.50 to 15.34 | 58.6 |
-| noise | .noise at 1 kHz and 100 kHz | 4 corners x 2 temperatures | 0.49 to 1.06 | 6.8 |
-| thd | .tran, 7 periods at 5 ns steps, reltol 1e-4, harmonic fit in scripts/post_thd.py | 4 corners x 2 temperatures, and skew at 3.0 V | 34.29 to 42.34 | 337.5 |
-| offset | .tran at idle, 30 mismatch samples at tt | 30 | 2.34 to 3.22 | 82.3 |
-| power | .tran at idle, supply current averaged | tt | 2.69 | 2.7 |
-| startup | .tran from 0 V with uic, 10 us supply ramp | 4 corners x 2 temperatures | 13.13 to 15.75 | 116.1 |
-| function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 34.49 to 38.19 | 146.0 |
-| model | command bench scripts/model_bench.py: open loop, step, follower sweep, .noise and THD of the transistors, fits, then the model closed loop | 4 corners | 44.59 to 47.41 | 182.2 |
+| closedloop | .ac, gain of out over inp at 1 kHz | 4 corners | 1.29 to 1.62 | 5.9 |
+| loop | .ac twice, voltage and current injection between fb and inn, return ratio in scripts/post_loop.py | 4 corners x 2 temperatures | 1.24 to 2.93 | 17.6 |
+| step | .tran, 20 mV input step with 1 ns edges, time step at most 0.5 ns over a 3 us record | 4 corners | 23.33 to 26.17 | 99.6 |
+| noise | .noise at 1 kHz and 100 kHz | 4 corners x 2 temperatures | 0.81 to 1.69 | 10.6 |
+| thd | .tran, 7 periods at 5 ns steps, reltol 1e-4, harmonic fit in scripts/post_thd.py | 4 corners x 2 temperatures, and skew at 3.0 V | 38.95 to 51.97 | 421.1 |
+| offset | .tran at idle, 30 mismatch samples at tt | 30 | 2.50 to 3.63 | 89.0 |
+| power | .tran at idle, supply current averaged | tt | 2.43 | 2.4 |
+| startup | .tran from 0 V with uic, 10 us supply ramp | 4 corners x 2 temperatures | 12.86 to 16.49 | 111.4 |
+| function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 44.82 to 47.59 | 184.0 |
+| model | command bench scripts/model_bench.py: open loop, step, follower sweep, .noise and THD of the transistors, fits, then the model closed loop | 4 corners | 53.02 to 57.44 | 220.6 |
 
-The model bench is a command bench: its decks include sign-off's header and netlist (the extracted core and the schematic bias, follower and divider) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations of zamlo.toml's rows add up to 946 s of one core. The extracted core holds every finger as a device of its own and 1,734 fF of wiring capacitance (sign-off's figure core.wiring_fF), so each transient takes several times as long as on the schematic. In that run the rows of zamlo.toml took 146 s on 8 cores and its six planted faults 199 s. The whole of `.ci/run` took 6 min 22 s on 8 cores in a clean clone with an empty HOME, at commit eefffa0, against the 30 minutes that CI aims at, with 264 tests passed.
+The model bench is a command bench: its decks include sign-off's header and netlist (the four extracted blocks) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations of zamlo.toml's rows add up to 1,162 s of one core. The extracted blocks hold every finger as a device of its own and 2,329 fF of wiring capacitance, so each transient takes several times as long as on the schematic. In that run the rows of zamlo.toml took 177 s on 8 cores and its six planted faults 196 s. The whole of `.ci/run` took 7 min 22 s on 8 cores in a clean clone with an empty HOME, at commit b072d3e, against the 30 minutes that CI aims at, with 272 tests passed.
 
 The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV/rtHz at 27 C, which is 4kTR, in a deck outside sign-off. The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
 
@@ -194,13 +207,13 @@ The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV
 |---|---|
 | xschem/ | leaf schematics, and in xschem/gen the script that types out stage1 |
 | netlist/ | hand-written SPICE above the leaves |
-| layout/ | core.py, which draws the core, and png.py, which draws its picture |
-| benches/ | ngspice decks, one for each bench of the sign-off, the core's own loop deck, the decks of the datasheet curves (benches/plots) and the follower what-if deck (benches/whatif) |
+| layout/ | drawing.py, the primitives that the block scripts share; bias.py, core.py, follower.py and divider.py, which draw the four blocks; png.py, which draws their pictures |
+| benches/ | ngspice decks, one for each bench of the sign-off, the bodies that they share, the drawn blocks' own decks, the decks of the datasheet curves (benches/plots) and the follower what-if deck (benches/whatif) |
 | model/ | the Verilog-A model of the op-amp, zamlo_opamp.va |
 | scripts/ | netlisting, gm/ID tables, post scripts, run checks, the crossing runs, the model bench and its records, and the measurement package scripts/zamlo |
-| signoff/ | the sign-off configurations (zamlo.toml for the channel, core.toml for the drawn core), the locked limits (byte-for-byte copies) and the pending list |
+| signoff/ | the sign-off configurations (zamlo.toml for the channel, and bias.toml, core.toml, follower.toml and divider.toml for the drawn blocks), the locked limits (byte-for-byte copies) and the pending list |
 | sweeps/ | the crossing grid, mismatch, finger-split offset, noise-group, plot and follower what-if configurations, outside signoff/ so that CI doesn't run them |
 | tests/ | pytest cases, the decks and files that make their inputs (tests/cases) and the planted faults (tests/faults) |
-| doc/ | the datasheet (datasheet.rst), the review of the plan (design_review.rst), the design failures met (failures.rst), the crossing and mismatch records (crossings.rst, generated by scripts/crossings.py), the model-only records (model_records.rst, generated by scripts/model_records.py), the follower what-if (follower_whatif.rst, generated by scripts/follower_whatif.py), the noise by device group (noise_groups.rst, generated by scripts/noise_groups.py), the offset by finger split (offset_fingers.rst, generated by scripts/offset_fingers.py), the datasheet curves (plots/, generated by scripts/plots.py) and the picture of the drawn core (core_layout.png, generated by layout/png.py) |
+| doc/ | the datasheet (datasheet.rst), the review of the plan (design_review.rst), the design failures met (failures.rst), the crossing and mismatch records (crossings.rst, generated by scripts/crossings.py), the model-only records (model_records.rst, generated by scripts/model_records.py), the follower what-if (follower_whatif.rst, generated by scripts/follower_whatif.py), the noise by device group (noise_groups.rst, generated by scripts/noise_groups.py), the offset by finger split (offset_fingers.rst, generated by scripts/offset_fingers.py), the datasheet curves (plots/, generated by scripts/plots.py) and the pictures of the drawn blocks (BLOCK_layout.png, generated by layout/png.py) |
 
 Raw files, netlists, GDS, extraction output and sign-off logs are written under build/ and are never committed.
