@@ -6,8 +6,8 @@ import argparse
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from drawing import (ROOT, WELL_NET, Canvas, Track, db, fail, read_devices, read_ports,
-                     ring_sides, row_device, um)
+from drawing import (ROOT, WELL_NET, Canvas, Track, db, fail, lane_bands, read_devices,
+                     read_ports, ring_sides, row_device, um)
 
 NETLIST = ROOT / "build/xschem/bias.spice"
 
@@ -97,19 +97,17 @@ def column_net(row, placed, index):
     return left if index % 2 == 0 else right
 
 
-def lane_bands(row, count):
+def row_bands(row, count):
     """Lanes over the active share its height; lanes beside it stack outwards."""
     height = row.placed[0].height
     if row.lanes == "over":
-        size = (height - 0.5 - 0.5 * (count - 1)) / count
-        bands = [(0.25 + index * (size + 0.5), 0.25 + index * (size + 0.5) + size)
-                 for index in range(count)]
+        bands = lane_bands(height, count, row.gate)
     else:
         start = height + row.lane_gap
         bands = [(start + index * (LANE_W + 0.5), start + index * (LANE_W + 0.5) + LANE_W)
                  for index in range(count)]
-    if row.gate == "top":
-        bands = [(height - high, height - low) for low, high in bands]
+        if row.gate == "top":
+            bands = [(height - high, height - low) for low, high in bands]
     return [(row.y + low, row.y + high) for low, high in bands]
 
 
@@ -157,7 +155,7 @@ def draw_row(row, devices):
         nets.add(well)
     nets = ordered(nets, LANE_ORDER)
     lanes = {}
-    for net, (low, high) in zip(nets, lane_bands(row, len(nets))):
+    for net, (low, high) in zip(nets, row_bands(row, len(nets))):
         lanes[net] = Track(net, low, high, ring_sides=row.ties if net == well else ())
         tracks.append(lanes[net])
     row.tracks = list(lanes.values())
@@ -169,14 +167,14 @@ def draw_row(row, devices):
             middle = column.center().x
             if row.lanes == "over":
                 lane.reach(placed.left, placed.right)
-                box("Metal1", middle - 0.145, lane.y1 + 0.05, middle + 0.145, lane.y2 - 0.05)
+                canvas.column_drop(middle, lane.y1, lane.y2)
             else:
                 # the column runs on in Metal1, under the other lanes, to its own
                 lane.reach(middle - 0.3, middle + 0.3)
                 low, high = (column.bottom, lane.y2 - 0.05) if lane.y1 > column.top else \
                             (lane.y1 + 0.05, column.top)
                 box("Metal1", middle - 0.145, low, middle + 0.145, high)
-            cuts("Via1", middle - 0.1, lane.y1 + 0.1, middle + 0.1, lane.y2 - 0.1)
+                cuts("Via1", middle - 0.1, lane.y1 + 0.1, middle + 0.1, lane.y2 - 0.1)
         if not placed.dummy:
             fingers = placed.fingers[0].left + 0.25, placed.fingers[-1].right - 0.25
             x = placed.centre if row.tap_x is None else min(max(row.tap_x, fingers[0]), fingers[1])

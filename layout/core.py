@@ -6,8 +6,8 @@ import argparse
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from drawing import (ROOT, WELL_NET, Canvas, Track, db, fail, read_devices, ring_sides,
-                     row_device, um)
+from drawing import (ROOT, WELL_NET, Canvas, Track, db, fail, lane_bands, read_devices,
+                     ring_sides, row_device, um)
 
 NETLISTS = [ROOT / "build/xschem/stage1.spice", ROOT / "build/xschem/stage2.spice"]
 
@@ -63,16 +63,6 @@ box, label, cuts, stack = canvas.box, canvas.label, canvas.cuts, canvas.stack
 pcell, place_mos, gate_strip = canvas.pcell, canvas.place_mos, canvas.gate_strip
 
 
-def lane_bands(height, count, side):
-    size = (height - 0.5 - 0.5 * (count - 1)) / count
-    bands = []
-    for index in range(count):
-        low = 0.25 + index * (size + 0.5)
-        bands.append((low, low + size) if side == "bottom" else
-                     (height - low - size, height - low))
-    return bands
-
-
 # ---------------------------------------------------------------------------
 # Tracks and trunks
 # ---------------------------------------------------------------------------
@@ -119,8 +109,7 @@ def draw_row(row, devices, y, channel):
                 continue
             lane.reach(placed.left, placed.right)
             middle = column.center().x
-            box("Metal1", middle - 0.145, lane.y1 + 0.05, middle + 0.145, lane.y2 - 0.05)
-            cuts("Via1", middle - 0.1, lane.y1 + 0.1, middle + 0.1, lane.y2 - 0.1)
+            canvas.column_drop(middle, lane.y1, lane.y2)
         if not placed.dummy:
             taps.append((placed.device.nets[1], placed.centre + row.tap_offset,
                          strip, channel))

@@ -189,8 +189,7 @@ def main():
                     top + RING_GAP)
     sides = ring_sides(inner)
     canvas.draw_ties(sides, "ptap1")
-    for side in sides.values():
-        box("Metal1", side.left, side.bottom, side.right, side.top)
+    canvas.ring_metal(sides)
 
     # dummies shorted to the ring at both ends, so that LVS drops them
     for x1, x2, side in dummy_pads:

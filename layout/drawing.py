@@ -137,6 +137,21 @@ def um(value):
     return f"{value:.4g}u"
 
 
+def lane_bands(height, count, side):
+    """Bands of count lanes over an active of this height, from its gate side.
+
+    The first band lies nearest the gate strip, on the side named, and every
+    band keeps 0.25 um from the active's ends and 0.5 um from the next.
+    """
+    size = (height - 0.5 - 0.5 * (count - 1)) / count
+    bands = []
+    for index in range(count):
+        low = 0.25 + index * (size + 0.5)
+        bands.append((low, low + size) if side == "bottom" else
+                     (height - low - size, height - low))
+    return bands
+
+
 def snap(value):
     return round(value / GRID) * GRID
 
@@ -249,6 +264,11 @@ class Canvas:
             low, high = min(span[0] for span in spans), max(span[1] for span in spans)
             for x in xs:
                 self.trunk(x, low, high, width, own)
+
+    def column_drop(self, x, y1, y2):
+        """A source or drain column's Metal1 over a lane from y1 to y2, with Via1 onto it."""
+        self.box("Metal1", x - 0.145, y1 + 0.05, x + 0.145, y2 - 0.05)
+        self.cuts("Via1", x - 0.1, y1 + 0.1, x + 0.1, y2 - 0.1)
 
     def gate_tap(self, bus, x, strip):
         """Metal1 from a gate strip to its bus, with Via1 onto the bus."""

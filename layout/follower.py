@@ -5,7 +5,8 @@
 import argparse
 from pathlib import Path
 
-from drawing import ROOT, WELL_NET, Canvas, db, fail, read_devices, ring_sides
+from drawing import (ROOT, WELL_NET, Canvas, Track, db, fail, lane_bands, read_devices,
+                     read_ports, ring_sides)
 
 NETLIST = ROOT / "build/xschem/follower.spice"
 
@@ -20,13 +21,11 @@ NETLIST = ROOT / "build/xschem/follower.spice"
 ROW        = ["M8", "M9"]
 GATE_SIDE  = {"M8": "top", "M9": "bottom"}
 LANE_ORDER = ["vdd", "out", "vss"]          # from the top of the row down
-PORTS      = ["vdd", "vss", "o2", "vbn", "out"]
 
 DEVICE_GAP = 1.0
 RING_GAP   = 1.5
 BUS_OFFSET = 1.7     # gate bus from the active's edge, past the strip
 BUS_W      = 1.0
-TAP_W      = 0.5
 TAPS       = 3       # gate taps per device, spread along the strip
 
 # Electromigration
@@ -46,13 +45,6 @@ IMAX_VIA1     = 0.4                                    # mA a cut
 
 canvas = Canvas("follower")
 box, label, cuts = canvas.box, canvas.label, canvas.cuts
-
-
-def lane_bands(height, count):
-    """Bands over the active from the top down, 0.25 um in from its ends."""
-    size = (height - 0.5 - 0.5 * (count - 1)) / count
-    return [(height - 0.25 - index * (size + 0.5) - size,
-             height - 0.25 - index * (size + 0.5)) for index in range(count)]
 
 
 def check(devices):
@@ -75,6 +67,7 @@ def main():
     args = parser.parse_args()
 
     devices = read_devices([NETLIST])
+    ports = read_ports(NETLIST, "follower")
     check(devices)
 
     # devices
@@ -93,7 +86,7 @@ def main():
     # source and drain lanes
     nets = {net for device in devices.values() for net in (device.nets[0], device.nets[2])}
     nets = sorted(nets, key=lambda net: (LANE_ORDER + [net]).index(net))
-    lanes = {net: band for net, band in zip(nets, lane_bands(height, len(nets)))}
+    lanes = {net: band for net, band in zip(nets, lane_bands(height, len(nets), "top"))}
     spans = {net: [edge, edge] for net in nets}
     for item in placed.values():
         for index, column in enumerate(item.columns):
@@ -101,8 +94,7 @@ def main():
             low, high = lanes[net]
             spans[net][1] = max(spans[net][1], item.right)
             middle = column.center().x
-            box("Metal1", middle - 0.145, low + 0.05, middle + 0.145, high - 0.05)
-            cuts("Via1", middle - 0.1, low + 0.1, middle + 0.1, high - 0.1)
+            canvas.column_drop(middle, low, high)
 
     # Each column carries its share of the strap's current into the lane
     # through one column of Via1, so lane, columns and cuts are checked.
@@ -133,15 +125,12 @@ def main():
         step = (item.right - item.left) / TAPS
         for index in range(TAPS):
             middle = item.left + (index + 0.5) * step
-            box("Metal1", middle - TAP_W / 2, min(strip[0], bus[0]),
-                middle + TAP_W / 2, max(strip[1], bus[1]))
-            cuts("Via1", middle - 0.2, bus[0] + 0.1, middle + 0.2, bus[1] - 0.1)
+            canvas.gate_tap(Track(net, *bus), middle, strip)
         box("Metal2", edge, bus[0], item.right, bus[1])
 
     # substrate ties; the vss lane joins the ring at its right side
     canvas.draw_ties(ring, "ptap1")
-    for side in ring.values():
-        box("Metal1", side.left, side.bottom, side.right, side.top)
+    canvas.ring_metal(ring)
     if "vss" in lanes:
         low, high = lanes["vss"]
         side = ring["right"]
@@ -153,7 +142,7 @@ def main():
 
     # ports on Metal2 at the ring's left edge
     tracks = {**lanes, **buses}
-    for port in PORTS:
+    for port in ports:
         if port not in tracks:
             fail(f"port {port} has no drawn track")
         low, high = tracks[port]
