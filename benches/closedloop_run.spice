@@ -7,7 +7,8 @@
 
 vdd  vdd 0 dc {vdd}
 vsrc src vcm dc 0 ac 1
-xdut vdd 0 inp out vcm zamlo
+vpd  pd 0 dc 0
+xdut vdd 0 inp out vcm pd zamlo
 
 .control
 ac dec 20 100 100meg

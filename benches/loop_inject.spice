@@ -11,7 +11,8 @@
 
 vdd  vdd 0 dc {vdd}
 vsrc src vcm dc 0
-xdut vdd 0 inp inn fb out vcm zamlo_loop
+vpd  pd 0 dc 0
+xdut vdd 0 inp inn fb out vcm pd zamlo_loop
 
 * injection: vz in series, iz into the joint, vy reads the return current
 vy joint fb dc 0

@@ -12,7 +12,8 @@ Zamlo input offset, one mismatch sample
 
 vdd  vdd 0 dc {vdd}
 vsrc src vcm dc 0
-xdut vdd 0 inp out vcm zamlo
+vpd  pd 0 dc 0
+xdut vdd 0 inp out vcm pd zamlo
 
 .options method=gear
 .control

@@ -8,7 +8,8 @@ Zamlo supply power at idle
 
 vdd  vdd 0 dc {vdd}
 vsrc src vcm dc 0
-xdut vdd 0 inp out vcm zamlo
+vpd  pd 0 dc 0
+xdut vdd 0 inp out vcm pd zamlo
 
 .options method=gear
 .control

@@ -10,7 +10,8 @@
 
 vdd  vdd 0 pwl(0 0 10u {vdd})
 vsrc src vcm dc 0
-xdut vdd 0 inp out vcm zamlo
+vpd  pd 0 dc 0
+xdut vdd 0 inp out vcm pd zamlo
 
 .options method=gear reltol=1e-4
 .control

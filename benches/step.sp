@@ -11,7 +11,8 @@ vdd  vdd 0 dc {vdd}
 * 10 ns edge hid a 70 MHz ring with 37% overshoot. The 0.5 ns ceiling on
 * the step keeps about 30 points in each period of such a ring.
 vsrc src vcm dc 0 pulse(0 20m 1u 1n 1n 20u 40u)
-xdut vdd 0 inp out vcm zamlo
+vpd  pd 0 dc 0
+xdut vdd 0 inp out vcm pd zamlo
 
 .options method=gear reltol=1e-4
 .control

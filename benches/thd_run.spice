@@ -10,7 +10,8 @@
 
 vdd  vdd 0 dc {vdd}
 vsrc src vcm dc 0 sin(0 50m 100k)
-xdut vdd 0 inp out vcm zamlo
+vpd  pd 0 dc 0
+xdut vdd 0 inp out vcm pd zamlo
 
 .options method=gear reltol=1e-4
 .control

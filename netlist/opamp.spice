@@ -3,10 +3,10 @@
 * ---------------------------------------------------------------------------
 * Hand-written.
 
-.subckt opamp vdd vss inp inn out
-xb vdd vss vbp vbn bias
-xc vdd vss inp inn vbp o2 core
-xf vdd vss o2 vbn out follower
+.subckt opamp vdd vss inp inn out pd
+xb vdd vss vbp vbn pd bias
+xc vdd vss inp inn vbp o2 pd core
+xf vdd vss o2 vbn out pd follower
 
 * wire loads between the blocks, estimated
 * Every block is drawn, but the wiring between them is not, so no

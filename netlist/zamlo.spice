@@ -4,8 +4,8 @@
 * Hand-written. zamlo_loop leaves the loop open between fb and inn, so the
 * loop bench and every closed-loop bench share one description of the wiring.
 
-.subckt zamlo_loop vdd vss inp inn fb out ref
-xo vdd vss inp inn out opamp
+.subckt zamlo_loop vdd vss inp inn fb out ref pd
+xo vdd vss inp inn out pd opamp
 xd out fb ref vss divider
 
 * wire loads between the blocks, estimated
@@ -17,6 +17,6 @@ xcfb fb vss cparasitic C=15f
 xcinp inp vss cparasitic C=15f
 .ends zamlo_loop
 
-.subckt zamlo vdd vss inp out ref
-xl vdd vss inp fb fb out ref zamlo_loop
+.subckt zamlo vdd vss inp out ref pd
+xl vdd vss inp fb fb out ref pd zamlo_loop
 .ends zamlo

@@ -212,7 +212,7 @@ def without_subcircuits(text: str, names: set[str]) -> str:
 
 
 def linear_follower(gain: float, offset: float) -> str:
-    return f""".subckt follower vdd vss o2 vbn out
+    return f""".subckt follower vdd vss o2 vbn out pd
 eout   out shift o2 vss {gain:.9g}
 vshift shift vss dc {offset:.9g}
 .ends follower
@@ -232,7 +232,8 @@ def follower_idle_deck(header: Path, netlist: Path) -> str:
 
 vdd    vdd 0 dc {{vdd}}
 vsrc   src vcm dc 0
-xdut   vdd 0 inp out vcm zamlo
+vpd    pd 0 dc 0
+xdut   vdd 0 inp out vcm pd zamlo
 
 {THD1K_OPTIONS}
 .control
@@ -252,10 +253,12 @@ def transistor_thd1k_deck(header: Path, netlist: Path, variant: Variant) -> str:
         amplitude = THD1K_AMPLITUDE * THD1K_GAIN / (THD1K_GAIN - 1)
         source = f"""vsrc   src vcm dc 0
 vref   ref vcm dc 0 sin(0 {amplitude:.9g} {THD1K_FREQ:g})
-xdut   vdd 0 inp fb fb out ref zamlo_loop"""
+vpd    pd 0 dc 0
+xdut   vdd 0 inp fb fb out ref pd zamlo_loop"""
     else:
         source = f"""vsrc   src vcm dc 0 sin(0 {THD1K_AMPLITUDE:g} {THD1K_FREQ:g})
-xdut   vdd 0 inp out vcm zamlo"""
+vpd    pd 0 dc 0
+xdut   vdd 0 inp out vcm pd zamlo"""
     step = 1 / (THD1K_FREQ * variant.steps)
     return f"""Zamlo 1 kHz THD record, transistors, {variant.about}
 {_levels(header, netlist)}

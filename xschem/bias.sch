@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-L 4 -360 -480 1700 -480 {}
+L 4 -360 -480 2600 -480 {}
 T {bias.sch  beta-multiplier bias with start-up} -360 -520 0 0 0.4 0.4 {}
 T {beta multiplier, Ib about 21 uA at tt} -60 -440 0 0 0.3 0.3 {}
 T {start-up branch} 900 -440 0 0 0.3 0.3 {}
@@ -30,7 +30,7 @@ T {units of one size for the drawn common centroid:
 MN1 amid the four MN2 units, MP1 and MP2 interleaved} -60 260 0 0 0.2 0.2 {}
 N -60 -330 20 -330 {lab=vdd}
 N 20 -330 500 -330 {lab=vdd}
-N 500 -330 980 -330 {lab=vdd}
+N 500 -330 900 -330 {lab=vdd}
 N -60 200 20 200 {lab=vss}
 N 20 200 500 200 {lab=vss}
 N 500 200 980 200 {lab=vss}
@@ -57,7 +57,7 @@ N 420 0 420 -100 {lab=vbn}
 N 420 -100 500 -100 {lab=vbn}
 N 500 0 580 0 {lab=vss}
 N 500 30 500 200 {lab=vss}
-N 980 -290 980 -330 {lab=vdd}
+N 980 -290 980 -310 {lab=nsc}
 N 980 -260 1060 -260 {lab=vdd}
 N 940 -260 900 -260 {lab=vss}
 N 980 -230 980 -130 {lab=nsu}
@@ -95,6 +95,7 @@ C {devices/iopin.sym} -340 -260 0 1 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -340 -220 0 1 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/opin.sym} -340 -180 0 0 {name=p3 lab=vbp sim_pinnumber=3}
 C {devices/opin.sym} -340 -140 0 0 {name=p4 lab=vbn sim_pinnumber=4}
+C {devices/ipin.sym} -340 -100 0 0 {name=p5 lab=pd sim_pinnumber=5}
 C {devices/lab_pin.sym} -60 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -60 200 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP1A l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -146,3 +147,47 @@ C {devices/lab_pin.sym} 500 550 0 1 {name=l35 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 420 620 0 0 {name=l36 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 580 620 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 690 0 1 {name=l38 sig_type=std_logic lab=nr}
+T {power-down} 1800 -440 0 0 0.3 0.3 {}
+T {pdb for the vbp pull-up.
+Minimum hv devices, 2:1 for a
+threshold near half the supply} 1700 -290 0 0 0.2 0.2 {}
+T {start-up cut, opens MS1's
+branch in power-down. 2u/0.5u
+is a few kOhm against MS1's
+100 um channel} 1110 -400 0 0 0.2 0.2 {}
+T {vbp to vdd: 2u/0.5u charges
+the 1.5 pF on vbp in under 20 ns} 2250 -290 0 0 0.2 0.2 {}
+T {vbn, nsu to vss: minimum
+widths, each node carries
+only its gate charge} 2250 -30 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 -310 0 1 {name=l39 sig_type=std_logic lab=nsc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -380 0 0 {name=MSC l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 940 -380 0 0 {name=l40 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 980 -410 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 -380 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 -350 0 1 {name=l43 sig_type=std_logic lab=nsc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -260 0 0 {name=MIP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -260 0 0 {name=l44 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1980 -290 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 -260 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 -230 0 1 {name=l47 sig_type=std_logic lab=pdb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 0 0 0 {name=MIN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1940 0 0 0 {name=l48 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1980 -30 0 1 {name=l49 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1980 0 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 30 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -260 0 0 {name=MPU l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -260 0 0 {name=l52 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 2220 -290 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 -260 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 -230 0 1 {name=l55 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 0 0 0 {name=MPN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l56 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2220 -30 0 1 {name=l57 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2220 0 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 160 0 0 {name=MPS l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 160 0 0 {name=l60 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2220 130 0 1 {name=l61 sig_type=std_logic lab=nsu}
+C {devices/lab_pin.sym} 2220 160 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 190 0 1 {name=l63 sig_type=std_logic lab=vss}

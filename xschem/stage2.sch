@@ -37,6 +37,7 @@ C {devices/iopin.sym} -520 -20 0 1 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/ipin.sym} -520 20 0 0 {name=p3 lab=o1 sim_pinnumber=3}
 C {devices/ipin.sym} -520 60 0 0 {name=p4 lab=vbp sim_pinnumber=4}
 C {devices/opin.sym} -520 100 0 0 {name=p5 lab=o2 sim_pinnumber=5}
+C {devices/ipin.sym} -520 140 0 0 {name=p6 lab=pd sim_pinnumber=6}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -60 0 0 {name=M6 l=1u w=360u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -110 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 160 -60 0 0 {name=l2 sig_type=std_logic lab=vbp}
@@ -50,3 +51,12 @@ C {sg13g2_pr/cap_cmim.sym} 800 120 0 0 {name=CC model=cap_cmim w=42e-6 l=42e-6 m
 C {devices/lab_pin.sym} 800 200 0 0 {name=l8 sig_type=std_logic lab=nz}
 C {sg13g2_pr/rppd.sym} 800 280 0 0 {name=RZ w=1e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 340 0 0 {name=l9 sig_type=std_logic lab=o1}
+T {o1 to vss in power-down, M7 off.
+2u/0.5u, about 0.5 kOhm, holds o1
+near vss while o2's fall couples
+through Cc; 2 fF more on o1} 360 420 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 480 0 0 {name=MCL l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 480 0 0 {name=l10 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 220 450 0 1 {name=l11 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 220 480 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 510 0 1 {name=l13 sig_type=std_logic lab=vss}

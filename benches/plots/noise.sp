@@ -8,7 +8,8 @@ Zamlo input-referred noise spectrum for the datasheet
 
 vdd  vdd 0 dc {vdd}
 vsrc src vcm dc 0 ac 1
-xdut vdd 0 inp out vcm zamlo
+vpd  pd 0 dc 0
+xdut vdd 0 inp out vcm pd zamlo
 
 .control
 noise v(out) vsrc dec 20 1 10meg

@@ -8,7 +8,8 @@ Zamlo small step response for the datasheet
 
 vdd  vdd 0 dc {vdd}
 vsrc src vcm dc 0 pulse(0 20m 5u 10n 10n 20u 40u)
-xdut vdd 0 inp out vcm zamlo
+vpd  pd 0 dc 0
+xdut vdd 0 inp out vcm pd zamlo
 
 .options method=gear reltol=1e-4
 .control

@@ -11,8 +11,8 @@ vcm vcm 0 dc {vcm}
 vdd vdd 0 dc {vdd}
 vo2 o2  0 dc 1.5
 
-xb vdd 0 vbp vbn bias
-xf vdd 0 o2 vbn out follower
+xb vdd 0 vbp vbn 0 bias
+xf vdd 0 o2 vbn out 0 follower
 xd out fb vcm 0 divider
 rl out vcm 10k
 cl out vcm 5p

@@ -8,7 +8,8 @@ Zamlo noise contributions by device
 
 vdd  vdd 0 dc {vdd}
 vsrc src vcm dc 0 ac 1
-xdut vdd 0 inp out vcm zamlo
+vpd  pd 0 dc 0
+xdut vdd 0 inp out vcm pd zamlo
 
 * The last argument of noise adds every device's output noise to the plot.
 .control

@@ -104,7 +104,8 @@ def open_loop_deck(header: Path, netlist: Path) -> str:
 
 vdd    vdd 0 dc {{vdd}}
 vsrc   src vcm dc 0 ac 1 pwl({wave})
-xdut   vdd 0 inp inn out opamp
+vpd    pd 0 dc 0
+xdut   vdd 0 inp inn out pd opamp
 xdiv   out fb vcm 0 divider
 lloop  fb hold 1g
 vprobe hold inn dc 0
@@ -133,14 +134,14 @@ def blocks_deck(header: Path, netlist: Path, gate_idle: float) -> str:
 
 vdd    vdd 0 dc {{vdd}}
 vcm    vcm 0 dc {{vcm}}
-xbias  vdd 0 vbp vbn bias
+xbias  vdd 0 vbp vbn 0 bias
 
 * follower into the rated load and the divider, and unloaded
 vgate  gate 0 dc {gate_idle:.9g}
-xfl    vdd 0 gate vbn loaded follower
+xfl    vdd 0 gate vbn loaded 0 follower
 rl     loaded vcm 10k noisy=0
 xdl    loaded tap vcm 0 divider
-xfu    vdd 0 gate vbn unloaded follower
+xfu    vdd 0 gate vbn unloaded 0 follower
 iout   0 unloaded dc 0
 
 * divider alone, both ends held, for its own noise at the tap
@@ -180,7 +181,8 @@ def transistor_deck(header: Path, netlist: Path) -> str:
 
 vdd    vdd 0 dc {{vdd}}
 vsrc   src vcm dc 0 ac 1 sin(0 50m {THD_FREQ:g})
-xdut   vdd 0 inp out vcm zamlo
+vpd    pd 0 dc 0
+xdut   vdd 0 inp out vcm pd zamlo
 
 {OPTIONS}
 .control
@@ -194,7 +196,7 @@ set filetype=binary
 
 def model_subcircuit(parameters: dict) -> str:
     return (model_fit.model_card(MODEL_NAME, parameters)
-            + f"\n.subckt opamp vdd vss inp inn out\n"
+            + f"\n.subckt opamp vdd vss inp inn out pd\n"
               f"nop vdd vss inp inn out {MODEL_NAME}\n.ends opamp\n")
 
 
@@ -208,7 +210,8 @@ def model_deck(header: Path, netlist: Path, parameters: dict, analyses: str,
 {model_subcircuit(parameters)}
 vdd    vdd 0 dc {{vdd}}
 vsrc   src vcm dc 0 ac 1 {source}
-xdut   vdd 0 inp out vcm zamlo
+vpd    pd 0 dc 0
+xdut   vdd 0 inp out vcm pd zamlo
 
 {OPTIONS}
 .control
