@@ -7,21 +7,11 @@ import sys
 
 from zamlo.post import run, run_file
 from zamlo.rawfile import read_plot
+from zamlo.reference import I_REF_MAX, I_REF_MIN, R_BIAS, in_band
 from zamlo.settle import settling_time
 
 RAW_NAME = "startup.raw"
 PROBE    = "v(xdut.xl.xo.xb.nr)"
-
-# bias resistor, rppd w 1 um l 19 um, nominal
-R_BIAS = 4.98e3
-
-# The final reference current must lie in this band around its designed
-# 21 uA. A bias left in its zero state settles at its leakage, so outside
-# the band it has not started within the record, and the record's length is
-# printed as its start time: a lower bound that fails the row, where a
-# settling time would read short and pass.
-I_REF_MIN = 10e-6
-I_REF_MAX = 40e-6
 
 TOLERANCE = 0.05
 
@@ -31,7 +21,11 @@ def main() -> None:
     current = plot[PROBE] / R_BIAS
     time = plot["time"]
     final = current[-1]
-    if I_REF_MIN < final < I_REF_MAX:
+
+    # Outside the band the bias has not started within the record, and the
+    # record's length is printed as its start time, a lower bound that fails
+    # the row.
+    if in_band(final):
         start = settling_time(time, current, TOLERANCE)
     else:
         print(f"post_startup: final reference current {final * 1e6:.4g} uA lies outside "
