@@ -7,7 +7,8 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := closedloop loop step noise thd offset power startup function model
+BENCHES := closedloop loop step noise thd offset power startup wake psrr cmrr function model
+JOBS    ?= $(shell nproc)
 
 LEAVES  := bias stage1 stage2 follower divider
 XSCHEM  := $(LEAVES:%=build/xschem/%.spice)
@@ -145,11 +146,9 @@ signoff: cells layout model
 	done
 	$(PYTHON) scripts/bench_times.py
 
-# every bench once at the typical corner
-tt: cells model
-	@for bench in $(BENCHES); do \
-	    signoff sim signoff/zamlo.toml $$bench --corner tt || exit 1; \
-	done
+# every bench at the typical corner, in one call on the machine's cores
+tt: cells layout model
+	signoff sim signoff/zamlo.toml $(BENCHES) --corner tt -j $(JOBS)
 
 # crossing grid and mismatch, outside CI; VIEW=extracted once the core is drawn
 VIEW ?= schematic
