@@ -22,20 +22,22 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from post_startup import I_REF_MAX, I_REF_MIN, PROBE, R_BIAS, TOLERANCE
+from post_startup import PROBE, TOLERANCE
 from zamlo.loop import unity_crossing
 from zamlo.rawfile import RawFileError, read_plot
 from zamlo.records import commit_name
+from zamlo.reference import I_REF_MAX, I_REF_MIN, R_BIAS
 from zamlo.settle import settling_time
 from zamlo.signals import THD_FREQ, THD_HARMONICS, THD_PERIODS, sine_fit, thd_dbc
 
 CONFIG      = Path("sweeps/plots.toml")
 LIMITS      = Path("signoff/zamlo.limits.toml")
+CHANNEL     = Path("signoff/zamlo.toml")
 LAYOUTS = [Path(f"build/gds/{cell}.gds") for cell in ("bias", "core", "follower", "divider")]
 RUNS        = Path("build/plots")
 PLOTS       = Path("doc/plots")
 
-BENCHES = ["closedloop", "loop", "noise", "thd", "step", "startup"]
+BENCHES = ["closedloop", "loop", "noise", "thd", "step", "startup", "psrr", "cmrr", "wake"]
 VIEWS   = {"extracted": "extracted blocks", "schematic": "schematic"}
 
 # 800 x 500 px
@@ -44,6 +46,8 @@ DPI     = 100
 MAX_KB  = 100
 
 SPECTRUM_HARMONICS = 9
+
+WAKE_SHOWN = (27e-6, 62e-6)    # the first wake-up and the entry after it
 
 STEP_AT    = 5e-6
 STEP_SHOWN = (4.5e-6, 7.5e-6)
@@ -172,11 +176,11 @@ def decade_axes(axes, low: float, high: float) -> None:
     axes[-1].set_xlabel("Frequency (Hz)")
 
 
-def spec_limit(name: str) -> float:
-    rows = {row["name"]: row for row in load_toml(LIMITS).get("spec", [])}
-    if name not in rows or "max" not in rows[name]:
-        raise PlotError(f"{LIMITS} has no row {name} with a max")
-    return float(rows[name]["max"])
+def spec_limit(name: str, bound: str = "max", path: Path = LIMITS) -> float:
+    rows = {row["name"]: row for row in load_toml(path).get("spec", [])}
+    if name not in rows or bound not in rows[name]:
+        raise PlotError(f"{path} has no row {name} with a {bound}")
+    return float(rows[name][bound])
 
 
 # ---------------------------------------------------------------------------
@@ -371,6 +375,55 @@ def plot_startup(run: Run) -> Path:
 
 
 # ---------------------------------------------------------------------------
+# Rejection
+# ---------------------------------------------------------------------------
+
+def plot_rejection(run: Run) -> Path:
+    figure, (axis,) = new_figure(1)
+    for index, (bench, label) in enumerate((("psrr", "supply, input-referred"),
+                                            ("cmrr", "common mode, op-amp"))):
+        plot = read_plot(run.raw(bench), "ac")
+        freq = plot["frequency"].real
+        axis.plot(freq, plot[bench].real, color=f"C{index}", label=label)
+    limit = spec_limit("psrr_1k", "min", CHANNEL)
+    axis.plot(1e3, limit, marker="^", color="C3", linestyle="none")
+    axis.annotate(f"row at 1 kHz, at least {limit:g} dB", (1e3, limit), xytext=(6, -12),
+                  textcoords="offset points", fontsize=8, color="C3")
+    axis.set_ylabel("Rejection (dB)")
+    axis.legend(fontsize=8)
+    decade_axes([axis], 100, 10e6)
+    return save(figure, run, "psrr", "rejection", "Supply and common-mode rejection")
+
+
+# ---------------------------------------------------------------------------
+# Power-down
+# ---------------------------------------------------------------------------
+
+def plot_wake(run: Run) -> Path:
+    plot = read_plot(run.raw("wake"), "transient")
+    time_s = plot["time"].real
+    shown = (time_s >= WAKE_SHOWN[0]) & (time_s <= WAKE_SHOWN[1])
+    time_us = time_s[shown] * 1e6
+    current = plot[PROBE][shown] / R_BIAS
+
+    figure, (top, bottom) = new_figure(2)
+    top.plot(time_us, plot["v(pd)"][shown], color="0.6", label="pd")
+    top.plot(time_us, plot["v(out)"][shown], color="C0", label="out")
+    top.plot(time_us, plot["v(xdut.xl.xo.xc.o1)"][shown], color="C1", label="o1")
+    for level in (0.4, 1.4):
+        top.axhline(level, color="C3", linewidth=0.8, linestyle=":")
+    top.set_ylabel("Voltage (V)")
+    top.legend(fontsize=8, loc="upper right")
+    bottom.plot(time_us, current * 1e6, color="C2")
+    bottom.set_ylabel("Reference current (uA)")
+    bottom.set_xlabel("Time (us)")
+    for axis in (top, bottom):
+        axis.grid(True, color="0.85")
+        axis.set_xlim(time_us[0], time_us[-1])
+    return save(figure, run, "wake", "wake", "Power-down entry and wake-up, out within 0.4 V to 1.4 V")
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
@@ -387,7 +440,8 @@ def main(argv: list | None = None) -> int:
                  if args.model_noise else [])
         run = simulate(args.corner, args.view, args.jobs)
         paths = [plot_closedloop(run), plot_loop(run), plot_noise(run, extra),
-                 plot_thd(run), plot_step(run), plot_startup(run)]
+                 plot_thd(run), plot_step(run), plot_startup(run), plot_rejection(run),
+                 plot_wake(run)]
     except (PlotError, RawFileError, KeyError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
