@@ -222,3 +222,46 @@ lane with MS3's drain lane under the vbp trunk), and the arrays overlapped.
 The lanes of MS2 and MS3 now run below the matched row's vbp and vbn lanes,
 the matched row's vss lane is tied to the ring's left side only, and MS1's
 gate trunk is fed from the start-up vss lane alone. DRC then passed.
+
+16 Output pulled to ground at wake-up
+-------------------------------------
+
+The first power-down circuit held vbp at vdd, vbn, nsu and o2 at vss and o1
+at vss, and left M9's gate on vbn. On the schematic at tt, out fell to
+0.014 V for about 0.3 us after each fall of pd, although the channel woke
+in 0.36 us. vbn is the bias's own gate line, so the follower's sink came up
+with the bias, while M8 waited for o2, and the divider and the load could
+not hold out against 600 uA. M9's gate was given a line of its own, vbf,
+joined to vbn by a pass NMOS whose gate en charges slowly after pd falls
+and held at vss in power-down.
+
+17 A wake-up gate that latched the channel off
+----------------------------------------------
+
+The first line of its own for M9's gate was a pass NMOS from vbn with its
+gate on o2, so that the sink would follow the follower's gate. On the
+schematic at tt the channel then woke into a second stable state. o2 sat at
+0.51 V with M8 and M9 both off, out rested at ref, which is also its final
+value, and the channel drew 0.76 mA in place of 1.41 mA. With both output
+devices off the loop has no gain, so nothing pulls it out of that state.
+The pass gate's gate was moved to en, a node that charges by time alone.
+
+18 Wake-up delay too short
+--------------------------
+
+With en charged through a 0.5 um by 50 um PMOS into a 10 um by 10 um gate,
+out still fell to 0.43 V at wake-up on the schematic at tt, because M9
+came up before o2 had risen. A 100 um long pull-up into a 20 um by 10 um
+gate delays en by about 2 us, and out then stayed within 0.67 V to 1.36 V
+at every locked corner and both temperature ends on the schematic, with a
+wake time of at most 4 us.
+
+19 Ideal switch in the wake bench
+---------------------------------
+
+The wake bench first forced o1 to a rail through an ideal switch (an
+ngspice sw element with 10 Ohm on). At fast, 85 C and at tt, -40 C the
+transient stopped with 'timestep too small' at the instant the switch
+closed onto the clamped o1. The switch was replaced by a behavioural
+conductance of 0.1 S whose control ramps over 10 ns, and every corner then
+ran to its end.
