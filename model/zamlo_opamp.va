@@ -2,15 +2,16 @@
 // zamlo_opamp.va   behavioural model of the Zamlo op-amp
 // ---------------------------------------------------------------------------
 // Every voltage is taken from vss. The defaults are the model bench's fit
-// at tt on the extracted core (scripts/model_bench.py).
+// at tt on the extracted core (scripts/model_bench.py), except en_stage2 and
+// fc_stage2, which were fitted at tt on the schematic blocks.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module zamlo_opamp(vdd, vss, inp, inn, out);
-    inout vdd, vss, inp, inn, out;
-    electrical vdd, vss, inp, inn, out;
-    electrical n1, nm, n2, nv;
+module zamlo_opamp(vdd, vss, inp, inn, out, pd);
+    inout vdd, vss, inp, inn, out, pd;
+    electrical vdd, vss, inp, inn, out, pd;
+    electrical n1, nm, n2, nv, nb;
 
     // -----------------------------------------------------------------------
     // Parameters
@@ -49,7 +50,15 @@ module zamlo_opamp(vdd, vss, inp, inn, out);
     parameter real en_flicker_1k = 17.1e-9   from [0:inf);
     parameter real af            = 1.134     from (0:3);
 
-    real vd, i1, v1, u, ulimited, x, vo;
+    // second-stage noise, referred to its input, with its own pole
+    parameter real en_stage2     = 307.8e-9  from [0:inf);
+    parameter real fc_stage2     = 3.09e6    from (0:inf);
+
+    // power-down
+    parameter real pd_width      = 0.05      from (0:inf);
+    parameter real roff          = 1e9       from (0:inf);
+
+    real on, vd, i1, v1, u, ulimited, x, vo;
 
     // w ln(1 + exp(x/w)), written in two halves so that exp() cannot
     // overflow far past either rail
@@ -70,6 +79,19 @@ module zamlo_opamp(vdd, vss, inp, inn, out);
         I(nv) <+ white_noise(en_white * en_white, "white");
         I(nv) <+ flicker_noise(en_flicker_1k * en_flicker_1k * pow(1e3, af), af, "flicker");
 
+        // The bias lines' noise reaches the output through the second
+        // stage's load and the follower's sink, and rolls off at the lines'
+        // own pole. It enters n2 after the zero, so that referred to the
+        // input it rises as f/GBW up to fc_stage2.
+        // nb's branches are written to vss. Written to the implicit ground,
+        // the ddt() of a node driven by noise alone is lost in ngspice's
+        // .noise, and the pole does not filter.
+        I(nb, vss) <+ V(nb, vss) + ddt(V(nb, vss)) / (`M_TWO_PI * fc_stage2);
+        I(nb, vss) <+ white_noise(en_stage2 * en_stage2, "stage2");
+
+        // power-down, on = 1 with pd low
+        on = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / (2 * pd_width)));
+
         // The pair's gate capacitance loads the divider's 900 Ohm tap and
         // sets about 8% of the closed-loop bandwidth, so it is kept.
         I(inp, inn) <+ cin_diff * ddt(V(inp, inn));
@@ -78,7 +100,7 @@ module zamlo_opamp(vdd, vss, inp, inn, out);
 
         // input stage and first pole
         vd = V(inp, inn) - vos + V(nv);
-        i1 = itail * tanh(gm1 * vd / itail);
+        i1 = on * itail * tanh(gm1 * vd / itail);
         I(n1, vss) <+ -i1 + V(n1, vss) / r1 + c1 * ddt(V(n1, vss));
 
         // Half the pair's signal passes the mirror, whose pole
@@ -89,6 +111,7 @@ module zamlo_opamp(vdd, vss, inp, inn, out);
         v1 = 0.5 * (V(n1, vss) + V(nm, vss));
         I(n2, vss) <+ -gm2 * (v1 + ddt(v1) / (`M_TWO_PI * fz));
         I(n2, vss) <+ V(n2, vss) / r2 + c2 * ddt(V(n2, vss));
+        I(n2, vss) <+ -gm2 * V(nb, vss);
 
         // The linear output is limited first and the polynomial applied to
         // the limited swing, so that a large n2 never reaches the turn of
@@ -98,6 +121,7 @@ module zamlo_opamp(vdd, vss, inp, inn, out);
         ulimited = u - softplus(u - voh, vknee) + softplus(vol - u, vknee);
         x = (ulimited - vout_idle) / gout;
         vo = vout_idle + gout * (x + a2 * x * x + a3 * x * x * x);
-        I(out, vss) <+ (V(out, vss) - vo) / rout;
+        // In power-down out is left to the load through roff.
+        I(out, vss) <+ on * (V(out, vss) - vo) / rout + V(out, vss) / roff;
     end
 endmodule

@@ -95,7 +95,12 @@ def main() -> None:
         ("en_white_nv",             parameters["en_white"] * 1e9),
         ("en_flicker_1k_nv",        parameters["en_flicker_1k"] * 1e9),
         ("af",                      parameters["af"]),
+        ("en_stage2_nv",            parameters["en_stage2"] * 1e9),
+        ("fc_stage2_mhz",           parameters["fc_stage2"] / 1e6),
         ("noise_ratio_10k",         result["noise_ratio_10k"]),
+        ("noise_int_error_pct",     result["noise_int_error_pct"]),
+        ("noise_int_model_uv",      result["noise_int_model_v"] * 1e6),
+        ("noise_int_transistor_uv", result["noise_int_transistor_v"] * 1e6),
         ("thd_model_dbc",           model["thd_dbc"]),
         ("thd_transistor_dbc",      transistor["thd_dbc"]),
     ]

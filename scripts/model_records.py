@@ -16,7 +16,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from zamlo.model_runs import (NOISE_FIT_HZ, NOISE_POINTS_HZ, ROOT, BenchError, finish_ngspice,
+from zamlo.model_runs import (NOISE_FIT_HZ, NOISE_RISE_HZ, ROOT, BenchError, finish_ngspice,
                               load_result, model_deck, run_ngspice, start_ngspice, write_deck)
 from zamlo.post import run
 from zamlo.rawfile import read_plot
@@ -107,13 +107,13 @@ write record_noise.raw inoise_spectrum"""
     run_ngspice(folder, "record_noise", model_deck(header, netlist, result["parameters"],
                                                    analyses, ""))
     plot = read_plot(folder / "record_noise.raw", "noise")
-    transistor = dict(zip(NOISE_POINTS_HZ, result["transistor"]["noise_v"]))
+    transistor = list(zip(result["transistor"]["noise_hz"], result["transistor"]["noise_v"]))
     rows = []
     for freq, density in zip(plot["frequency"].real, plot["inoise_spectrum"].real):
-        match = [point for point in NOISE_FIT_HZ if abs(freq / point - 1) < 1e-6]
+        match = [value for point, value in transistor if abs(freq / point - 1) < 1e-6]
         rows.append({"corner": name, "frequency_hz": f"{freq:.6g}",
                      "model_nv": f"{density * 1e9:.4f}",
-                     "transistor_nv": f"{transistor[match[0]] * 1e9:.4f}" if match else "",
+                     "transistor_nv": f"{match[0] * 1e9:.4f}" if match else "",
                      "status": "ok"})
     return rows
 
@@ -417,10 +417,13 @@ def _density(text: str) -> str:
 
 
 def _noise_section(rows: list[dict], names: list[str]) -> list[str]:
+    fit_points = ", ".join(_frequency(point) for point in NOISE_FIT_HZ[:-1])
     lines = ["The following table gives the input-referred noise density of the channel "
-             "in nV/rtHz, the model's with the kit's divider beside the transistors' own "
-             "points. The model's white level, flicker level and exponent are fitted at "
-             "10 Hz, 1 kHz and 100 kHz.", ""]
+             "in nV/rtHz, the model's with the kit's divider beside the transistors' own. "
+             "The model's white level, flicker level and exponent are fitted at "
+             f"{fit_points} and {_frequency(NOISE_FIT_HZ[-1])}, and its second-stage "
+             f"term between {_frequency(NOISE_RISE_HZ[0])} and "
+             f"{_frequency(NOISE_RISE_HZ[1])}.", ""]
     header = ["Frequency"] + [f"{name} model" for name in names] + [
         f"{name} transistors" for name in names]
     table = []

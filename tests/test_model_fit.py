@@ -234,7 +234,8 @@ def parameters(**changes):
             "gbw_hz": 3.8e7}
     measured = {"slew_v_per_s": 50e6, "vos": 50e-6, "vout_idle": 0.9, "vol": 0.03,
                 "voh": 2.0, "rout": 150.0, "cin_diff": 1.3e-12, "cin_cm": 1.9e-12}
-    noise = {"en_white": 5e-9, "en_flicker_1k": 25e-9, "af": 1.1}
+    noise = {"en_white": 5e-9, "en_flicker_1k": 25e-9, "af": 1.1, "en_stage2": 300e-9,
+             "fc_stage2": 3e6}
     output = {"gain_loaded": 0.80, "gout": 0.83, "a2": 0.02, "a3": -0.008}
     for group in (loop, measured, noise, output):
         group.update((key, value) for key, value in changes.items() if key in group)
@@ -263,6 +264,8 @@ def test_parameters_from_fits():
     ({"af": 3.5}, "af"),
     ({"vos": 0.2}, "vos"),
     ({"rout": 0.01}, "rout"),
+    ({"en_stage2": 1e-3}, "en_stage2"),
+    ({"fc_stage2": 10.0}, "fc_stage2"),
 ])
 def test_parameter_out_of_range_refused(change, name):
     with pytest.raises(FitError, match=f"parameter {name} "):

@@ -118,7 +118,7 @@ def test_inverting_run_holds_the_inputs_and_keeps_the_output():
     deck = transistor_thd1k_deck(ROOT / "header.spice", ROOT / "cells.spice", variant)
     assert "vsrc   src vcm dc 0\n" in deck
     assert "vref   ref vcm dc 0 sin(0 0.0555555556 1000)" in deck
-    assert "xdut   vdd 0 inp fb fb out ref zamlo_loop" in deck
+    assert "xdut   vdd 0 inp fb fb out ref pd zamlo_loop" in deck
 
 
 def test_every_run_spans_whole_periods_at_its_step():

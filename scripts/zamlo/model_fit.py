@@ -21,6 +21,13 @@ FIT_ERROR_DEG = 6.0
 MIRROR_SCAN_POINTS = 161
 MIRROR_SCAN_SPAN   = (0.01, 10.0)
 
+# noise spectra: densest spacing allowed, second-stage pole candidates
+# from the fit band's low end to ten times its top, and the fit's tolerance
+NOISE_MAX_STEP_DECADES = 0.1
+NOISE_POLE_PER_DECADE  = 100
+NOISE_POLE_SPAN        = 10.0
+NOISE_FIT_ERROR_DB     = 1.0
+
 # physical range of every fitted parameter: (low, high)
 PHYSICAL_RANGE = {
     "gm1":           (1e-6, 1.0),
@@ -39,6 +46,8 @@ PHYSICAL_RANGE = {
     "en_white":      (1e-10, 1e-6),
     "en_flicker_1k": (1e-10, 1e-5),
     "af":            (0.2, 2.5),
+    "en_stage2":     (1e-10, 1e-4),
+    "fc_stage2":     (1e3, 1e10),
 }
 
 
@@ -266,6 +275,109 @@ def noise_density(freq, en_white, en_flicker_1k, af):
     return np.sqrt(en_white**2 + en_flicker_1k**2 * (1e3 / freq) ** af)
 
 
+def stage2_referral(freq, loop: dict, fc_hz):
+    """|H| from a voltage at the model's second-stage input, entering after
+    the zero, to the input: (1/a0 + jf/GBW) over the mirror's doublet, the
+    zero and the noise's own pole at fc_hz."""
+    freq = np.asarray(freq, dtype=float)
+    h = ((1 / loop["a0"] + 1j * freq / loop["gbw_hz"])
+         / (mirror_doublet(freq, loop["fm_hz"]) * (1 + 1j * freq / loop["fz_hz"])
+            * (1 + 1j * freq / fc_hz)))
+    return np.abs(h)
+
+
+def _check_spectrum(label, freq, density, low, high):
+    """The points of a spectrum from low to high, which must both be points
+    of it, spaced at most NOISE_MAX_STEP_DECADES apart."""
+    freq = np.asarray(freq)
+    if np.iscomplexobj(freq):
+        freq = freq.real
+    freq = freq.astype(float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or density.shape != freq.shape:
+        raise FitError(f"{label}: frequency and density differ in shape, "
+                       f"{freq.shape} and {density.shape}")
+    _finite(label, freq, density)
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise FitError(f"{label}: frequencies must be positive and increasing")
+    if not 0 < low < high:
+        raise FitError(f"{label}: band {low:g} Hz to {high:g} Hz is empty")
+    ends = []
+    for end in (low, high):
+        match = np.nonzero(np.abs(freq / end - 1) < 1e-6)[0]
+        if len(match) == 0:
+            raise FitError(f"{label}: the spectrum has no point at {end:g} Hz")
+        ends.append(match[0])
+    f = freq[ends[0]:ends[1] + 1]
+    d = density[ends[0]:ends[1] + 1]
+    step = np.max(np.diff(np.log10(f)))
+    if step > NOISE_MAX_STEP_DECADES * (1 + 1e-6):
+        raise FitError(f"{label}: too few points between {low:g} Hz and {high:g} Hz "
+                       f"({step:.3g} decades apart, at most {NOISE_MAX_STEP_DECADES:g})")
+    if np.any(d <= 0):
+        raise FitError(f"{label}: densities must be positive")
+    return f, d
+
+
+def integrated_noise(freq, density, low, high) -> float:
+    """rms of a density in V/rtHz from low to high, both points of it.
+
+    Between two points the power density is taken as a power of f, so that
+    white, 1/f and f^2 spectra integrate exactly.
+    """
+    f, d = _check_spectrum("integrated noise", freq, density, low, high)
+    power = d**2
+    ratio = f[1:] / f[:-1]
+    slope = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    grown = slope + 1
+    flat = np.abs(grown) < 1e-9
+    safe = np.where(flat, 1.0, grown)
+    segments = np.where(flat, power[:-1] * f[:-1] * np.log(ratio),
+                        power[:-1] * f[:-1] * (ratio**safe - 1) / safe)
+    return float(math.sqrt(np.sum(segments)))
+
+
+def fit_noise_rise(freq, density, base, loop: dict, low, high) -> dict:
+    """en_stage2 and fc_stage2 of the rise above the white level.
+
+    density and base are the measured and the white-plus-flicker densities
+    at freq. For each pole on a log scan, en_stage2^2 is the least-squares
+    fit of base^2 + en_stage2^2 |H|^2 to density^2 in relative terms between
+    low and high; the pole that leaves the spectrum least wins. Refused when
+    no positive level fits, when the best pole is the scan's lowest (the
+    excess does not rise in the band), or when the fit leaves the density by
+    more than NOISE_FIT_ERROR_DB.
+    """
+    f, d = _check_spectrum("noise rise", freq, density, low, high)
+    _, b = _check_spectrum("noise rise, white level", freq, base, low, high)
+    measured = d**2
+    excess = (measured - b**2) / measured
+    poles = np.geomspace(low, NOISE_POLE_SPAN * high,
+                         int(round(NOISE_POLE_PER_DECADE
+                                   * math.log10(NOISE_POLE_SPAN * high / low))) + 1)
+    best = None
+    for pole in poles:
+        shape = stage2_referral(f, loop, pole) ** 2 / measured
+        level = float(np.dot(shape, excess) / np.dot(shape, shape))
+        if level <= 0:
+            continue
+        residual = float(np.sum((level * shape - excess) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, pole, level)
+    if best is None:
+        raise FitError(f"noise rise: no positive level fits between {low:g} Hz and {high:g} Hz")
+    _, pole, level = best
+    if pole == poles[0]:
+        raise FitError(f"noise rise: the excess over the white level does not rise "
+                       f"between {low:g} Hz and {high:g} Hz")
+    fitted = np.sqrt(b**2 + level * stage2_referral(f, loop, pole) ** 2)
+    error_db = float(np.max(np.abs(20 * np.log10(fitted / d))))
+    if error_db > NOISE_FIT_ERROR_DB:
+        raise FitError(f"noise rise: fit leaves the density by up to {error_db:.2f} dB "
+                       f"between {low:g} Hz and {high:g} Hz")
+    return {"en_stage2": math.sqrt(level), "fc_stage2": float(pole), "error_db": error_db}
+
+
 # ---------------------------------------------------------------------------
 # Output stage and slew
 # ---------------------------------------------------------------------------
@@ -405,6 +517,8 @@ def model_parameters(open_loop: dict, measured: dict, noise: dict, output: dict)
         "en_white":      noise["en_white"],
         "en_flicker_1k": noise["en_flicker_1k"],
         "af":            noise["af"],
+        "en_stage2":     noise["en_stage2"],
+        "fc_stage2":     noise["fc_stage2"],
     }
     check_parameters(parameters)
     return {name: float(value) for name, value in parameters.items()}

@@ -36,8 +36,16 @@ SLEW_LEVELS     = (0.2, 0.8)  # shares of the edge between idle and limit
 FOLLOWER_SPAN_V = 1.0
 FOLLOWER_SWING  = 0.6
 ROUT_CURRENT_A  = 100e-6
-NOISE_POINTS_HZ = [10.0, 100.0, 1e3, 1e4, 1e5]
+NOISE_START_HZ  = 10.0
+NOISE_DECADES   = 6
+NOISE_PER_DEC   = 20
+NOISE_POINTS_HZ = [NOISE_START_HZ * 10 ** (k / NOISE_PER_DEC)
+                   for k in range(NOISE_DECADES * NOISE_PER_DEC + 1)]
+NOISE_SWEEP     = f"dec {NOISE_PER_DEC} {NOISE_START_HZ:g} {NOISE_POINTS_HZ[-1]:g}"
 NOISE_FIT_HZ    = [10.0, 1e3, 1e5]
+NOISE_RISE_HZ   = (1e5, 1e7)
+NOISE_PASSES    = 3
+NOISE_INT_HZ    = (1e3, 1e7)
 NOISE_RATIO_HZ  = 1e4
 
 OPTIONS = ".options method=gear reltol=1e-4"
@@ -155,7 +163,7 @@ dc vgate {low:.9g} {high:.9g} 2m
 write follower_sweep.raw v(gate) v(loaded) v(unloaded)
 dc iout {-ROUT_CURRENT_A:g} {ROUT_CURRENT_A:g} {ROUT_CURRENT_A / 20:g}
 write follower_rout.raw v(unloaded)
-noise v(dtap) vref dec 1 {NOISE_POINTS_HZ[0]:g} {NOISE_POINTS_HZ[-1]:g}
+noise v(dtap) vref {NOISE_SWEEP}
 setplot previous
 write divider_noise.raw onoise_spectrum
 .endc
@@ -166,7 +174,7 @@ write divider_noise.raw onoise_spectrum
 def _closed_loop_analyses(prefix: str) -> str:
     return f"""ac dec 40 1k 100meg
 write {prefix}_ac.raw v(out) v(inp)
-noise v(out) vsrc dec 1 {NOISE_POINTS_HZ[0]:g} {NOISE_POINTS_HZ[-1]:g}
+noise v(out) vsrc {NOISE_SWEEP}
 setplot previous
 write {prefix}_noise.raw inoise_spectrum
 save v(out) v(vcm)
@@ -197,7 +205,7 @@ set filetype=binary
 def model_subcircuit(parameters: dict) -> str:
     return (model_fit.model_card(MODEL_NAME, parameters)
             + f"\n.subckt opamp vdd vss inp inn out pd\n"
-              f"nop vdd vss inp inn out {MODEL_NAME}\n.ends opamp\n")
+              f"nop vdd vss inp inn out pd {MODEL_NAME}\n.ends opamp\n")
 
 
 def model_deck(header: Path, netlist: Path, parameters: dict, analyses: str,
@@ -296,15 +304,18 @@ def blocks(folder: Path, gate_idle: float) -> dict:
             "noise_freq": np.asarray(divider["frequency"].real, dtype=float)}
 
 
+def point_index(freq, wanted: float) -> int:
+    freq = np.asarray(freq, dtype=float)
+    index = int(np.argmin(np.abs(np.log(freq / wanted))))
+    if abs(freq[index] / wanted - 1) > 1e-6:
+        raise BenchError(f"noise: no point at {wanted:g} Hz")
+    return index
+
+
 def _noise_at(plot, freq_wanted) -> np.ndarray:
     freq = plot["frequency"].real
-    values = []
-    for wanted in freq_wanted:
-        index = int(np.argmin(np.abs(np.log(freq / wanted))))
-        if abs(freq[index] / wanted - 1) > 1e-6:
-            raise BenchError(f"noise: no point at {wanted:g} Hz")
-        values.append(float(plot["inoise_spectrum"][index].real))
-    return np.array(values)
+    spectrum = plot["inoise_spectrum"].real
+    return np.array([float(spectrum[point_index(freq, wanted)]) for wanted in freq_wanted])
 
 
 def closed_loop(folder: Path, prefix: str) -> dict:
@@ -324,20 +335,62 @@ def closed_loop(folder: Path, prefix: str) -> dict:
 # Whole extraction
 # ---------------------------------------------------------------------------
 
-def fit_noise_less_divider(freq, transistor, divider) -> dict:
+def fit_noise_less_divider(freq, transistor, divider, loop: dict) -> dict:
     """Model noise: the transistors' input noise less the divider's own.
 
     The divider's noise at its tap, with both ends held, is its Thevenin
     noise. It sits in series with inn, so it is input-referred as it stands.
     The model's deck closes the loop with the same divider, which adds it again.
+
+    The white and flicker terms come from three points and the second-stage
+    term from the band NOISE_RISE_HZ. Each pass refits the three points less
+    the rise that the last pass found there.
     """
-    picks = [NOISE_POINTS_HZ.index(point) for point in NOISE_FIT_HZ]
-    if not np.allclose(freq[picks], NOISE_FIT_HZ, rtol=1e-6):
+    freq = np.asarray(freq, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    divider = np.asarray(divider, dtype=float)
+    if freq.shape != (len(NOISE_POINTS_HZ),) or not np.allclose(freq, NOISE_POINTS_HZ,
+                                                                 rtol=1e-6):
         raise BenchError("divider noise: frequencies differ from the transistor run")
-    own = transistor[picks] ** 2 - divider[picks] ** 2
+    if transistor.shape != freq.shape or divider.shape != freq.shape:
+        raise BenchError(f"noise: {transistor.shape} transistor and {divider.shape} divider "
+                         f"points for {freq.shape} frequencies")
+    own = transistor**2 - divider**2
     if np.any(own <= 0):
         raise BenchError("noise: the divider alone is noisier than the channel")
-    return model_fit.fit_noise(NOISE_FIT_HZ, np.sqrt(own))
+    picks = [point_index(freq, point) for point in NOISE_FIT_HZ]
+    rise_at_picks = np.zeros(len(picks))
+    for _ in range(NOISE_PASSES):
+        left = own[picks] - rise_at_picks
+        if np.any(left <= 0):
+            raise BenchError("noise: the rise alone exceeds the channel's noise at the "
+                             "white and flicker points")
+        noise = model_fit.fit_noise(NOISE_FIT_HZ, np.sqrt(left))
+        base = model_fit.noise_density(freq, noise["en_white"], noise["en_flicker_1k"],
+                                       noise["af"])
+        rise = model_fit.fit_noise_rise(freq, np.sqrt(own), base, loop, *NOISE_RISE_HZ)
+        rise_at_picks = (rise["en_stage2"] * model_fit.stage2_referral(
+            freq[picks], loop, rise["fc_stage2"])) ** 2
+    return dict(noise, en_stage2=rise["en_stage2"], fc_stage2=rise["fc_stage2"],
+                rise_error_db=rise["error_db"])
+
+
+def noise_int_error(freq, transistor, model) -> dict:
+    """Integrated input noise of both over NOISE_INT_HZ and their difference.
+
+    Both spectra hold the divider's own noise once, the transistors' from
+    their own divider and the model's from the kit's divider in its deck.
+    """
+    low, high = NOISE_INT_HZ
+    try:
+        totals = {name: model_fit.integrated_noise(freq, values, low, high)
+                  for name, values in (("transistor", transistor), ("model", model))}
+    except model_fit.FitError as error:
+        raise BenchError(str(error)) from None
+    return {"noise_int_transistor_v": totals["transistor"],
+            "noise_int_model_v": totals["model"],
+            "noise_int_error_pct": 100 * abs(totals["model"] - totals["transistor"])
+            / totals["transistor"]}
 
 
 def extract(folder: Path, header: Path, netlist: Path, judge=None) -> dict:
@@ -370,7 +423,7 @@ def extract(folder: Path, header: Path, netlist: Path, judge=None) -> dict:
             transistor_run.wait()
     transistor = closed_loop(folder, "transistor")
     noise = fit_noise_less_divider(block["noise_freq"], transistor["noise"],
-                                   block["divider_noise"])
+                                   block["divider_noise"], loop)
 
     measured = {"slew_v_per_s": limits["slew_v_per_s"], "vos": loop["vos"],
                 "vout_idle": loop["vout_idle"], "vol": limits["vol"], "voh": limits["voh"],
@@ -382,7 +435,7 @@ def extract(folder: Path, header: Path, netlist: Path, judge=None) -> dict:
                                             f"sin(0 50m {THD_FREQ:g})"))
     model = closed_loop(folder, "model")
 
-    ratio_index = NOISE_POINTS_HZ.index(NOISE_RATIO_HZ)
+    ratio_index = point_index(NOISE_POINTS_HZ, NOISE_RATIO_HZ)
     result = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "parameters": parameters,
@@ -397,6 +450,8 @@ def extract(folder: Path, header: Path, netlist: Path, judge=None) -> dict:
                   "noise_v": model["noise"].tolist()},
         "bw_error_pct": 100 * abs(model["bw_hz"] - transistor["bw_hz"]) / transistor["bw_hz"],
         "noise_ratio_10k": model["noise"][ratio_index] / transistor["noise"][ratio_index],
+        "noise_rise_error_db": noise["rise_error_db"],
+        **noise_int_error(NOISE_POINTS_HZ, transistor["noise"], model["noise"]),
     }
     (folder / PARAMETERS_FILE).write_text(json.dumps(result, indent=2) + "\n")
     return result
