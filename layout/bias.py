@@ -24,6 +24,14 @@ NETLIST = ROOT / "build/xschem/bias.spice"
 # matched NMOS row. DUMMY stands for a two-finger copy of its neighbour's
 # finger, and in the resistor stack for a copy of RB with both ends on the
 # substrate ring.
+#
+# The power-down devices sit right of the substrate ring and under the
+# band, inside the bounding box that MS1 already sets: the NMOS in a ring
+# of their own, the PMOS in a second leg hanging from the band. The
+# crossing tracks and the start-up lanes run on out of the substrate ring
+# to trunks beside it, which take the drains of MPN, MPS and MPU. pd and
+# pdb pass from one power-down ring to the other on trunks in the gap
+# between the two, and MS1's source drops from the band to MSC's drain.
 
 DUMMY = None
 
@@ -57,6 +65,8 @@ MATCHED_P = Row("matched_p", [DUMMY, "MP1A", "MP2A", "MP2B", "MP1B", DUMMY],
 STARTUP_P = Row("startup_p", ["MS1"], "bottom", "beside", ties=("right",),
                 drain_left=("MS1",))
 RESISTORS = [DUMMY, "RB", DUMMY]
+POWER_N   = Row("power_n", ["MPN", "MPS", "MIN"], "top", "beside", ties=("left",))
+POWER_P   = Row("power_p", ["MPU", "MIP", "MSC"], "bottom", "beside", ties=("right",))
 
 # lanes from the gate side outwards; buses from the lower row upwards
 LANE_ORDER = ["vbn", "vbp", "nsu", "vss", "vdd", "nr"]
@@ -71,6 +81,8 @@ RES_PITCH    = 2.0
 OXIDE_CLEAR  = 2.5    # RB's EXTBlock to the NMOS row's active, clear of its ThickGateOx
 STARTUP_LIFT = 1.7    # gate strip edge to its bus, as in the core
 STARTUP_GAP  = 4.0    # matched NMOS row to MS2, room for the vbp and vbn trunks
+POWER_GAP    = 5.0    # substrate ring to the power-down ring, room for three trunks
+LANE_PITCH   = LANE_W + 0.5
 
 # ---------------------------------------------------------------------------
 # Drawing
@@ -286,6 +298,30 @@ def well_ring(band, leg):
     return band_sides, dict(leg_sides, left=band_sides["left"])
 
 
+def lane_depth(row, devices):
+    """Height of the lanes beside a row, from the active's edge to the far lane."""
+    nets = {net for name in row.devices for net in (devices[name].nets[0], devices[name].nets[2])}
+    return row.lane_gap + len(nets) * LANE_PITCH - 0.5
+
+
+def hanging_leg(band_sides, leg):
+    """An ntap ring round a leg whose top is the band's bottom side.
+
+    leg is the inner box, up to the band's bottom side. The NWell over the
+    leg overlaps the band's.
+    """
+    x1, x2 = leg.left - 1, leg.right
+    y1, y2 = leg.bottom - 1, band_sides["bottom"].bottom
+    if x1 < band_sides["bottom"].left or x2 + 1 > band_sides["bottom"].right:
+        fail("the power-down leg does not hang wholly from the band's bottom side")
+    sides = {"bottom": db.DBox(x1, y1, x2 + 1, y1 + 1),
+             "left":   db.DBox(x1, y1 + 1, x1 + 1, y2),
+             "right":  db.DBox(x2, y1 + 1, x2 + 1, y2)}
+    draw_ring(sides, "ntap1")
+    canvas.well(sides)
+    return sides
+
+
 def oxide_area(rows):
     area = db.DBox()
     for row in rows:
@@ -295,6 +331,69 @@ def oxide_area(rows):
 
 def oxide(area):
     box("ThickGateOx", area.left, area.bottom, area.right, area.top)
+
+
+# ---------------------------------------------------------------------------
+# Power-down
+# ---------------------------------------------------------------------------
+
+def draw_power_down(devices, nmos_sides, band_sides, crossing):
+    vss = WELL_NET["sg13_hv_nmos"]
+
+    # NMOS ring, its bottom level with the substrate ring's
+    left = measure(POWER_N, devices)[0]
+    POWER_N.x = nmos_sides["right"].right + POWER_GAP + 1.0 + RING_GAP - left
+    POWER_N.y = nmos_sides["bottom"].top + RING_GAP + lane_depth(POWER_N, devices)
+    draw_row(POWER_N, devices)
+    n_bus = draw_buses([POWER_N.top + STARTUP_LIFT], taps)
+    area = extent(POWER_N)
+    for bus in n_bus:
+        area += db.DBox(area.left, bus.y1, area.right, bus.y2)
+    n_sides = draw_ring(ring_sides(area.enlarged(RING_GAP, RING_GAP)), "ptap1")
+    canvas.tie_tracks(n_sides, vss, POWER_N.tracks)
+    oxide(oxide_area([POWER_N]))
+
+    # PMOS leg, its lanes under the band's bottom side
+    left, _, height = measure(POWER_P, devices)
+    POWER_P.x = n_sides["right"].right + WELL_GAP + 1.0 + RING_GAP - left
+    POWER_P.y = band_sides["bottom"].bottom - RING_GAP - lane_depth(POWER_P, devices) - height
+    draw_row(POWER_P, devices)
+    p_levels = [POWER_P.y - STARTUP_LIFT - 1.0 - 1.5 * slot
+                for slot in reversed(range(len(gate_nets(devices, POWER_P))))]
+    p_buses = draw_buses(p_levels, taps)
+    leg = extent(POWER_P).enlarged(RING_GAP, RING_GAP)
+    leg = db.DBox(leg.left, p_levels[0] - 0.5, leg.right, band_sides["bottom"].bottom)
+    p_sides = hanging_leg(band_sides, leg)
+    canvas.tie_tracks(p_sides, WELL_NET["sg13_hv_pmos"], POWER_P.tracks)
+    oxide(oxide_area([POWER_P]))
+
+    # Metal1 from ring to ring along the bottom: the power-down ring has no
+    # other metal path to vss, and LVS refuses a source fed through the substrate
+    bottom = n_sides["bottom"]
+    box("Metal1", nmos_sides["right"].right, bottom.bottom, bottom.left, bottom.top)
+
+    # drains onto the crossing and start-up tracks, on trunks beside the substrate ring
+    def own(rows, net):
+        return [track for row in rows for track in row.tracks if track.net == net]
+
+    gap = nmos_sides["right"].right
+    drains = ordered({devices[name].nets[0] for name in ("MPU", "MPS", "MPN")}, BUS_ORDER)
+    for slot, net in enumerate(drains):
+        side_tracks = [track for track in crossing if track.net == net] + \
+            own([STARTUP_N, POWER_N, POWER_P], net)
+        canvas.trunks({net: [gap + 1.0 + 1.5 * slot]}, side_tracks, {}, TRUNK_W)
+
+    # pd and pdb between the rings; pd is the port
+    pd, pdb = devices["MIN"].nets[1], devices["MIN"].nets[0]
+    middle = n_sides["right"].right
+    gap_tracks = own([POWER_N, POWER_P], pd) + own([POWER_N, POWER_P], pdb) + \
+        [bus for bus in n_bus + p_buses if bus.net in (pd, pdb)]
+    canvas.trunks({pdb: [middle + 1.0], pd: [middle + 2.5]}, gap_tracks, {}, TRUNK_W)
+
+    # MS1's source down to MSC's drain
+    source = devices["MS1"].nets[2]
+    canvas.trunks({source: [POWER_P.placed[-1].centre]},
+                  own([POWER_P, STARTUP_P], source), {}, TRUNK_W)
 
 
 # ---------------------------------------------------------------------------
@@ -308,7 +407,7 @@ def main():
 
     devices = read_devices([NETLIST])
     ports = read_ports(NETLIST, "bias")
-    drawn = {name for row in (MATCHED_N, STARTUP_N, MATCHED_P, STARTUP_P)
+    drawn = {name for row in (MATCHED_N, STARTUP_N, MATCHED_P, STARTUP_P, POWER_N, POWER_P)
              for name in row.devices if name} | {name for name in RESISTORS if name}
     if set(devices) != drawn:
         fail(f"the floorplan and the schematic differ in {sorted(set(devices) ^ drawn)}")
@@ -389,6 +488,7 @@ def main():
 
     # trunks: one set in the substrate ring rising to MS1's drain, one for
     # MS1's gate, and one in the leg; only the crossing tracks reach two sets
+    # here, and they run on to the power-down trunks
     gap = MATCHED_N.placed[-1].right
     n_trunks = {net: [spans[0][2]] for net, spans in pins.items()}
     n_trunks[devices["MN2A"].nets[0]] = [gap + 1.0]
@@ -408,6 +508,8 @@ def main():
     p_trunks = {devices["MP1B"].nets[0]: [MATCHED_P.placed[4].centre],
                 devices["MP2B"].nets[0]: [MATCHED_P.placed[3].centre]}
     canvas.trunks(p_trunks, MATCHED_P.tracks + p_buses + crossing, {}, TRUNK_W)
+
+    draw_power_down(devices, nmos_sides, band_sides, crossing)
 
     canvas.tracks_and_ports(tracks, ports)
 
