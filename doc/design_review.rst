@@ -815,3 +815,56 @@ plan was held.
        10 ppm/um moves the ratio by 0.0001 dB.
      - gain_1k in signoff/divider.toml; the dummies extract as rsil with
        every terminal on vss and are dropped by LVS
+
+9 Power-down, rejection and the model's noise
+---------------------------------------------
+
+A power-down input, the supply and common-mode rejection and the model's
+noise above the crossover were added to the drawn channel. The findings of
+the review of that plan that bear on this step were met as the following
+table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 30 28
+
+   * - Finding
+     - Failing case
+     - As built
+     - Run or check
+   * - R30
+     - The model's input noise stayed at its white level above 1 MHz,
+       while the transistors' rises, so integrated to the closed loop's
+       bandwidth the model read about a third less noise.
+     - The rise comes from the bias's noise on vbp and vbn, which reaches
+       out through M6 and the follower's sink and rolls off near 3 MHz
+       with the bias lines. The model adds a white noise at the second
+       stage's input (en_stage2) with a pole of its own (fc_stage2), fitted
+       from 100 kHz to 10 MHz with the divider's own noise taken out.
+     - The row model_noise (the model's input noise integrated from 1 kHz
+       to 10 MHz within 10 % of the transistors') at every locked corner;
+       tests/test_model_noise.py.
+   * - R33
+     - The start-up cut driven from pdb in place of pd adds only MS1's
+       current in power-down, and a dead bias rests at ref, out's final
+       value, so a wake time read from out alone passes on a dead channel.
+     - Each wake-up's reference current must end in the band of 10 uA to
+       40 uA, or the wake time reads the window's length. The planted
+       fault startup_cut_pdb names the startup row. On the schematic at tt
+       the bias then leaves its zero state on leakage alone in 18 us to
+       26 us, not at all within the row's 20 us at -40 C.
+     - The fault startup_cut_pdb in signoff/zamlo.toml and
+       signoff/bias.toml; tests/test_wake.py (a dead bias reads the
+       window's length).
+   * - R34
+     - At wake-up M9 came on with the bias while M8 waited for o2, and
+       out fell towards vss. At entry o2's fall coupled through Cc and drove
+       o1 below vss.
+     - MCL holds o1 at vss in power-down. M9's gate is the line vbf,
+       joined to vbn by MSW once en has charged through MEP's 100 um
+       channel, about 2 us after pd falls. Out read 0.014 V at wake-up
+       without vbf (Zamlo design failures, section 16).
+     - The rows wake, wake_excursion (stretch) and entry_o1 from three
+       wake-ups in one record (after a supply ramp with pd held high, and
+       with o1 forced to each rail), at every locked corner and both
+       temperature ends.
