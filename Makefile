@@ -62,7 +62,8 @@ GDS   := $(DRAWN:%=build/gds/%.gds)
 
 layout: $(GDS)
 
-build/gds/core.gds: layout/core.py layout/drawing.py build/xschem/stage1.spice build/xschem/stage2.spice
+build/gds/core.gds: layout/core.py layout/drawing.py netlist/core.spice build/xschem/stage1.spice \
+                   build/xschem/stage2.spice
 	@mkdir -p $(@D)
 	$(LAYOUT_RUN) layout/core.py --out $@
 

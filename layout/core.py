@@ -7,9 +7,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from drawing import (ROOT, WELL_NET, Canvas, Track, db, fail, lane_bands, read_devices,
-                     ring_sides, row_device, um)
+                     read_ports, ring_sides, row_device, um)
 
 NETLISTS = [ROOT / "build/xschem/stage1.spice", ROOT / "build/xschem/stage2.spice"]
+TOP      = ROOT / "netlist/core.spice"
 
 # ---------------------------------------------------------------------------
 # Floorplan
@@ -42,6 +43,8 @@ ROWS = [
     Row("load", ["M6", "MT"], 15.0, "top", ("left", "right")),
 ]
 
+CLAMP = "MCL"     # under M7, inside the ptap ring
+
 # lanes over the active, from the gate side outwards
 LANE_ORDER = ["o1", "d1", "o2", "tail", "vdd", "vss"]
 BUS_ORDER  = ["inp", "inn", "vbp", "d1", "o1"]
@@ -53,6 +56,7 @@ O2_X       = 64.25
 RZ_X       = 61.4
 CAP_RIGHT  = 60.0
 TRUNK_W    = 1.5
+CLAMP_GAP  = 1.0     # clamp's active below M7's
 
 # ---------------------------------------------------------------------------
 # Drawing
@@ -190,10 +194,53 @@ def draw_compensation(cc, rz, cap_top, rz_top, channel):
 
 
 # ---------------------------------------------------------------------------
+# Clamp
+# ---------------------------------------------------------------------------
+# The clamp stands under M7. Its drain rises on Metal3 straight to the o1
+# bus over M7, the shortest strap to o1, and o1 is the Miller node, so it
+# must gain little capacitance. Its gate drops on Metal3 to a port at the
+# cell's bottom edge, well away from o1 and the pair.
+
+def draw_clamp(clamp, second, channel, ring):
+    well = WELL_NET["sg13_hv_nmos"]
+    if WELL_NET.get(clamp.model) != well or clamp.nets[2] != well or clamp.nets[3] != well:
+        fail(f"{clamp.name} ({clamp.model}, source {clamp.nets[2]}, bulk {clamp.nets[3]}) "
+             f"is drawn as an NMOS with source and bulk on the ring's {well}")
+    if clamp.ng != 1:
+        fail(f"{clamp.name} has {clamp.ng} fingers, and one is drawn")
+    bus = next((track for track in tracks
+                if track.net == clamp.nets[0] and track.y1 in channel), None)
+    if bus is None:
+        fail(f"{clamp.name}'s drain net {clamp.nets[0]} has no bus in the NMOS channel")
+
+    top = second.y - CLAMP_GAP
+    placed = place_mos(clamp, False, second.left, top - clamp.w)
+    strip = gate_strip(placed, "bottom")
+    source, drain = placed.columns
+
+    box("Metal1", ring["left"].right, placed.y, source.right, top)
+
+    middle = drain.center().x
+    stack(middle - 0.2, top - 0.7, middle + 0.2, top - 0.05, 1, 3)
+    box("Metal3", middle - 0.2, top - 0.7, middle + 0.2, bus.y2)
+    bus.reach(middle - 0.25, middle + 0.25)
+    cuts("Via2", middle - 0.14, bus.y1 + 0.1, middle + 0.14, bus.y2 - 0.1)
+    return placed, strip
+
+
+def clamp_port(placed, strip, net):
+    """The clamp's gate down on Metal3 to the cell's bottom edge, labelled there."""
+    finger = placed.fingers[0]
+    bottom = canvas.top.dbbox().bottom
+    box("Metal1", finger.left, strip[0] - 0.5, finger.right, strip[1])
+    stack(finger.left, strip[0] - 0.5, finger.right, strip[0] - 0.05, 1, 3)
+    box("Metal3", finger.left, bottom, finger.right, strip[0] - 0.05)
+    label("Metal3", net, finger.center().x, bottom + 0.3)
+
+
+# ---------------------------------------------------------------------------
 # Core
 # ---------------------------------------------------------------------------
-
-PORTS = ["vdd", "vss", "inp", "inn", "vbp", "o2"]
 
 
 def main():
@@ -202,7 +249,8 @@ def main():
     args = parser.parse_args()
 
     devices = read_devices(NETLISTS)
-    drawn = {name for row in ROWS for name in row.devices if name} | {"CC", "RZ"}
+    ports = read_ports(TOP, "core")
+    drawn = {name for row in ROWS for name in row.devices if name} | {"CC", "RZ", CLAMP}
     if set(devices) != drawn:
         fail(f"the floorplan and the schematic differ in "
              f"{sorted(set(devices) ^ drawn)}")
@@ -268,13 +316,19 @@ def main():
         box("Metal1", ring.left if side == "left" else ring.right, strip[0],
             placed.centre, strip[1])
 
+    clamp, clamp_strip = draw_clamp(devices[CLAMP], rows["second"].placed[0], nmos_channel, nmos)
+    gate = devices[CLAMP].nets[1]
+    if gate not in ports:
+        fail(f"{CLAMP}'s gate net {gate} is no port of the core, and only a port is drawn")
+
     canvas.well(pmos)
     for group in ([rows["mirror"], rows["second"]],
                   [rows["pair_lower"], rows["pair_upper"], rows["load"]]):
         oxide = extent(group).enlarged(0.62, 0.62)
         box("ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
 
-    canvas.tracks_and_ports(tracks, PORTS)
+    canvas.tracks_and_ports(tracks, [port for port in ports if port != gate])
+    clamp_port(clamp, clamp_strip, gate)
 
     canvas.write(args.out)
 
