@@ -32,16 +32,18 @@ CAPACITOR  = "MEC"
 PULL_UP    = "MEP"
 SWITCHES   = {"MPO": "bottom", "MSW": "top", "MPF": "top", "MEN": "bottom"}   # gate side
 
-DEVICE_GAP = 1.0
-RING_GAP   = 1.5
-BUS_OFFSET = 1.7     # gate bus from the active's edge, past the strip
-BUS_W      = 1.0
-TAPS       = 3       # gate taps per device, spread along the strip
-CAP_GAP    = 1.2     # sink to capacitor
-SWITCH_GAP = 2.0     # capacitor's gate contact to the first switch
+DEVICE_GAP   = 1.0
+RING_GAP     = 1.5
+BUS_OFFSET   = 1.7    # gate bus from the active's edge, past the strip
+BUS_W        = 1.0
+TAPS         = 3      # gate taps per device, spread along the strip
+CAP_GAP      = 1.2    # sink to capacitor
+SWITCH_GAP   = 2.0    # capacitor's gate contact to the first switch
 SWITCH_PITCH = 3.0
-WELL_GAP   = 0.3     # ring to the pull-up's well (NW.f, TGO.b)
-WELL_TIE_GAP = 0.27  # pull-up's oxide to its well tie (TGO.b)
+DIFFUSION    = 0.68   # a one-finger PCell's active beyond its gate length
+WELL_GAP     = 0.3    # ring to the pull-up's well (NW.f, TGO.b)
+WELL_MARGIN  = 0.62   # the PCell's n-well and oxide round the PMOS active (NW.c1)
+WELL_TIE_GAP = 0.27   # pull-up's oxide to its well tie (TGO.b)
 
 # Electromigration
 # SG13G2 Process Specification (Rev. 1.2), section 2.15 (Maximum Current Densities,
@@ -74,7 +76,8 @@ def check(devices):
         if WELL_NET.get(device.model) != RING_NET:
             fail(f"{name} ({device.model}) is no NMOS, and it sits in the ptap ring")
         if device.nets[3] != RING_NET:
-            fail(f"{name}'s bulk is {device.nets[3]}, and the ring ties the substrate to {RING_NET}")
+            fail(f"{name}'s bulk is {device.nets[3]}, and the ring ties the substrate "
+                 f"to {RING_NET}")
     for name in list(SWITCHES) + [CAPACITOR, PULL_UP]:
         if devices[name].ng != 1:
             fail(f"{name} has {devices[name].ng} fingers, and one is drawn")
@@ -162,15 +165,9 @@ def main():
 
     # pull-up, its well's left end on the ring's
     pull_up = devices[PULL_UP]
-    probe = canvas.layout.create_cell(PCELLS[pull_up.model], "SG13_dev",
-                                      {"w": um(pull_up.w), "l": um(pull_up.l), "ng": 1})
-    well = canvas.cell_boxes(probe, "NWell")[0]
-    oxide_top = canvas.cell_boxes(probe, "ThickGateOx")[0].top
     well_bottom = inner_top + 1.0 + WELL_GAP
-    pull_x, pull_y = edge - well.left, well_bottom - well.bottom
-    canvas.layout.delete_cell(probe.cell_index())
-    pulled = canvas.place_mos(pull_up, False, pull_x, pull_y)
-    right_edge = pull_x + well.right
+    pulled = canvas.place_mos(pull_up, False, edge + WELL_MARGIN, well_bottom + WELL_MARGIN)
+    right_edge = pulled.right + WELL_MARGIN
 
     # source and drain lanes over the row
     row_nets = {net for name in ROW for net in (devices[name].nets[0], devices[name].nets[2])}
@@ -240,7 +237,7 @@ def main():
     # capacitor on its side beyond the sink, gate contact at its right end
     cap = devices[CAPACITOR]
     active, strips, poly = place_on_side(cap, sink.right + CAP_GAP,
-                                         height / 2 - cap.l / 2 - 0.34)
+                                         (height - cap.l - DIFFUSION) / 2)
     gate_x = active.right + 0.33
     box("GatPoly", active.right + 0.18, poly.bottom, active.right + 0.48, poly.top)
     cuts("Cont", active.right + 0.25, poly.bottom + 0.1, active.right + 0.41, poly.top - 0.1)
@@ -262,7 +259,7 @@ def main():
     spots = {"MPO": (sink.left + 0.45, height + BUS_OFFSET),
              "MSW": (first, switch_top - devices["MSW"].w),
              "MPF": (first + SWITCH_PITCH, switch_top - devices["MPF"].w),
-             "MEN": (right_edge - 1.0 - RING_GAP - men.l - 0.68, height + 1.4)}
+             "MEN": (right_edge - 1.0 - RING_GAP - men.l - DIFFUSION, height + 1.4)}
     for name, side in SWITCHES.items():
         device = devices[name]
         item = canvas.place_mos(device, False, *spots[name])
@@ -283,7 +280,7 @@ def main():
 
     # pull-up: source to the well tie, gate and drain down on Metal3
     a_bottom, a_top = pulled.y, pulled.y + pulled.height
-    tie_y = pull_y + oxide_top + WELL_TIE_GAP
+    tie_y = a_top + WELL_MARGIN + WELL_TIE_GAP
     canvas.pcell("ntap1", {"w": um(right_edge - edge - 0.6), "l": um(1.0)}, edge + 0.3, tie_y)
     box("NWell", edge, well_bottom, right_edge, tie_y + 1.3)
     source, drain = pulled.columns
