@@ -265,3 +265,16 @@ transient stopped with 'timestep too small' at the instant the switch
 closed onto the clamped o1. The switch was replaced by a behavioural
 conductance of 0.1 S whose control ramps over 10 ns, and every corner then
 ran to its end.
+
+20 Model bench stalled at the slow corner
+-----------------------------------------
+
+With the bias drawn with its power-down devices, the model bench's
+open-loop deck stalled at slow: its transient ran for more than 20 minutes
+without passing its first 20 ns, while the same deck finished in seconds
+with the bias's schematic, and every sign-off deck ran at every corner. The
+extracted bias holds three floating pieces of its resistors' poly (Rfloat
+to ground through 1e15 Ohm), and with those pieces tied to vss the deck
+finished, as it did with reltol 1e-3 or with a shunt of 1 TOhm from every
+node. The open-loop deck now sets rshunt=1e12, which loads o1's 50 MOhm by
+0.005 %, and the bench runs at every locked corner in about a minute.

@@ -119,7 +119,10 @@ lloop  fb hold 1g
 vprobe hold inn dc 0
 chold  hold vcm 1
 
-{OPTIONS}
+* The extracted bias holds three floating pieces of its resistors' poly,
+* and with them this transient stalled at its first step at slow. 1 TOhm
+* from every node to ground lets it run, and loads o1's 50 MOhm by 0.005 %.
+{OPTIONS} rshunt=1e12
 .control
 set num_threads=1
 set filetype=binary
