@@ -850,12 +850,16 @@ table gives.
        value, so a wake time read from out alone passes on a dead channel.
      - Each wake-up's reference current must end in the band of 10 uA to
        40 uA, or the wake time reads the window's length. The planted
-       fault startup_cut_pdb names the startup row. On the schematic at tt
-       the bias then leaves its zero state on leakage alone in 18 us to
-       26 us, not at all within the row's 20 us at -40 C.
-     - The fault startup_cut_pdb in signoff/zamlo.toml and
-       signoff/bias.toml; tests/test_wake.py (a dead bias reads the
-       window's length).
+       fault startup_cut_pdb was run against the startup row first. On the
+       schematic at tt the bias then left its zero state on leakage alone
+       in 18 us to 26 us, but the drawn bias starts on the supply ramp's
+       coupling in 8.6 us to 10.5 us without its start-up branch, so the
+       startup row does not see the slip (Zamlo design failures, section
+       21). In power-down the slip leaves MS1's branch on, 0.29 uA to
+       0.72 uA, which the row pd_leakage (at most 0.1 uA, against a clean
+       figure of a few nA) catches.
+     - The fault startup_cut_pdb on pd_leakage in signoff/zamlo.toml;
+       tests/test_wake.py (a dead bias reads the window's length).
    * - R34
      - At wake-up M9 came on with the bias while M8 waited for o2, and
        out fell towards vss. At entry o2's fall coupled through Cc and drove

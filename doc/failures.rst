@@ -278,3 +278,21 @@ to ground through 1e15 Ohm), and with those pieces tied to vss the deck
 finished, as it did with reltol 1e-3 or with a shunt of 1 TOhm from every
 node. The open-loop deck now sets rshunt=1e12, which loads o1's 50 MOhm by
 0.005 %, and the bench runs at every locked corner in about a minute.
+
+21 Start-up cut fault unseen by the startup row
+-----------------------------------------------
+
+The planted slip of the power-down work, the start-up cut MSC driven from
+pdb in place of pd, was first aimed at the startup row, in
+signoff/zamlo.toml and signoff/bias.toml. On the schematic at tt the bias
+then took 26 us at -40 C to leave its zero state, and the row failed. The
+first whole CI run failed the faults item of signoff/bias.toml instead:
+on the drawn bias the reference current settled in 8.5 us to 10.5 us at
+every corner, as without the slip, because the extracted bias starts on
+the supply ramp's coupling alone. The wake-ups did not see it either, since
+releasing pd kicks the bias as well. What the slip does change is the
+power-down current: MSC is on in power-down, and MS1 draws 0.29 uA to
+0.72 uA into nsu, which the 1 uA of pd_current lets pass. A row of the
+project's own, pd_leakage, holds the power-down current to its goal of
+0.1 uA (a few nA when clean), and the fault names it. The fault left
+signoff/bias.toml, whose only row is the startup row.
