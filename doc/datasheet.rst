@@ -22,6 +22,10 @@ a feedback factor of 0.1. A constant-gm beta multiplier, whose resistor is
 the same rppd as the nulling resistor, biases every stage, so the zero tracks
 1/gm of the second stage over process and temperature.
 
+A power-down pin pd stops every current of the channel, down to a few nA of
+leakage, and the channel wakes within about 4 us of pd's fall with its
+output kept near 0.9 V.
+
 The IP is delivered as xschem schematics and SPICE netlists, the four leaf
 blocks (bias, core, follower and divider) drawn and extracted, and a
 Verilog-A model of the op-amp compiled with OpenVAF.
@@ -48,6 +52,9 @@ The following diagram shows the blocks and the nets between them.
                              |
                             ref
 
+     pd ---> bias (vbp to vdd, vbn and the start-up branch off)
+             core (o1 to vss), follower (o2 and M9's gate line vbf to vss)
+
 3 Pins
 ------
 
@@ -62,10 +69,15 @@ vss     supply     ground, also the bulk of every NMOS and of the substrate
 inp     input      signal input, at 0.9 V common mode
 out     output     amplified output, 0.9 V at idle, 1 Vpp into the rated load
 ref     input      return of the feedback divider, held at 0.9 V by the user
+pd      input      power-down, 3.3 V CMOS, high stops the channel
 ======  =========  ===========================================================
 
 The op-amp alone (subcircuit opamp, and the Verilog-A model) has the pins
-vdd, vss, inp, inn and out.
+vdd, vss, inp, inn, out and pd. pd drives one hv inverter in the bias, whose
+threshold a DC sweep of pd on the extracted bias, in a deck outside
+sign-off, put at 1.33 V (slow) to 1.70 V (skew), 0.44 to 0.47 of the supply.
+A chip whose logic runs at 1.2 V drives pd through a level shifter outside
+the channel.
 
 4 Operating conditions
 ----------------------
@@ -84,6 +96,8 @@ Rated load                      10 kOhm in parallel with 5 pF, to
                                 0.9 V
 Output swing                    1                                  Vpp
 Supply ramp at power-up         10 us from 0 V, or slower
+pd threshold                    1.33 to 1.70 (0.44 to 0.47 of the  V
+                                supply)
 ==============================  =================================  =======
 
 The locked corners of sign-off are tt (tt, typical passives, 3.3 V, 27 C),
@@ -187,27 +201,114 @@ blocks.
 ============================================  ======  =========  =========  =========  =========
 Figure                                        Unit    tt         slow       fast       skew
 ============================================  ======  =========  =========  =========  =========
-Closed-loop -3 dB bandwidth, model            MHz     9.047      7.500      11.274     11.291
-Closed-loop -3 dB bandwidth, transistors      MHz     8.787      7.288      10.854     10.873
-Bandwidth error (row model_bw, at most 10)    %       2.96       2.91       3.87       3.84
-GBW                                           MHz     84.57      72.93      102.06     101.70
+Closed-loop -3 dB bandwidth, model            MHz     9.078      7.513      11.341     11.365
+Closed-loop -3 dB bandwidth, transistors      MHz     8.792      7.284      10.886     10.909
+Bandwidth error (row model_bw, at most 10)    %       3.26       3.14       4.17       4.19
+GBW                                           MHz     84.54      72.91      102.01     101.66
 DC open-loop gain                             dB      96.96      98.99      94.31      93.78
-First pole                                    Hz      1200       819        1966       2081
-Second pole                                   MHz     34.9       35.3       36.2       35.0
-Zero                                          MHz     10.69      9.196      12.97      12.84
-Mirror pole (its zero at twice)               MHz     6.38       6.29       6.70       6.69
-Slew rate, rising                             V/us    91.8       76.0       112.5      109.9
-Slew rate, falling                            V/us    113.8      77.3       160.3      155.3
-Noise, model over transistors, 10 kHz                 0.999      0.999      0.999      0.999
-THD at 100 kHz, model                         dBc     -76.23     -75.05     -77.00     -76.91
-THD at 100 kHz, transistors                   dBc     -75.73     -75.00     -75.94     -76.05
+First pole                                    Hz      1200       819        1965       2080
+Second pole                                   MHz     34.3       34.9       35.3       34.1
+Zero                                          MHz     10.62      9.157      12.82      12.68
+Mirror pole (its zero at twice)               MHz     6.39       6.29       6.71       6.70
+Slew rate, rising                             V/us    91.3       75.3       111.9      109.1
+Slew rate, falling                            V/us    110.7      76.0       154.8      151.1
+Noise, model over transistors, 10 kHz                 0.998      0.998      0.997      0.997
+Noise from 1 kHz to 10 MHz, model             uV rms  35.32      30.81      38.30      38.24
+Noise from 1 kHz to 10 MHz, transistors       uV rms  35.05      30.66      37.96      37.89
+Integrated noise error (row model_noise,      %       0.78       0.48       0.90       0.92
+at most 10)
+THD at 100 kHz, model                         dBc     -76.23     -75.04     -77.00     -76.91
+THD at 100 kHz, transistors                   dBc     -75.72     -75.00     -75.94     -76.05
 ============================================  ======  =========  =========  =========  =========
+
+5.1 Power-down
+~~~~~~~~~~~~~~
+
+With pd high, one hv inverter in the bias makes pdb, and the devices of the
+following table stop every current. vbp at vdd turns off every PMOS source,
+vbn at vss every NMOS sink, and the start-up branch is cut. o2 at vss turns
+M8 off, and out rests at ref through the divider. o1 is held at vss, so
+that o2's fall, coupled through Cc, does not drive it below the rail.
+
+==========  =========  ============================  ==============================================
+Device      Block      Type, W / L (um)              Job in power-down
+==========  =========  ============================  ==============================================
+MIP, MIN    bias       PMOS 2 / 0.5, NMOS 1 / 0.5    inverter, pd to pdb
+MPU         bias       PMOS 2 / 0.5                  vbp to vdd
+MPN         bias       NMOS 1 / 0.5                  vbn to vss
+MSC         bias       PMOS 2 / 0.5                  opens the start-up branch, in series with MS1
+MPS         bias       NMOS 1 / 0.5                  nsu to vss, start-up kick off
+MCL         stage2     NMOS 2 / 0.5                  o1 to vss
+MPO         follower   NMOS 1 / 2                    o2 to vss, slowly enough for MCL to hold o1
+MPF         follower   NMOS 1 / 0.5                  vbf (M9's gate line) to vss
+MEN         follower   NMOS 1 / 0.5                  en to vss
+MEP, MEC    follower   PMOS 0.5 / 100, NMOS 20 / 10  charge en in about 2 us after pd falls
+MSW         follower   NMOS 2 / 0.5                  joins vbf to vbn once en is up
+==========  =========  ============================  ==============================================
+
+When pd falls, the start-up branch restarts the bias as after a supply
+ramp, and the loop recovers. M9's gate waits on en, because a sink that
+came up with the bias while M8 waited for o2 pulled out to 0.014 V on the
+schematic (Zamlo design failures, section 16). The wake bench
+(benches/wake.sp) runs one record of 165 us at each corner and both
+temperature ends: a supply ramp with pd held high, then three wake-ups,
+the second and third after o1 was forced to vdd and to vss in power-down,
+and two entries. The power-down current is read 20 us after each rise of
+pd, the wake time from pd's fall until out stays within 1 mV of its final
+value, printed only when the final reference current lies in 10 uA to
+40 uA. The following table gives the worst of each record, from the same
+``.ci/run`` on the four extracted blocks, at -40 C and 85 C.
+
+=========================================  ======  ============  ===============  ===============  ===============  ===============
+Row                                        Unit    Limit         tt               slow             fast             skew
+=========================================  ======  ============  ===============  ===============  ===============  ===============
+Supply current, pd high (pd_current,       nA      1000, 100     0.72 / 2.65      0.78 / 2.16      0.86 / 4.77      0.72 / 3.42
+pd_leakage)
+Wake time (wake)                           us      20            2.21 / 3.05      3.01 / 4.12      1.70 / 2.35      1.87 / 2.61
+Largest distance of out from 0.9 V         V       0.5           0.255 / 0.152    0.248 / 0.147    0.263 / 0.148    0.249 / 0.145
+during a wake-up (wake_excursion,
+stretch)
+Lowest o1 within 5 us of pd's rise         V       -0.1          -0.035 / -0.042  -0.035 / -0.042  -0.035 / -0.042  -0.037 / -0.044
+(entry_o1)
+=========================================  ======  ============  ===============  ===============  ===============  ===============
+
+The power-down current is junction and subthreshold leakage. At entry out
+rises for a moment, because vbf falls at once while o2 falls through MPO's
+long channel. On the schematic, in runs of the wake bench outside sign-off,
+it peaked at 1.27 V to 1.61 V over the locked corners and both temperature
+ends, and returned to ref within about 1 us. The wake-up curve of section 9
+shows one record at tt.
+
+5.2 Supply and common-mode rejection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply rejection is the closed-loop gain over the gain from vdd to out,
+so it refers the supply's share of out to the input (benches/psrr.sp). The
+common-mode rejection is the op-amp's differential gain over its gain from
+inp and inn driven together, with the loop closed for DC through 1 GH and
+the divider and the rated load on out (benches/cmrr.sp). The following table
+gives both from the same ``.ci/run`` on the four extracted blocks. Neither
+bench holds mismatch, so the figures are the circuit's systematic
+rejection. The common-mode rejection of a sample with mismatch is lower.
+
+=======================  =========  ============  ======  ======  ======  ======
+Figure (dB)              Frequency  Row limit     tt      slow    fast    skew
+=======================  =========  ============  ======  ======  ======  ======
+Supply rejection         1 kHz      at least 80   97.05   97.78   96.88   96.88
+Supply rejection         100 kHz                  57.09   57.93   56.89   56.93
+Supply rejection         1 MHz                    36.89   37.68   36.74   36.78
+Common-mode rejection    1 kHz      at least 80   94.59   95.55   92.14   88.95
+Common-mode rejection    100 kHz                  76.26   76.17   76.29   76.20
+Common-mode rejection    1 MHz                    56.59   56.51   56.65   56.67
+=======================  =========  ============  ======  ======  ======  ======
+
+Both curves from 100 Hz to 10 MHz are in section 9.
 
 6 Behavioural model
 -------------------
 
 model/zamlo_opamp.va is a Verilog-A model of the op-amp with the pins vdd,
-vss, inp, inn and out, compiled by OpenVAF (``make model``) into
+vss, inp, inn, out and pd, compiled by OpenVAF (``make model``) into
 build/model/zamlo_opamp.osdi, which ngspice loads with ``pre_osdi``. It can
 replace the subcircuit opamp in a system simulation and closes the loop with
 the kit's divider and the load as the transistors do. Its input stage is
@@ -217,47 +318,57 @@ doublet with its zero at 2 fm. A second transconductance gm2 into r2 and c2
 with a feedforward zero fz follows. The output follows through gout, with the second- and third-order
 terms a2 and a3 of the follower into the rated load and the divider, softly
 limited between vol and voh, behind rout. The input noise is white noise
-en_white with flicker noise en_flicker_1k at 1 kHz falling as 1/f^af. The
-pair's gate capacitance (cin_diff and cin_cm) is kept, because it loads the
+en_white with flicker noise en_flicker_1k at 1 kHz falling as 1/f^af. A
+white noise en_stage2 at the second stage's input, with a pole of its own
+at fc_stage2, carries the rise of the input-referred noise above the loop's
+crossover, which comes from the bias's noise on vbp and vbn reaching out
+through M6 and the follower's sink and rolls off with the bias lines near
+3 MHz. With V(pd) above half of V(vdd) the input stage and the output drive
+turn off through a smooth switch of width pd_width, and out is left to the
+load through roff. The pair's gate capacitance (cin_diff and cin_cm) is kept, because it loads the
 divider's tap and sets about 8 % of the closed-loop bandwidth.
 
 The model bench (scripts/model_bench.py, the command bench model of
 signoff/zamlo.toml) fits every parameter at each locked corner from
 transistor runs on the four extracted blocks: the open-loop response for the poles,
 the zero and the mirror's doublet, a large step for the slew rate, a DC sweep of the follower for
-the output terms, and .noise at 10 Hz, 1 kHz and 100 kHz less the divider's
-own noise, since the model's deck adds the kit's divider again. The
-following table gives every parameter at each corner, from ``.ci/run`` on
-2026-12-25 at commit b072d3e. c1 and r2 are fixed scaling values. The
-model's file holds as defaults the tt values of the fit with the core alone
-extracted (``.ci/run`` at commit eefffa0), which differ from the tt column
-by at most 1.7 % (a3).
+the output terms, and .noise from 10 Hz to 10 MHz less the divider's own
+noise, since the model's deck adds the kit's divider again. The white and
+flicker terms are fitted at 10 Hz, 1 kHz and 100 kHz, the second-stage
+term between 100 kHz and 10 MHz. The following table gives every parameter
+at each corner, from ``.ci/run`` on 2026-12-25 at commit 91473a6. c1 and r2
+are fixed scaling values, and pd_width (0.05 V) and roff (1 GOhm) are fixed
+too. The model's file holds as defaults the tt values of an earlier fit
+(the core alone extracted, and en_stage2 and fc_stage2 on the schematic),
+which differ from the tt column by at most 5 % (fc_stage2).
 
 ===============  =========  =========  =========  =========  =========  ============================================
 Parameter        Unit       tt         slow       fast       skew       Meaning
 ===============  =========  =========  =========  =========  =========  ============================================
 gm1              mS         1.408      1.214      1.699      1.693      input pair transconductance, 2 pi GBW Cc
-itail            uA         272.4      203.1      361.4      351.3      input stage current limit, slew rate times Cc
+itail            uA         267.6      200.5      353.3      344.7      input stage current limit, slew rate times Cc
 vos              mV         0.031      0.031      0.036      0.045      systematic input offset
-cin_diff         pF         1.629      1.556      1.736      1.709      capacitance between inp and inn
-cin_cm           pF         2.963      2.969      2.976      2.973      capacitance of each input to vss
-r1               MOhm       50.05      73.34      30.55      28.87      first-pole resistance
+cin_diff         pF         1.613      1.544      1.716      1.688      capacitance between inp and inn
+cin_cm           pF         2.993      2.993      3.015      3.015      capacitance of each input to vss
+r1               MOhm       50.06      73.35      30.56      28.88      first-pole resistance
 c1               pF         2.65       2.65       2.65       2.65       first-pole capacitance (fixed, Cc)
-fm               MHz        6.382      6.286      6.699      6.688      mirror pole, its zero at 2 fm
+fm               MHz        6.386      6.286      6.710      6.700      mirror pole, its zero at 2 fm
 gm2              mS         1.246      1.252      1.242      1.251      second-stage transconductance
 r2               kOhm       1          1          1          1          second-pole resistance (fixed)
-c2               pF         4.557      4.506      4.392      4.545      second-pole capacitance
-fz               MHz        10.69      9.196      12.97      12.84      zero, left half plane when positive
-gout                        0.8275     0.8274     0.8278     0.8220     output stage gain
+c2               pF         4.633      4.554      4.503      4.670      second-pole capacitance
+fz               MHz        10.62      9.157      12.82      12.68      zero, left half plane when positive
+gout                        0.8276     0.8274     0.8278     0.8220     output stage gain
 rout             Ohm        157.7      172.7      144.0      147.5      output resistance
 a2               1/V        0.02024    0.02000    0.02213    0.02206    second-order output term
 a3               1/V2       -0.00754   -0.00670   -0.01004   -0.01027   third-order output term
 vout_idle        V          0.8997     0.8997     0.8996     0.8996     output at idle
-vol              V          -0.0313    -0.0280    -0.0373    -0.0383    low limit of the internal output
+vol              V          -0.0311    -0.0277    -0.0371    -0.0382    low limit of the internal output
 voh              V          2.034      1.744      2.328      2.232      high limit of the internal output
-en_white         nV/rtHz    4.522      4.083      4.731      4.722      white input noise
-en_flicker_1k    nV/rtHz    17.1       14.77      19.1       19.53      flicker input noise at 1 kHz
-af                          1.134      1.134      1.134      1.134      flicker exponent, noise power as 1/f^af
+en_white         nV/rtHz    4.506      4.069      4.714      4.705      white input noise
+en_flicker_1k    nV/rtHz    17.10      14.77      19.10      19.54      flicker input noise at 1 kHz
+af                          1.133      1.134      1.134      1.134      flicker exponent, noise power as 1/f^af
+en_stage2        nV/rtHz    318.4      244.8      412.6      411.2      white noise at the second stage's input
+fc_stage2        MHz        2.95       3.02       2.88       2.88       pole of the second-stage noise
 ===============  =========  =========  =========  =========  =========  ============================================
 
 At every corner the fit over five loop crossings does not stay within 1 dB
@@ -269,12 +380,12 @@ model to another corner must refit it with the model bench.
 
 The following records run on the model alone, outside CI, and are kept in
 doc/model_records.rst with the run that made them (``make model-noise`` at
-commit de749c2 on the four extracted blocks, and ``make model-thd1k`` at
-commit 288d4f9 with the core alone extracted, both on 2026-12-25). The model's input noise from 1 Hz to 10 MHz at tt reads
-857.6 nV/rtHz at 1 Hz, 18.1 nV/rtHz at 1 kHz and 5.98 nV/rtHz at 10 MHz. The
-transistors' own curve (``make plots``, section 9) reads 864 nV/rtHz at
-1 Hz and rises above 1 MHz to 12.9 nV/rtHz at 10 MHz, which the model's
-white level does not follow.
+commit db5ac92 on the four extracted blocks with the power-down devices,
+and ``make model-thd1k`` at commit 288d4f9 with the core alone extracted,
+both on 2026-12-25). The model's input noise from 1 Hz to 10 MHz at tt
+reads 857.5 nV/rtHz at 1 Hz, 18.1 nV/rtHz at 1 kHz, 6.94 nV/rtHz at 1 MHz
+and 13.04 nV/rtHz at 10 MHz, against the transistors' 6.93 nV/rtHz and
+12.84 nV/rtHz at the same two points of the same run.
 
 The model's THD at 1 kHz for 1 Vpp into the rated load is -113.9 dBc at tt
 and -112.6 dBc at worst (skew), recorded because its THD at 100 kHz lies
@@ -301,7 +412,7 @@ where the schematic and its floorplan disagree. Each block is signed off on
 its own in a configuration of kind analog (signoff/BLOCK.toml) with DRC on
 the kit's whole KLayout deck, LVS, capacitance extraction and one row on
 that block's extraction, and ended SIGNOFF PASS in ``.ci/run`` on
-2026-12-25 at commit b072d3e. The following table gives each block's area
+2026-12-25 at commit 91473a6. The following table gives each block's area
 and wiring capacitance (sign-off's figures BLOCK.area_um2 and
 BLOCK.wiring_fF) and its row from that run. The channel's total is the sum
 of the four blocks, since the wiring between them is not drawn yet, and
@@ -310,11 +421,11 @@ its estimated loads stay in netlist/opamp.spice and netlist/zamlo.spice.
 ==========  ===================  ==========  ===========  ============================  =====================
 Block       Script               Area (um2)  Wiring (fF)  Row on the extracted block    Worst
 ==========  ===================  ==========  ===========  ============================  =====================
-core        layout/core.py       26,867      1,734        phase margin, at least 55     75.5 deg (skew, 85 C)
-bias        layout/bias.py       4,263       109          start-up, at most 20 us       8.48 us (fast, -40 C)
-follower    layout/follower.py   1,224       115          THD, at most -60 dBc          -73.8 dBc (slow, 85 C)
-divider     layout/divider.py    4,170       372          gain at 1 kHz, 19.9 to 20.1   19.9985 dB (skew)
-channel     sum of the four      36,524      2,329
+core        layout/core.py       26,867      1,738        phase margin, at least 55     75.5 deg (skew, 85 C)
+bias        layout/bias.py       4,263       138          start-up, at most 20 us       9.99 us (slow, -40 C)
+follower    layout/follower.py   2,452       184          THD, at most -60 dBc          -73.8 dBc (slow, 85 C)
+divider     layout/divider.py    4,170       372          gain at 1 kHz, 19.9 to 20.1   19.999 dB (skew)
+channel     sum of the four      37,752      2,432
 ==========  ===================  ==========  ===========  ============================  =====================
 
 Each block's row runs with the other three from their schematics, and the
@@ -326,7 +437,10 @@ The core (stage1 and stage2 with Cc and Rz) follows the signal. The pair is
 two rows of ABBA over BAAB with a dummy at each end of each row, in the vdd
 n-well with the tail. The mirror is one row of C D D C with dummies, with
 M7 beside it. Cc's top plate is on the o2 side and Rz lies between Cc and
-o1. The inp and inn straps run side by side with equal length. The planted
+o1. The clamp MCL sits under M7 inside the ptap ring, its drain on an
+11 um Metal3 strap to o1, which adds 1.3 fF to o1's 250 fF, and its gate on
+Metal3 down the column beside the mirror to the pd pin at the bottom edge.
+The inp and inn straps run side by side with equal length. The planted
 layout fault (tests/faults/core_no_ties.patch, the substrate ties left out)
 is caught by DRC on LU.b.
 
@@ -340,7 +454,10 @@ between two dummy rppd bodies with both ends on the substrate ring. The
 n-well is L-shaped: the start-up PMOS MS1 (0.5 um by 100 um) runs along its
 top, apart from the matched devices, and sets the block's width, the matched
 PMOS row sits in its leg, and the substrate ring with the NMOS rows and RB
-sits under MS1 beside the leg. The start-up fault (MS3's drain on vbn) is
+sits under MS1 beside the leg. The power-down devices fill the corner under
+MS1's band, which keeps the bounding box: MPN, MPS and MIN in a substrate
+ring of their own beside the first, and MPU, MIP and MSC in a second n-well
+leg that hangs from MS1's band. The start-up fault (MS3's drain on vbn) is
 drawn as the schematic says and caught by the start-up row on the extracted
 bias.
 
@@ -355,7 +472,11 @@ process specification, section 2.15 (Maximum Current Densities, rated for
 0.16 um to 0.36 um and 0.4 mA a Via1 cut. Each lane can carry 5.7 mA, and
 each PCell column carries at most 0.17 mA of the 1 mA that the straps must
 carry at 85 C. The script stops if a lane, its columns or its cuts fall
-short.
+short. The power-down devices lie past M9's end: MEC turned on its side, so
+its 20 um width fits the row's height, with MSW and MPF beside it, MPO above
+M9 next to the o2 bus, and MEN under MEP's drain. MEP's 100 um channel runs
+along the top in an n-well of its own and sets the block's width, which
+doubled its area.
 
 .. image:: follower_layout.png
    :width: 600
@@ -461,9 +582,11 @@ its stretch value of -70 dBc at every point of this run (at worst
 
 The following curves are drawn by ``make plots`` (scripts/plots.py) at tt
 (3.3 V, 27 C) on the four extracted blocks, from ``signoff sim
-sweeps/plots.toml`` on 2026-12-25 at commit 601a7d8. Each curve's footer names its run. The
-noise curve adds the model's spectrum from the record of ``make
-model-noise``.
+sweeps/plots.toml`` on 2026-12-25 at commit 0cbf4cd. Each curve's footer
+names its run. The noise curve adds the model's spectrum from the record of
+``make model-noise``. The rejection curves hold no mismatch. The wake-up
+curve shows the first wake-up of the wake bench, after the supply ramp with
+pd held high, and the entry after it.
 
 .. image:: plots/closedloop.png
    :width: 600
@@ -481,4 +604,10 @@ model-noise``.
    :width: 600
 
 .. image:: plots/startup.png
+   :width: 600
+
+.. image:: plots/rejection.png
+   :width: 600
+
+.. image:: plots/wake.png
    :width: 600

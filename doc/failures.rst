@@ -296,3 +296,16 @@ power-down current: MSC is on in power-down, and MS1 draws 0.29 uA to
 project's own, pd_leakage, holds the power-down current to its goal of
 0.1 uA (a few nA when clean), and the fault names it. The fault left
 signoff/bias.toml, whose only row is the startup row.
+
+22 Power-down ring of the bias tied through the substrate
+---------------------------------------------------------
+
+The first drawing of the bias with its power-down devices failed LVS with
+'the device at (43.83, 5.82) reaches the rest of its net only through the
+well or substrate'. MPN, MPS and MIN sit in a substrate ring of their own,
+which reached vss only through the substrate. A Metal1 strap now joins the
+bottom sides of the two rings. The next build of the startup_drain fault
+then stopped with 'the vbp trunk joins nothing', because MPU's drain hung
+on MS3's drain lane, which the fault moves to vbn. The power-down trunks
+now also join the crossing tracks from the matched rows, which do not
+depend on MS3, and the fault builds and is caught.

@@ -4,6 +4,8 @@ Zamlo is a low-noise, non-inverting gain-of-10 amplifier channel for the analog 
 
 The op-amp is the classic two-stage CMOS op-amp with a source-follower buffer, carried from its 1 um original to SG13G2. A PMOS pair in moderate inversion, sized for low 1/f noise, drives an NMOS mirror. An NMOS common-source stage with a PMOS load follows, compensated by a 2.65 pF cap_cmim in series with a rppd nulling resistor at 1.16 times the bias resistor. An NMOS follower with its bulk at ground drives the output. Ten matched 1 kOhm rsil units close the loop with a feedback factor of 0.1, and a constant-gm beta multiplier in the same rppd as the nulling resistor biases every stage, so the zero tracks 1/gm of the second stage.
 
+A pin pd (a 3.3 V CMOS input, high stops the channel) turns every current off, to a few nA of leakage, and out then rests at ref through the divider. When pd falls the channel wakes within about 4 us, with out kept within 0.4 V to 1.4 V.
+
 ## 1 Block diagram
 
 ```
@@ -21,57 +23,69 @@ The op-amp is the classic two-stage CMOS op-amp with a source-follower buffer, c
     +------ fb ------ divider: 9 x 1 kOhm above, 1 x 1 kOhm below ---+
                            |
                           ref (vcm)
+
+   pd ---> bias (vbp to vdd, vbn and the start-up branch off)
+           core (o1 to vss), follower (o2 and M9's gate line vbf to vss)
 ```
 
 The cells are listed in the following table. bias, stage2, follower and divider are xschem sheets kept by hand. The stage1 sheet is typed out by xschem/gen/stage1.py (`make schematics`), since its pair, mirror and dummies are regular units; the script is committed beside its output and a test holds the committed sheet to it. core, opamp and zamlo are hand-written SPICE above the leaves. Every leaf block is also drawn, by layout/bias.py, core.py, follower.py and divider.py on the shared primitives of layout/drawing.py, and sign-off simulates the four extractions wherever the blocks appear.
 
 | Cell | Source | Ports |
 |---|---|---|
-| bias | xschem/bias.sch, by hand; drawn by layout/bias.py | vdd vss vbp vbn |
+| bias | xschem/bias.sch, by hand; drawn by layout/bias.py | vdd vss vbp vbn pd |
 | stage1 | xschem/stage1.sch, typed out by xschem/gen/stage1.py | vdd vss inp inn vbp o1 |
-| stage2 | xschem/stage2.sch, by hand | vdd vss o1 vbp o2 |
-| follower | xschem/follower.sch, by hand; drawn by layout/follower.py | vdd vss o2 vbn out |
+| stage2 | xschem/stage2.sch, by hand | vdd vss o1 vbp o2 pd |
+| follower | xschem/follower.sch, by hand; drawn by layout/follower.py | vdd vss o2 vbn out pd |
 | divider | xschem/divider.sch, by hand; drawn by layout/divider.py | out fb ref vss |
-| core | netlist/core.spice; drawn by layout/core.py | vdd vss inp inn vbp o2 |
-| opamp | netlist/opamp.spice | vdd vss inp inn out |
-| zamlo_loop | netlist/zamlo.spice | vdd vss inp inn fb out ref |
-| zamlo | netlist/zamlo.spice | vdd vss inp out ref |
+| core | netlist/core.spice; drawn by layout/core.py | vdd vss inp inn vbp o2 pd |
+| opamp | netlist/opamp.spice | vdd vss inp inn out pd |
+| zamlo_loop | netlist/zamlo.spice | vdd vss inp inn fb out ref pd |
+| zamlo | netlist/zamlo.spice | vdd vss inp out ref pd |
 
 ## 2 Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its typical and worst values, the model's parameters at each corner and the typical curves. Every leaf block (bias, core, follower and divider) is drawn and extracted, and every transistor row below runs on the four extracted netlists (capacitance only). The figures come from `.ci/run` on 2026-12-25 at commit b072d3e, in a clean clone with an empty HOME, whose `make check` ran `signoff run` on signoff/bias.toml, core.toml, divider.toml, follower.toml and zamlo.toml. "Worst" is the worst value over the four locked corners tt (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs, 3.6 V, 85 C) and skew (sf, bcs, 3.6 V, 85 C), with both temperature ends at every corner where the row asks for them.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its typical and worst values, the model's parameters at each corner and the typical curves. Every leaf block (bias, core, follower and divider) is drawn and extracted, and every transistor row below runs on the four extracted netlists (capacitance only). The figures come from `.ci/run` on 2026-12-25 at commit 91473a6, in a clean clone with an empty HOME, whose `make check` ran `signoff run` on signoff/bias.toml, core.toml, divider.toml, follower.toml and zamlo.toml. "Worst" is the worst value over the four locked corners tt (tt, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs, 3.6 V, 85 C) and skew (sf, bcs, 3.6 V, 85 C), with both temperature ends at every corner where the row asks for them. The rows below the specification's are the project's own and are not locked.
 
 | Row | Limit | Worst | Unit | Where | View | Status |
 |---|---|---|---|---|---|---|
 | Closed-loop gain at 1 kHz | 19.9 to 20.1 | 19.999 | dB | skew | extracted blocks | met |
-| Loop phase margin, feedback factor 0.1 | at least 55 | 75.2 | deg | skew, 85 C | extracted blocks | met |
-| Overshoot of a small output step | at most 15 | 2.68 | % | fast | extracted blocks | met |
+| Loop phase margin, feedback factor 0.1 | at least 55 | 75.3 | deg | skew, 85 C | extracted blocks | met |
+| Overshoot of a small output step | at most 15 | 2.61 | % | fast | extracted blocks | met |
 | Input-referred noise at 100 kHz | at most 10 | 7.43 | nV/rtHz | slow, 85 C | extracted blocks | met |
 | Input-referred noise at 1 kHz | at most 40 | 20.9 | nV/rtHz | slow, 85 C | extracted blocks | met |
 | Input-referred noise at 1 kHz, stretch | at most 25 | 20.9 | nV/rtHz | slow, 85 C | extracted blocks | met (stretch) |
 | THD, 1 Vpp at 100 kHz, rated load | at most -60 | -73.8 | dBc | slow, 85 C | extracted blocks | met |
 | THD, stretch | at most -70 | -73.8 | dBc | slow, 85 C | extracted blocks | met (stretch) |
-| THD at skew with the supply at 3.0 V (the project's own row) | at most -60 | -77.2 | dBc | skew, 3.0 V | extracted blocks | met |
-| Input offset sigma, untrimmed, 30 samples | at most 2 | 0.155 | mV | tt | extracted blocks | met |
+| Input offset sigma, untrimmed, 30 samples | at most 2 | 0.161 | mV | tt | extracted blocks | met |
 | Supply power | at most 6 | 4.64 | mW | tt | extracted blocks | met |
-| Bias start-up after a 10 us supply ramp | at most 20 | 8.50 | us | fast, -40 C | extracted blocks | met |
+| Bias start-up after a 10 us supply ramp | at most 20 | 10.06 | us | slow, -40 C | extracted blocks | met |
 | Whole channel from a supply ramp, 10 kHz, gain at tt | 19.9 to 20.1 | 19.999 | dB | tt | extracted blocks | met |
-| The same at every corner | 19.9 to 20.1 | 19.9985 | dB | fast | extracted blocks | met |
-| Model against transistors, closed-loop bandwidth | at most 10 | 3.87 | % | fast | model against the extracted blocks | met |
+| The same at every corner | 19.9 to 20.1 | 19.998 | dB | fast | extracted blocks | met |
+| Model against transistors, closed-loop bandwidth | at most 10 | 4.19 | % | skew | model against the extracted blocks | met |
+| THD at skew with the supply at 3.0 V | at most -60 | -77.2 | dBc | skew, 3.0 V | extracted blocks | met |
+| Supply current with pd high (pd_current) | at most 1 | 0.0048 | uA | fast, 85 C | extracted blocks | met |
+| The same against a current path left on (pd_leakage) | at most 0.1 | 0.0048 | uA | fast, 85 C | extracted blocks | met |
+| Wake-up, pd's fall to out within 1 mV of its final value | at most 20 | 4.12 | us | slow, 85 C | extracted blocks | met |
+| Largest distance of out from 0.9 V during a wake-up, stretch | at most 0.5 | 0.263 | V | fast, -40 C | extracted blocks | met (stretch) |
+| Lowest o1 within 5 us of pd's rise | at least -0.1 | -0.044 | V | skew, 85 C | extracted blocks | met |
+| Supply rejection at 1 kHz, input-referred | at least 80 | 96.9 | dB | fast | extracted blocks | met |
+| Common-mode rejection of the op-amp at 1 kHz | at least 80 | 88.9 | dB | skew | extracted blocks | met |
+| Model against transistors, input noise integrated from 1 kHz to 10 MHz | at most 10 | 0.92 | % | skew | model against the extracted blocks | met |
 
-signoff/bias.toml, core.toml, divider.toml and follower.toml ended SIGNOFF PASS in that run, and signoff/zamlo.toml ended SIGNOFF OPEN: every row passed, and the one item that failed is the fault rz_long_margin, which stands in signoff/pending (see below). The stretch rows gate nothing and are met at every locked corner and at every point of the crossing grid (section 2.2). The planted faults and what caught them in that run are given in the following table.
+signoff/bias.toml, core.toml, divider.toml and follower.toml ended SIGNOFF PASS in that run, and signoff/zamlo.toml ended SIGNOFF OPEN: every row passed, and the one item that failed is the fault rz_long_margin, which stands in signoff/pending (see below). The stretch rows gate nothing and are met at every locked corner. The offset sigma reads 0.161 mV where the release before the power-down devices read 0.155 mV: the new devices are instances with mismatch draws of their own, so the 30 samples are other draws. The planted faults and what caught them in that run are given in the following table.
 
 | Fault | Patch | Caught by | Figure under the fault |
 |---|---|---|---|
 | startup_drain | tests/faults/startup_drain.patch, the start-up branch's drain on the wrong node, which the bias's drawing follows | startup, in zamlo.toml and in bias.toml | 40 us (the record's length, a dead bias) at every corner |
-| cc_tenth | tests/faults/cc_tenth.patch, Cc drawn at a tenth of its area | phase_margin | -18.0 deg to 0.1 deg |
-| cc_tenth_model | the same patch | the model bench at tt (`make model-twin`) | GBW 9.6 times the clean 84.6 MHz, zero in the right half plane |
-| rz_long | tests/faults/rz_long.patch, Rz at ten times its length | step_overshoot | 1377 % at tt; the loop oscillates, and the other corners read -102.2 % to -100.5 %, which sign-off refuses as meeting the limit by sign alone |
-| rz_long_undecided | the same patch | the loop bench at tt (an own check) | the phase at the crossing (+107.6 deg) refused as undecided |
+| startup_cut_pdb | tests/faults/startup_cut_pdb.patch, the start-up cut driven from pdb in place of pd | pd_leakage | 0.29 uA to 0.72 uA in power-down, from MS1's branch left on; the drawn bias still starts on the supply ramp, so the startup row does not see the slip (doc/failures.rst, section 21) |
+| cc_tenth | tests/faults/cc_tenth.patch, Cc drawn at a tenth of its area | phase_margin | -19.1 deg to -1.0 deg |
+| cc_tenth_model | the same patch | the model bench at tt (`make model-twin`) | GBW 9.58 times the clean 84.6 MHz, zero in the right half plane |
+| rz_long | tests/faults/rz_long.patch, Rz at ten times its length | step_overshoot | 7.7 % at tt and 2.2 % at fast; the loop oscillates at slow and skew, which read -1150 % and -114 %, and sign-off refuses a figure that meets its limit by sign alone |
+| rz_long_undecided | the same patch | the loop bench at tt (an own check) | the phase at the crossing (+110.3 deg) refused as undecided |
 | rz_long_margin | the same patch | not caught as sign-off counts a catch | phase_margin has no value at any corner, and sign-off counts a row with no value as no catch |
-| core_no_ties | tests/faults/core_no_ties.patch, the substrate ties left out | drc in signoff/core.toml | 7 LU.b errors |
+| core_no_ties | tests/faults/core_no_ties.patch, the substrate ties left out | drc in signoff/core.toml | 8 LU.b errors |
 
-signoff/pending, the list of unmet figures and parts not built, holds one row: the fault rz_long_margin, with a reason that starts with 'tool:' (doc/failures.rst, section 13). The rows of the bias, the follower and the divider left it when their configurations passed.
+signoff/pending, the list of unmet figures and parts not built, holds one row: the fault rz_long_margin, with a reason that starts with 'tool:' (doc/failures.rst, section 13).
 
 ### 2.1 Drawn blocks
 
@@ -79,22 +93,22 @@ Each leaf block is drawn by its own script in layout/ from the kit's PCells, rea
 
 | Block | Configuration | Area (um2) | Wiring (fF) | Row | Worst | Verdict |
 |---|---|---|---|---|---|---|
-| core | signoff/core.toml | 26,867 | 1,734 | phase margin, at least 55 deg | 75.5 deg (skew, 85 C) | SIGNOFF PASS |
-| bias | signoff/bias.toml | 4,263 | 109 | start-up, at most 20 us | 8.48 us (fast, -40 C) | SIGNOFF PASS |
-| follower | signoff/follower.toml | 1,224 | 115 | THD, at most -60 dBc | -73.8 dBc (slow, 85 C) | SIGNOFF PASS |
-| divider | signoff/divider.toml | 4,170 | 372 | gain at 1 kHz, 19.9 to 20.1 dB | 19.9985 dB (skew) | SIGNOFF PASS |
-| channel | sum of the four | 36,524 | 2,329 | | | |
+| core | signoff/core.toml | 26,867 | 1,738 | phase margin, at least 55 deg | 75.5 deg (skew, 85 C) | SIGNOFF PASS |
+| bias | signoff/bias.toml | 4,263 | 138 | start-up, at most 20 us | 9.99 us (slow, -40 C) | SIGNOFF PASS |
+| follower | signoff/follower.toml | 2,452 | 184 | THD, at most -60 dBc | -73.8 dBc (slow, 85 C) | SIGNOFF PASS |
+| divider | signoff/divider.toml | 4,170 | 372 | gain at 1 kHz, 19.9 to 20.1 dB | 19.999 dB (skew) | SIGNOFF PASS |
+| channel | sum of the four | 37,752 | 2,432 | | | |
 
 The core's phase margin on its extraction, with the schematic bias, follower and divider, is given in the following table.
 
 | Corner | Phase margin at -40 C (deg) | Phase margin at 85 C (deg) |
 |---|---|---|
-| tt | 84.13 | 78.24 |
-| slow | 86.17 | 80.60 |
-| fast | 81.77 | 75.64 |
-| skew | 81.66 | 75.46 |
+| tt | 84.18 | 78.30 |
+| slow | 86.21 | 80.66 |
+| fast | 81.83 | 75.72 |
+| skew | 81.72 | 75.53 |
 
-The matching of each block follows the plan: the pair in ABBA over BAAB and the mirror in C D D C, each with dummies; the bias's MN1 amid MN2's four units and MP1 and MP2 interleaved, with RB between two dummy resistors and the 100 um start-up PMOS apart; the follower in one ptap ring with straps sized for 1 mA at 85 C from the kit's current densities; the divider as one row of like units in one orientation with R10 at the centre and a dummy at each end. The datasheet's section 7 gives the details. The pictures are doc/core_layout.png, bias_layout.png, follower_layout.png and divider_layout.png, drawn from build/gds by `make layout-png`.
+The matching of each block follows the plan: the pair in ABBA over BAAB and the mirror in C D D C, each with dummies; the bias's MN1 amid MN2's four units and MP1 and MP2 interleaved, with RB between two dummy resistors and the 100 um start-up PMOS apart; the follower in one ptap ring with straps sized for 1 mA at 85 C from the kit's current densities; the divider as one row of like units in one orientation with R10 at the centre and a dummy at each end. The power-down devices sit apart from the matched ones: in the bias a second substrate ring and an n-well leg under the start-up PMOS, which keep its bounding box; in the core the clamp MCL under M7 with an 11 um strap to o1, which adds 1.3 fF to o1's 250 fF; in the follower the delay's 100 um pull-up along the top in an n-well of its own, which sets the block's width and doubles its area. The datasheet's section 7 gives the details. The pictures are doc/core_layout.png, bias_layout.png, follower_layout.png and divider_layout.png, drawn from build/gds by `make layout-png`.
 
 ![Core layout](doc/core_layout.png)
 ![Bias layout](doc/bias_layout.png)
@@ -138,7 +152,7 @@ The gain at 1 kHz moves by at most 0.0002 dB.
 
 ### 2.4 Curves
 
-The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` at tt on the four extracted blocks, on 2026-12-25 at commit 601a7d8, and each names its run. The loop and THD curves come from the sign-off decks themselves, and the noise curve adds the model's spectrum from `make model-noise`.
+The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` at tt on the four extracted blocks, on 2026-12-25 at commit 0cbf4cd (the circuit of this release), and each names its run. The loop, THD, rejection and wake-up curves come from the sign-off decks themselves, and the noise curve adds the model's spectrum from `make model-noise` at commit db5ac92. The rejection figures hold no mismatch, so they are the circuit's systematic rejection.
 
 ![Closed-loop response](doc/plots/closedloop.png)
 ![Loop gain](doc/plots/loop.png)
@@ -146,10 +160,12 @@ The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` 
 ![Output harmonics](doc/plots/thd.png)
 ![Step response](doc/plots/step.png)
 ![Start-up](doc/plots/startup.png)
+![Supply and common-mode rejection](doc/plots/rejection.png)
+![Power-down entry and wake-up](doc/plots/wake.png)
 
 ## 3 Set-up and use
 
-Two commands do all of the set-up on a fresh machine of this project's kind and then run the work. The first runs every bench of the channel once at the typical corner (the main job). The second builds everything, draws the four blocks, runs the tests and the sign-off on every configuration in signoff/, and prints signoff/pending.
+Two commands do all of the set-up on a fresh machine of this project's kind and then run the work. The first runs every bench of the channel once at the typical corner on the four extracted blocks, in one `signoff sim` call on the machine's cores (the main job). It took 139 s on 8 cores at commit f4c9e08, with the cells, layouts and model already built. The second builds everything, draws the four blocks, runs the tests and the sign-off on every configuration in signoff/, and prints signoff/pending.
 
 ```
 bash scripts/setup.sh && make tt
@@ -186,20 +202,23 @@ Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spic
 
 | Bench | Analysis | Runs | Time per run (s) | Total (s) |
 |---|---|---|---|---|
-| closedloop | .ac, gain of out over inp at 1 kHz | 4 corners | 1.29 to 1.62 | 5.9 |
-| loop | .ac twice, voltage and current injection between fb and inn, return ratio in scripts/post_loop.py | 4 corners x 2 temperatures | 1.24 to 2.93 | 17.6 |
-| step | .tran, 20 mV input step with 1 ns edges, time step at most 0.5 ns over a 3 us record | 4 corners | 23.33 to 26.17 | 99.6 |
-| noise | .noise at 1 kHz and 100 kHz | 4 corners x 2 temperatures | 0.81 to 1.69 | 10.6 |
-| thd | .tran, 7 periods at 5 ns steps, reltol 1e-4, harmonic fit in scripts/post_thd.py | 4 corners x 2 temperatures, and skew at 3.0 V | 38.95 to 51.97 | 421.1 |
-| offset | .tran at idle, 30 mismatch samples at tt | 30 | 2.50 to 3.63 | 89.0 |
-| power | .tran at idle, supply current averaged | tt | 2.43 | 2.4 |
-| startup | .tran from 0 V with uic, 10 us supply ramp | 4 corners x 2 temperatures | 12.86 to 16.49 | 111.4 |
-| function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 44.82 to 47.59 | 184.0 |
-| model | command bench scripts/model_bench.py: open loop, step, follower sweep, .noise and THD of the transistors, fits, then the model closed loop | 4 corners | 53.02 to 57.44 | 220.6 |
+| closedloop | .ac, gain of out over inp at 1 kHz | 4 corners | 1.76 to 2.15 | 8.1 |
+| loop | .ac twice, voltage and current injection between fb and inn, return ratio in scripts/post_loop.py | 4 corners x 2 temperatures | 1.96 to 3.52 | 22.9 |
+| step | .tran, 20 mV input step with 1 ns edges, time step at most 0.5 ns over a 3 us record | 4 corners | 29.20 to 31.81 | 121.6 |
+| noise | .noise at 1 kHz and 100 kHz | 4 corners x 2 temperatures | 1.32 to 2.18 | 13.2 |
+| thd | .tran, 7 periods at 5 ns steps, reltol 1e-4, harmonic fit in scripts/post_thd.py | 4 corners x 2 temperatures, and skew at 3.0 V | 59.14 to 72.87 | 588.5 |
+| offset | .tran at idle, 30 mismatch samples at tt | 30 | 3.80 to 7.07 | 144.3 |
+| power | .tran at idle, supply current averaged | tt | 5.73 | 5.7 |
+| startup | .tran from 0 V with uic, 10 us supply ramp | 4 corners x 2 temperatures | 21.70 to 28.54 | 199.5 |
+| wake | .tran over 165 us from a supply ramp with pd held high: three wake-ups (after the ramp, and with o1 forced to vdd and then to vss in power-down) and two entries, power-down current 20 us after each rise of pd, in scripts/post_wake.py | 4 corners x 2 temperatures | 82.45 to 98.72 | 719.4 |
+| psrr | .ac twice, input and supply driven in turn, 100 Hz to 10 MHz | 4 corners | 2.23 to 3.34 | 10.8 |
+| cmrr | .ac twice on the op-amp with the loop closed for DC through 1 GH, inp alone and both inputs together | 4 corners | 2.17 to 3.50 | 11.6 |
+| function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 59.74 to 63.72 | 248.3 |
+| model | command bench scripts/model_bench.py: open loop, step, follower sweep, .noise from 10 Hz to 10 MHz and THD of the transistors, fits, then the model closed loop | 4 corners | 74.68 to 86.87 | 325.2 |
 
-The model bench is a command bench: its decks include sign-off's header and netlist (the four extracted blocks) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations of zamlo.toml's rows add up to 1,162 s of one core. The extracted blocks hold every finger as a device of its own and 2,329 fF of wiring capacitance, so each transient takes several times as long as on the schematic. In that run the rows of zamlo.toml took 177 s on 8 cores and its six planted faults 196 s. The whole of `.ci/run` took 7 min 22 s on 8 cores in a clean clone with an empty HOME, at commit b072d3e, against the 30 minutes that CI aims at, with 272 tests passed.
+The model bench is a command bench: its decks include sign-off's header and netlist (the four extracted blocks) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations of zamlo.toml's rows add up to 2,419 s of one core. The extracted blocks hold every finger as a device of its own and 2,432 fF of wiring capacitance, so each transient takes several times as long as on the schematic. In that run the rows of zamlo.toml took 346 s on 8 cores and its seven planted faults 801 s. The whole of `.ci/run` took 20 min 27 s (1,227 s) on 8 cores in a clean clone with an empty HOME, at commit 91473a6, against the 30 minutes that CI aims at, with 312 tests passed.
 
-The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV/rtHz at 27 C, which is 4kTR, in a deck outside sign-off. The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
+The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV/rtHz at 27 C, which is 4kTR, in a deck outside sign-off. The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The wake bench holds each wake-up's final reference current to the same band and gives a wake-up outside it the window's length (25 us) as its wake time, which fails the row. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
 
 ## 5 Files
 
@@ -211,7 +230,7 @@ The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV
 | benches/ | ngspice decks, one for each bench of the sign-off, the bodies that they share, the drawn blocks' own decks, the decks of the datasheet curves (benches/plots) and the follower what-if deck (benches/whatif) |
 | model/ | the Verilog-A model of the op-amp, zamlo_opamp.va |
 | scripts/ | netlisting, gm/ID tables, post scripts, run checks, the crossing runs, the model bench and its records, and the measurement package scripts/zamlo |
-| signoff/ | the sign-off configurations (zamlo.toml for the channel, and bias.toml, core.toml, follower.toml and divider.toml for the drawn blocks), the locked limits (byte-for-byte copies) and the pending list |
+| signoff/ | the sign-off configurations (zamlo.toml for the channel, and bias.toml, core.toml, follower.toml and divider.toml for the drawn blocks), the locked limits (byte-for-byte copies of all six, macro.limits.toml among them, which no configuration includes yet) and the pending list |
 | sweeps/ | the crossing grid, mismatch, finger-split offset, noise-group, plot and follower what-if configurations, outside signoff/ so that CI doesn't run them |
 | tests/ | pytest cases, the decks and files that make their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc/ | the datasheet (datasheet.rst), the review of the plan (design_review.rst), the design failures met (failures.rst), the crossing and mismatch records (crossings.rst, generated by scripts/crossings.py), the model-only records (model_records.rst, generated by scripts/model_records.py), the follower what-if (follower_whatif.rst, generated by scripts/follower_whatif.py), the noise by device group (noise_groups.rst, generated by scripts/noise_groups.py), the offset by finger split (offset_fingers.rst, generated by scripts/offset_fingers.py), the datasheet curves (plots/, generated by scripts/plots.py) and the pictures of the drawn blocks (BLOCK_layout.png, generated by layout/png.py) |
