@@ -176,6 +176,12 @@ def decade_axes(axes, low: float, high: float) -> None:
     axes[-1].set_xlabel("Frequency (Hz)")
 
 
+def mark_limit(axis, freq: float, value: float, text: str, marker: str, offset) -> None:
+    axis.plot(freq, value, marker=marker, color="C3", linestyle="none")
+    axis.annotate(text, (freq, value), xytext=offset, textcoords="offset points", fontsize=8,
+                  color="C3")
+
+
 def spec_limit(name: str, bound: str = "max", path: Path = LIMITS) -> float:
     rows = {row["name"]: row for row in load_toml(path).get("spec", [])}
     if name not in rows or bound not in rows[name]:
@@ -278,9 +284,7 @@ def plot_noise(run: Run, extra: list) -> Path:
     for index, curve in enumerate(curves):
         axis.plot(curve.freq, curve.vn_nv, color=f"C{index}", label=curve.label)
     for freq, row in ((1e3, "noise_1k"), (100e3, "noise_100k")):
-        axis.plot(freq, spec_limit(row), marker="v", color="C3", linestyle="none")
-        axis.annotate(f"limit {spec_limit(row):g}", (freq, spec_limit(row)), xytext=(6, 4),
-                      textcoords="offset points", fontsize=8, color="C3")
+        mark_limit(axis, freq, spec_limit(row), f"limit {spec_limit(row):g}", "v", (6, 4))
     axis.set_yscale("log")
     axis.set_ylabel("Input-referred noise (nV/rtHz)")
     axis.legend(fontsize=8)
@@ -386,9 +390,7 @@ def plot_rejection(run: Run) -> Path:
         freq = plot["frequency"].real
         axis.plot(freq, plot[bench].real, color=f"C{index}", label=label)
     limit = spec_limit("psrr_1k", "min", CHANNEL)
-    axis.plot(1e3, limit, marker="^", color="C3", linestyle="none")
-    axis.annotate(f"row at 1 kHz, at least {limit:g} dB", (1e3, limit), xytext=(6, -12),
-                  textcoords="offset points", fontsize=8, color="C3")
+    mark_limit(axis, 1e3, limit, f"row at 1 kHz, at least {limit:g} dB", "^", (6, -12))
     axis.set_ylabel("Rejection (dB)")
     axis.legend(fontsize=8)
     decade_axes([axis], 100, 10e6)
