@@ -114,54 +114,66 @@ Every row of the specification, the two stretch rows too, holds at the four
 locked corners, and every row that the crossing grid runs holds at all of
 its 42 points. The figures of the following table come from two kinds of
 run. The locked corners are from ``.ci/run`` (``make check``, which runs
-``signoff run signoff/zamlo.toml``) on 2026-12-25 at commit b072d3e, and the
-grid from ``make crossings VIEW=extracted`` at commit 0e522e9 and ``make
-mismatch VIEW=extracted`` at commit df78f30, both on 2026-12-25 and on the
-same circuit and layouts. Every transistor figure is from the four
-extracted blocks (bias, core, follower and divider, view "extracted"), and
-the model row compares the Verilog-A model with those transistors (view
-"model"). Typical is the tt corner at 3.3 V, at 27 C or, for a row that runs
-at both ends of the temperature range, at -40 C and 85 C. The grid has no
-power, offset or model row, and the mismatch runs give the offset at the
-four locked corners.
+``signoff run signoff/zamlo.toml``) on 2026-12-25 at commit 91473a6, and the
+grid from ``make crossings VIEW=extracted`` at the same commit and ``make
+mismatch VIEW=extracted`` at commit 9202379, which differs from it in
+documents and the plot script only. Every transistor figure is from the four extracted blocks
+(bias, core, follower and divider, view "extracted"), and the model rows
+compare the Verilog-A model with those transistors (view "model"). Typical
+is the tt corner at 3.3 V, at 27 C or, for a row that runs at both ends of
+the temperature range, at -40 C and 85 C. The grid has no power, offset,
+model, rejection or power-down row, and the mismatch runs give the offset
+at the four locked corners. Rows marked as own are the project's and are
+not locked. Sections 5.1 and 5.2 give the power-down and rejection rows in
+full.
 
-========================  ============  =======  ===============  ===================  ======================  =========
-Row                       Limit         Unit     Typical (tt)     Worst, locked        Worst, grid             View
-========================  ============  =======  ===============  ===================  ======================  =========
-Gain at 1 kHz             19.9 to 20.1  dB       19.999           19.999 (skew)        19.998 (ss, bcs,        extracted
-                                                                                       3.0 V, 85 C)
-Phase margin, feedback    at least 55   deg      84.0 / 78.0      75.2 (skew, 85 C)    74.7 (sf, bcs, 3.0 V,   extracted
-factor 0.1                                                                             85 C)
-Overshoot, 20 mV step     at most 15    %        1.14             2.68 (fast)          2.85 (ff, bcs, 3.0 V,   extracted
-with 1 ns edges                                                                        85 C)
-Noise at 100 kHz          at most 10    nV/rtHz  5.00 / 6.97      7.43 (slow, 85 C)    7.43 (ss, wcs, 3.0 V,   extracted
-                                                                                       85 C)
-Noise at 1 kHz            at most 40    nV/rtHz  15.4 / 20.5      20.9 (slow, 85 C)    21.5 (ss, bcs, 3.6 V,   extracted
-                                                                                       85 C)
-Noise at 1 kHz, stretch   at most 25    nV/rtHz  15.4 / 20.5      20.9 (slow, 85 C)    21.5 (ss, bcs, 3.6 V,   extracted
-                                                                                       85 C)
-THD, 1 Vpp at 100 kHz     at most -60   dBc      -76.6 / -74.5    -73.8 (slow, 85 C)   -72.9 (fs, wcs, 3.6 V,  extracted
-                                                                                       85 C)
-THD, stretch              at most -70   dBc      -76.6 / -74.5    -73.8 (slow, 85 C)   -72.9 (fs, wcs, 3.6 V,  extracted
-                                                                                       85 C)
-THD at skew, 3.0 V        at most -60   dBc      --               -77.2 (skew, 3.0 V)  --                      extracted
+==========================  ============  =========  ===============  =====================  =======================  =========
+Row                         Limit         Unit       Typical (tt)     Worst, locked          Worst, grid              View
+==========================  ============  =========  ===============  =====================  =======================  =========
+Gain at 1 kHz               19.9 to 20.1  dB         19.999           19.999 (skew)          19.998 (ss, bcs,         extracted
+                                                                                             3.0 V, 85 C)
+Phase margin, feedback      at least 55   deg        84.0 / 78.1      75.3 (skew, 85 C)      74.8 (sf, bcs, 3.0 V,    extracted
+factor 0.1                                                                                   85 C)
+Overshoot, 20 mV step       at most 15    %          1.12             2.61 (fast)            2.77 (ff, bcs, 3.0 V,    extracted
+with 1 ns edges                                                                              85 C)
+Noise at 100 kHz            at most 10    nV/rtHz    5.00 / 6.97      7.43 (slow, 85 C)      7.43 (ss, wcs, 3.0 V,    extracted
+                                                                                             85 C)
+Noise at 1 kHz              at most 40    nV/rtHz    15.4 / 20.5      20.9 (slow, 85 C)      21.5 (ss, bcs, 3.6 V,    extracted
+                                                                                             85 C)
+Noise at 1 kHz, stretch     at most 25    nV/rtHz    15.4 / 20.5      20.9 (slow, 85 C)      21.5 (ss, bcs, 3.6 V,    extracted
+                                                                                             85 C)
+THD, 1 Vpp at 100 kHz       at most -60   dBc        -76.6 / -74.5    -73.8 (slow, 85 C)     -72.9 (fs, wcs, 3.6 V,   extracted
+                                                                                             85 C)
+THD, stretch                at most -70   dBc        -76.6 / -74.5    -73.8 (slow, 85 C)     -72.9 (fs, wcs, 3.6 V,   extracted
+                                                                                             85 C)
+THD at skew, 3.0 V          at most -60   dBc        --               -77.2 (skew, 3.0 V)    --                       extracted
 (own row)
-Offset sigma, untrimmed   at most 2     mV       0.155            0.155 (fast, from    not run on the grid     extracted
-                                                                  the mismatch run)
-Supply power              at most 6     mW       4.64             4.64 (tt only)       not run on the grid     extracted
-Start-up, 10 us ramp      at most 20    us       8.44 / 7.97      8.50 (fast, -40 C)   8.57 (ff, wcs, 3.6 V,   extracted
-                                                                                       -40 C)
-Channel from a supply     19.9 to 20.1  dB       19.999           19.9985 (fast)       19.998 (ss, bcs, 3.0    extracted
-ramp, gain at 10 kHz                                                                   V, 85 C)
-Model closed-loop         at most 10    %        2.96             3.87 (fast)          not run on the grid     model
+Offset sigma, untrimmed     at most 2     mV         0.161            0.166 (fast, from      not run on the grid      extracted
+                                                                      the mismatch run)
+Supply power                at most 6     mW         4.64             4.64 (tt only)         not run on the grid      extracted
+Start-up, 10 us ramp        at most 20    us         9.08 / 8.18      10.06 (slow, -40 C)    10.06 (ss, wcs, 3.0 V,   extracted
+                                                                                             -40 C)
+Channel from a supply       19.9 to 20.1  dB         19.999           19.9985 (fast)         19.998 (ss, bcs, 3.0     extracted
+ramp, gain at 10 kHz                                                                         V, 85 C)
+Model closed-loop           at most 10    %          3.26             4.19 (skew)            not run on the grid      model
 bandwidth error
-========================  ============  =======  ===============  ===================  ======================  =========
+Model integrated noise      at most 10    %          0.78             0.92 (skew)            not run on the grid      model
+error (own row)
+Supply rejection, 1 kHz     at least 80   dB         97.0             96.9 (fast)            not run on the grid      extracted
+(own row)
+Common-mode rejection       at least 80   dB         94.6             88.9 (skew)            not run on the grid      extracted
+of the op-amp, 1 kHz
+Power-down current          at most 1,    nA         0.72 / 2.65      4.77 (fast, 85 C)      not run on the grid      extracted
+(own rows)                  0.1 uA
+Wake time (own row)         at most 20    us         2.21 / 3.05      4.12 (slow, 85 C)      not run on the grid      extracted
+==========================  ============  =========  ===============  =====================  =======================  =========
 
 The stretch rows gate nothing. The 1 kHz noise is set by the flicker noise
 of the pair and the mirror at 85 C. At the worst grid point (ss, bcs,
 3.6 V, 85 C) one .noise run with every device's contribution
-(``make noise-groups`` at commit 640a521 on the extracted core, recorded in
-doc/noise_groups.rst) gives the groups of the following table.
+(``make noise-groups`` at commit 640a521 on the extracted core, before the
+power-down devices, recorded in doc/noise_groups.rst) gives the groups of
+the following table.
 
 ============  =======  =========
 Group         nV/rtHz  Share (%)
@@ -177,22 +189,23 @@ total         21.53    100.0
 ============  =======  =========
 
 The THD is set by the follower's body effect (section 8). The offset sigma
-is from 30 fixed-seed mismatch samples at each locked corner, 0.154 mV to
-0.155 mV on the four extracted blocks. On the schematic it reads 0.225 mV at
-tt and 0.246 mV at worst (skew). With the core alone extracted it read 0.143
-to 0.144 mV (commit 981dbfe). Both runs use the same seeds, but the
-extracted bias, follower and divider add device instances, each with a
-mismatch draw of its own, so the samples are not the same draws. The two
-sigmas differ by 8 %, within the spread of a 30-sample estimate (about 13
-%). A run of 100 samples at skew (``make offset-fingers`` at commit e24d442,
-doc/offset_fingers.rst) reads 0.218 mV on the schematic, 0.189 mV on a copy
-of the schematic with every finger of the pair and the mirror an instance of
-its own, and 0.155 mV on the extracted core. The kit's model draws each
-instance's length once with a 3 nm sigma that does not scale with area, so
-the 26 fingers of a pair unit share one length draw on the schematic, while
-the extracted core draws each finger's own. The drawn core supports 0.155
-mV, and the schematic's figure is an upper bound. The power of 4.64 mW is
-drawn from the 3.3 V supply at idle.
+is from 30 fixed-seed mismatch samples at each locked corner, 0.157 mV to
+0.166 mV on the four extracted blocks and 0.138 mV to 0.160 mV on the
+schematic (``make mismatch``, with and without ``VIEW=extracted``, at
+commits e8700db and 9202379). Before the power-down devices the same runs
+read 0.154 mV to 0.155 mV extracted and 0.207 mV to 0.246 mV on the
+schematic (commit df78f30). The seeds are the same, but every new device
+is an instance with a mismatch draw of its own, so the samples are other
+draws, and a 30-sample sigma has a spread of about 13 %. A run of 100
+samples at skew on the circuit before the power-down devices (``make
+offset-fingers`` at commit e24d442, doc/offset_fingers.rst) read 0.218 mV
+on the schematic, 0.189 mV on a copy of the schematic with every finger of
+the pair and the mirror an instance of its own, and 0.155 mV on the
+extracted core. The kit's model draws each instance's length once with a
+3 nm sigma that does not scale with area, so the 26 fingers of a pair unit
+share one length draw on the schematic, while the extracted core draws each
+finger's own. That run was not repeated with the power-down devices. The
+power of 4.64 mW is drawn from the 3.3 V supply at idle.
 
 The following table gives further figures of the channel at the locked
 corners, from the model bench of the same run, on the four extracted
