@@ -216,7 +216,7 @@ Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spic
 | function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 59.74 to 63.72 | 248.3 |
 | model | command bench scripts/model_bench.py: open loop, step, follower sweep, .noise from 10 Hz to 10 MHz and THD of the transistors, fits, then the model closed loop | 4 corners | 74.68 to 86.87 | 325.2 |
 
-The model bench is a command bench: its decks include sign-off's header and netlist (the four extracted blocks) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations of zamlo.toml's rows add up to 2,419 s of one core. The extracted blocks hold every finger as a device of its own and 2,432 fF of wiring capacitance, so each transient takes several times as long as on the schematic. In that run the rows of zamlo.toml took 346 s on 8 cores and its seven planted faults 801 s. The whole of `.ci/run` took 20 min 27 s (1,227 s) on 8 cores in a clean clone with an empty HOME, at commit 91473a6, against the 30 minutes that CI aims at, with 312 tests passed. A second run at commit 7ea49af, which changed only documents, run records and the plot script, gave the same verdicts and figures in 18 min 14 s (1,094 s).
+The model bench is a command bench: its decks include sign-off's header and netlist (the four extracted blocks) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations of zamlo.toml's rows add up to 2,419 s of one core. The extracted blocks hold every finger as a device of its own and 2,432 fF of wiring capacitance, so each transient takes several times as long as on the schematic. In that run the rows of zamlo.toml took 346 s on 8 cores and its seven planted faults 801 s. The whole of `.ci/run` took 20 min 27 s (1,227 s) on 8 cores in a clean clone with an empty HOME, at commit 91473a6, against the 30 minutes that CI aims at, with 312 tests passed. A second run at commit 7ea49af, which changed only documents, run records and the plot script, gave the same verdicts in 18 min 14 s (1,094 s).
 
 The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV/rtHz at 27 C, which is 4kTR, in a deck outside sign-off. The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The wake bench holds each wake-up's final reference current to the same band and gives a wake-up outside it the window's length (25 us) as its wake time, which fails the row. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
 
