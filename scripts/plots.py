@@ -26,7 +26,7 @@ from post_startup import PROBE, TOLERANCE
 from zamlo.loop import unity_crossing
 from zamlo.rawfile import RawFileError, read_plot
 from zamlo.records import commit_name
-from zamlo.reference import I_REF_MAX, I_REF_MIN, R_BIAS
+from zamlo.reference import I_REF_MAX, I_REF_MIN, R_BIAS, in_band
 from zamlo.settle import settling_time
 from zamlo.signals import THD_FREQ, THD_HARMONICS, THD_PERIODS, sine_fit, thd_dbc
 
@@ -355,7 +355,7 @@ def plot_startup(run: Run) -> Path:
     time_s = plot["time"].real
     current = plot[PROBE] / R_BIAS
     final = current[-1]
-    if not I_REF_MIN < final < I_REF_MAX:
+    if not in_band(final):
         raise PlotError(f"final reference current {final * 1e6:.4g} uA lies outside "
                         f"{I_REF_MIN * 1e6:g} to {I_REF_MAX * 1e6:g} uA, so the bias did not start")
     start = settling_time(time_s, current, TOLERANCE)

@@ -60,16 +60,16 @@ def edges(record: Record) -> tuple[list, list]:
     return rising, falling
 
 
+def _window(time, start: float, stop: float) -> np.ndarray:
+    return (time >= start) & (time <= stop)
+
+
 def mean_over(time, values, start: float, stop: float) -> float:
-    window = (time >= start) & (time <= stop)
+    window = _window(time, start, stop)
     if np.count_nonzero(window) < 2:
         raise WakeError(f"no record between {start * 1e6:g} us and {stop * 1e6:g} us")
     t, v = time[window], values[window]
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
-
-
-def _window(record: Record, start: float, stop: float) -> np.ndarray:
-    return (record.time >= start) & (record.time <= stop)
 
 
 def wake_up(record: Record, start: float, stop: float) -> dict:
@@ -78,19 +78,20 @@ def wake_up(record: Record, start: float, stop: float) -> dict:
     With the final reference current outside its band the bias never woke,
     and the window's length is given as the wake time, a lower bound.
     """
-    window = _window(record, start, stop)
+    window = _window(record.time, start, stop)
     if np.count_nonzero(window) < 2:
         raise WakeError(f"no record in the wake-up from {start * 1e6:g} us")
     time, out = record.time[window], record.out[window]
     i_ref = record.i_ref[window][-1]
     final = out[-1]
-    if in_band(i_ref):
+    woke = in_band(i_ref)
+    if woke:
         settled = settling_time(time, out, WAKE_TOLERANCE_V / abs(final))
         wake = settled - start
     else:
         wake = stop - start
     common = record.vcm[window]
-    return {"start": start, "wake": wake, "i_ref": float(i_ref), "woke": in_band(i_ref),
+    return {"start": start, "wake": wake, "i_ref": float(i_ref), "woke": woke,
             "excursion": float(np.max(np.abs(out - common)))}
 
 
@@ -116,7 +117,7 @@ def figures(record: Record) -> dict:
                                       first, first + PD_CURRENT_SPAN))
         # an entry from a running channel, not the supply's ramp
         if any(fall < rise for fall in falling):
-            entries.append(float(np.min(record.o1[_window(record, rise, rise + ENTRY_SPAN)])))
+            entries.append(float(np.min(record.o1[_window(record.time, rise, rise + ENTRY_SPAN)])))
     if not currents:
         raise WakeError("pd is never high long enough to read its supply current")
     if not entries:
