@@ -931,3 +931,167 @@ that bear on this step were met as the following table gives.
      - The goals zamlo.area_um2 (at most 55,000) and zamlo_area_goal_um2
        (at most 49,000) in signoff/macro.toml.
 
+
+11 Hand budget of the chopped first stage
+-----------------------------------------
+
+The chopped mode adds CH1 at the pair's gates and CH2 between the first
+stage's drain nodes (x and y) and the mirror, both NMOS switches driven by
+two non-overlapping phases from clockgen, and resizes M7. The budget below
+was worked by hand before any run of the new circuit. Its operating points
+were read with ``op`` and per-device ``.noise`` on the flat schematic of
+the signed-off channel at tt (3.3 V, 27 C) and at ss, ff and sf at both
+supply ends, in /tmp outside the project. Each pair unit carries 40 uA at
+tt (0.448 mS, gm/ID 11.2), so gm1 is 1.79 mS a side, and each mirror unit
+80 uA (0.256 mS), so gm3 is 0.51 mS a side and the mirror's gates hold
+11.9 pF on g. The candidate sizes are those of the plan's trial: CH1 four
+NMOS of 10 um / 0.45 um, CH2 four of 2 um / 0.45 um, fch = 200 kHz.
+
+11.1 Noise at 10 Hz and 1 kHz, chopped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 10 Hz the signed-off channel reads 232.6 nV/rtHz at tt, of which the
+pair gives 222 and the mirror 69.5, nearly all flicker. The devices
+outside the choppers give 1.50 (bias), 1.59 (M7), 0.92 (M6) and
+1.12 nV/rtHz (tail) at 10 Hz, and 2.0, 2.2, 1.3 and 1.6 at sf, 3.6 V,
+85 C. The tail is counted outside, because its residue at o1 follows the
+drain-voltage imbalance, which keeps its sign across a swap. CH2's
+thermal noise reaches the input through the mirror's gate, scaled by
+gm3/gm1 = 0.29. The following table gives the groups at 10 Hz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 32
+
+   * - Group
+     - tt (nV/rtHz)
+     - sf, 3.6 V, 85 C (nV/rtHz)
+     - Basis
+   * - White floor (pair, mirror, divider)
+     - 5.5
+     - 6.0
+     - noise_100k less its flicker residue (16 kHz corner)
+   * - CH1, two switches in the input path
+     - 2.6
+     - 3.2
+     - 4kT x 2R, R about 200 Ohm at tt and 250 Ohm at sf
+   * - CH2, diode side
+     - 1.6
+     - 2.2
+     - 0.29 x sqrt(4kTR), R about 2 kOhm at tt and 3 kOhm at sf
+   * - Folded flicker of pair and mirror
+     - 1.5
+     - 1.6
+     - 0.85 K/fch, K = S(10 Hz) x 10 Hz
+   * - Flicker outside (bias, M7, M6, tail)
+     - 2.6
+     - 3.7
+     - read at 10 Hz, falls tenfold by 1 kHz
+   * - Total at 10 Hz
+     - 7.0
+     - 8.2
+     - against 9 nV/rtHz
+   * - Total at 1 kHz
+     - 6.5
+     - 7.4
+     - the outside flicker at a tenth
+
+11.2 Poles and zeros at the crossover
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switches carry no DC current, so they move no bias point, and each
+adds a pole with the node that it isolates. The crossover is highest at
+fast, 85 C (12.3 MHz in section 7.2). The following table gives the terms
+that the switches add there, with C_x about 0.3 pF (four pair drains of
+31 fF junction each, two mirror drains, overlaps and the switches'
+junctions).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 16 20
+
+   * - Term
+     - Where
+     - Phase at 12.3 MHz
+     - Note
+   * - Pole of inn, divider plus CH1 (about 1.2 kOhm) against 3.8 pF
+     - 35 MHz (46 MHz without CH1)
+     - -4.4°
+     - replaces the -15.0° of section 7.2 by -19.4°
+   * - CH2, output side, R2 C_x
+     - 265 MHz
+     - -2.7°
+     - R2 about 2 kOhm
+   * - CH2, diode side, R2 C_y in the mirror's half of the signal
+     - 265 MHz
+     - -1.3°
+     - the mirror pole gm3/(C_g + C_y) stays at 6.3 MHz
+   * - M7 at 18 um, gm7 down by 5%
+     - second pole and zero of Rz
+     - about -1°
+     - Rz - 1/gm7 grows by 0.04 kOhm
+   * - Total added
+     -
+     - about -9°
+     - the plan's trial read -5° at tt
+
+The worst phase margin on the grid is 74.9° today, so about 66° remains
+against 55°.
+
+11.3 Headroom and levels
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+No switch carries DC current, so the pair's headroom at its binding
+crossing (sf, bcs, 3.0 V, 85 C, section 7.4) is unchanged. The switches'
+own overdrive binds at the lowest gate drive: CH1's nodes sit at 0.85 V to
+0.95 V, so with its gate at 3.0 V and a threshold near 0.9 V with body
+effect it keeps about 1.1 V. CH2's nodes sit at V(g), 1.09 V to 1.37 V
+(ff, 3.0 V, -40 C to ss, 3.0 V, 85 C), so it keeps about 0.75 V at ss,
+3.0 V, 85 C, where its resistance peaks.
+
+11.4 Offsets and ripple
+~~~~~~~~~~~~~~~~~~~~~~~
+
+dV = V(o1) - V(g) reads -26 mV to -42 mV over the six points above. M7
+carries 387 uA at tt with gm/ID of 3.45, so its Vgs rises by ID/gm x
+ln(W0/W), and 18 um in place of 20 um raises it by about 30 mV. dV then
+lies within about +-10 mV over the corners. The following table gives the
+mean offset's terms at 250 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 42
+
+   * - Term
+     - Budget (uV)
+     - Basis
+   * - Systematic, dV/A1
+     - 12
+     - 1 uV per mV of dV, from the model's fitted vos of 31 uV to 45 uV
+   * - Switched charge, 2 fch C_x dV / gm1, doubled by the mirror
+     - 2
+     - C_x 0.3 pF, dV 10 mV
+   * - CH1's charge split between inp (100 Ohm) and inn (900 Ohm)
+     - 10
+     - the trial's slope with CH1's width, 8 uV per 10 um at 200 kHz
+   * - Total
+     - 24
+     - against 60 uV
+
+The mismatch offset is chopped, so its sigma falls from 254 uV (schematic,
+the trial's ten samples) by the factor of about 70 that the trial read, to
+about 4 uV against 10 uV. The ripple is set by the swap spikes, C_x dV/Cc
+and the switches' charge on o1 (R39). The trial read 40 mVpp at
+dV = -32 mV, and a smaller dV can only lower it.
+
+11.5 Clock generator
+~~~~~~~~~~~~~~~~~~~~
+
+Each phase drives two CH1 gates (4.5 um2 each at 4.66 fF/um2) and two CH2
+gates (0.9 um2 each), about 60 fF with overlaps and wiring, and the plan
+asks for slow edges, so a final inverter sourcing about 10 uA gives edges
+near 20 ns at tt. The non-overlap must be at least 2 ns at fast, where the
+gates are quickest, and the two phases' widths must agree within 0.5% of
+the period (25 ns at 200 kHz), which a symmetric cross-coupled NOR pair
+holds by construction. Both phases together move about 0.7 pC a period,
+0.14 uA at 200 kHz.
