@@ -65,14 +65,7 @@ def ports(sheet, entries, x=-520, y=-60, step=40):
         sheet.port(kind, x, y + (number - 1) * step, net, number)
 
 
-def stage1(path):
-    s = Sheet()
-    s.lines.append("L 4 -560 -260 1500 -260 {}")
-    s.text("stage1.sch  PMOS input pair with NMOS mirror load", -560, -300, 0.4)
-    s.text("typed out by xschem/gen/stage1.py", -560, -240, 0.2)
-    ports(s, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"),
-              ("ipin", "inn"), ("ipin", "vbp"), ("opin", "o1")])
-
+def pair_and_mirror(s, gate_a, gate_b, drain_a, drain_b, mirror_gate):
     # tail source
     s.mos("pmos", 400, -120, "MT", "300u", "1u", 30, "vdd", "vbp", "tail", "vdd",
           bottom_wire=True)
@@ -83,9 +76,9 @@ def stage1(path):
     xs = [0, 280, 560, 840]
     y = 120
     s.rail(xs, y - 50, "tail")
-    s.rail(xs, y + 50, "o1")
+    s.rail(xs, y + 50, drain_a)
     for index, x in enumerate(xs, start=1):
-        s.mos("pmos", x, y, f"MA{index}", "260u", "2u", 26, "tail", "inp", "o1", "vdd",
+        s.mos("pmos", x, y, f"MA{index}", "260u", "2u", 26, "tail", gate_a, drain_a, "vdd",
               top_wire=True, bottom_wire=True)
     s.text("pair unit, 4 a side, common centroid ABBA/BAAB.\n"
            "1040 um a side at 0.15 uA/um, gm/ID about 11\n"
@@ -97,27 +90,37 @@ def stage1(path):
     # input pair, B side
     y = 360
     s.rail(xs, y - 50, "tail")
-    s.rail(xs, y + 50, "d1")
+    s.rail(xs, y + 50, drain_b)
     for index, x in enumerate(xs, start=1):
-        s.mos("pmos", x, y, f"MB{index}", "260u", "2u", 26, "tail", "inn", "d1", "vdd",
+        s.mos("pmos", x, y, f"MB{index}", "260u", "2u", 26, "tail", gate_b, drain_b, "vdd",
               top_wire=True, bottom_wire=True)
     s.text("pair unit, as MA1 to MA4", 1040, 340)
 
     # mirror load
     y = 600
-    s.wire(xs[0] + 20, y - 50, xs[1] + 20, y - 50, "d1")
-    s.label(xs[0] + 20, y - 50, "d1")
-    s.wire(xs[2] + 20, y - 50, xs[3] + 20, y - 50, "o1")
-    s.label(xs[2] + 20, y - 50, "o1")
+    s.wire(xs[0] + 20, y - 50, xs[1] + 20, y - 50, drain_b)
+    s.label(xs[0] + 20, y - 50, drain_b)
+    s.wire(xs[2] + 20, y - 50, xs[3] + 20, y - 50, drain_a)
+    s.label(xs[2] + 20, y - 50, drain_a)
     s.rail(xs, y + 50, "vss")
-    devices = [("MC1", "d1"), ("MC2", "d1"), ("MD1", "o1"), ("MD2", "o1")]
+    devices = [("MC1", drain_b), ("MC2", drain_b), ("MD1", drain_a), ("MD2", drain_a)]
     for x, (name, drain) in zip(xs, devices):
-        s.mos("nmos", x, y, name, "60u", "16u", 2, drain, "d1", "vss", "vss",
+        s.mos("nmos", x, y, name, "60u", "16u", 2, drain, mirror_gate, "vss", "vss",
               top_wire=True, bottom_wire=True)
     s.text("mirror unit, 2 a side, interdigitated.\n"
            "L of 16 um halves its 1/f share (I/L^2) to about\n"
            "8.5 nV/rtHz. W/L kept at 3.75 holds Vgs, so the pair\n"
            "keeps 0.59 V of Vsd at sf, bcs, 3.0 V, 85 C.", 1040, 560)
+
+
+def stage1(path):
+    s = Sheet()
+    s.lines.append("L 4 -560 -260 1500 -260 {}")
+    s.text("stage1.sch  PMOS input pair with NMOS mirror load", -560, -300, 0.4)
+    s.text("typed out by xschem/gen/stage1.py", -560, -240, 0.2)
+    ports(s, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"),
+              ("ipin", "inn"), ("ipin", "vbp"), ("opin", "o1")])
+    pair_and_mirror(s, "inp", "inn", "o1", "d1", "d1")
     s.write(path)
 
 

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# chop.py   types out the chopped first-stage sheets
+# ---------------------------------------------------------------------------
+# Usage: python3 xschem/gen/chop.py xschem
+# stage1_chop.sch, chop1.sch and chop2.sch are this script's output.
+import sys
+
+from stage1 import Sheet, pair_and_mirror, ports
+
+
+def banner(s, title):
+    s.lines.append("L 4 -560 -260 1500 -260 {}")
+    s.text(title, -560, -300, 0.4)
+    s.text("typed out by xschem/gen/chop.py", -560, -240, 0.2)
+
+
+def switches(s, devices, w, l, ng):
+    for index, (name, top, gate, bottom) in enumerate(devices):
+        s.mos("nmos", 280 * index, 120, name, w, l, ng, top, gate, bottom, "vss")
+
+
+def stage1_chop(path):
+    s = Sheet()
+    banner(s, "stage1_chop.sch  PMOS pair and NMOS mirror, drains open for CH2")
+    ports(s, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "ga"), ("ipin", "gb"),
+              ("ipin", "vbp"), ("iopin", "x"), ("iopin", "y"), ("ipin", "g")])
+    pair_and_mirror(s, "ga", "gb", "x", "y", "g")
+    s.text("Sizes as stage1. The mirror's diode connection and o1 are\n"
+           "made by CH2 from x and y, so the pair's and the mirror's\n"
+           "errors change sign at each swap.", -560, 760)
+    s.write(path)
+
+
+def chop1(path):
+    s = Sheet()
+    banner(s, "chop1.sch  input chopper CH1 at the pair's gates")
+    ports(s, [("iopin", "vss"), ("iopin", "inp"), ("iopin", "inn"), ("iopin", "ga"),
+              ("iopin", "gb"), ("ipin", "p1"), ("ipin", "p2")])
+    switches(s, [("MS1", "inp", "p1", "ga"), ("MS2", "inn", "p1", "gb"),
+                 ("MS3", "inp", "p2", "gb"), ("MS4", "inn", "p2", "ga")],
+             "10u", "0.45u", 4)
+    s.text("10 um / 0.45 um in four fingers: about 300 Ohm at 0.95 V\n"
+           "with the gate at 3.0 V (ss, 85 C), which keeps the two switches'\n"
+           "thermal noise near 3.5 nV/rtHz. A wider switch injects more\n"
+           "charge, which raises the chopped offset and the ripple.", -560, 300)
+    s.write(path)
+
+
+def chop2(path):
+    s = Sheet()
+    banner(s, "chop2.sch  chopper CH2 between the drains and the mirror")
+    ports(s, [("iopin", "vss"), ("iopin", "x"), ("iopin", "y"), ("iopin", "g"),
+              ("iopin", "o1"), ("ipin", "p1"), ("ipin", "p2")])
+    switches(s, [("MS1", "y", "p1", "g"), ("MS2", "x", "p1", "o1"),
+                 ("MS3", "x", "p2", "g"), ("MS4", "y", "p2", "o1")],
+             "2u", "0.45u", 1)
+    s.text("2 um / 0.45 um: its channel charge lands on o1, the Miller\n"
+           "node, at every swap, so it is kept small. It carries no DC\n"
+           "current, and its resistance with the drains' 0.3 pF puts a\n"
+           "pole near 250 MHz, well above the crossover.", -560, 300)
+    s.write(path)
+
+
+if __name__ == "__main__":
+    folder = sys.argv[1]
+    stage1_chop(f"{folder}/stage1_chop.sch")
+    chop1(f"{folder}/chop1.sch")
+    chop2(f"{folder}/chop2.sch")
