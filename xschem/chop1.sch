@@ -7,10 +7,11 @@ E {}
 L 4 -560 -260 1500 -260 {}
 T {chop1.sch  input chopper CH1 at the pair's gates} -560 -300 0 0 0.4 0.4 {}
 T {typed out by xschem/gen/chop.py} -560 -240 0 0 0.2 0.2 {}
-T {10 um / 0.45 um in four fingers: about 300 Ohm at 0.95 V
-with the gate at 3.0 V (ss, 85 C), which keeps the two switches'
-thermal noise near 3.5 nV/rtHz. A wider switch injects more
-charge, which raises the chopped offset and the ripple.} -560 300 0 0 0.25 0.25 {}
+T {11 um / 0.45 um in four fingers: 285 Ohm at 0.95 V with
+the gate at 3.0 V (ss, 85 C), where it peaks, against 300 Ohm
+for the two switches' thermal noise (3.5 nV/rtHz). A wider
+switch injects more charge, which raises the chopped offset
+and the ripple.} -560 300 0 0 0.25 0.25 {}
 N 20 90 20 70 {lab=inp}
 N 20 150 20 170 {lab=ga}
 N -20 120 -40 120 {lab=p1}
@@ -34,22 +35,22 @@ C {devices/iopin.sym} -520 60 0 1 {name=p4 lab=ga sim_pinnumber=4}
 C {devices/iopin.sym} -520 100 0 1 {name=p5 lab=gb sim_pinnumber=5}
 C {devices/ipin.sym} -520 140 0 0 {name=p6 lab=p1 sim_pinnumber=6}
 C {devices/ipin.sym} -520 180 0 0 {name=p7 lab=p2 sim_pinnumber=7}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 120 0 0 {name=MS1 l=0.45u w=10u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 120 0 0 {name=MS1 l=0.45u w=11u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l2 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} -40 120 0 0 {name=l3 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 100 120 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 120 0 0 {name=MS2 l=0.45u w=10u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 120 0 0 {name=MS2 l=0.45u w=11u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 300 70 0 0 {name=l5 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l6 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 240 120 0 0 {name=l7 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 380 120 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 120 0 0 {name=MS3 l=0.45u w=10u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 120 0 0 {name=MS3 l=0.45u w=11u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 70 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 580 170 0 0 {name=l10 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 520 120 0 0 {name=l11 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 660 120 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 120 0 0 {name=MS4 l=0.45u w=10u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 120 0 0 {name=MS4 l=0.45u w=11u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 70 0 0 {name=l13 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 860 170 0 0 {name=l14 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 800 120 0 0 {name=l15 sig_type=std_logic lab=p2}

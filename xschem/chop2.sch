@@ -9,8 +9,9 @@ T {chop2.sch  chopper CH2 between the drains and the mirror} -560 -300 0 0 0.4 0
 T {typed out by xschem/gen/chop.py} -560 -240 0 0 0.2 0.2 {}
 T {2 um / 0.45 um: its channel charge lands on o1, the Miller
 node, at every swap, so it is kept small. It carries no DC
-current, and its resistance with the drains' 0.3 pF puts a
-pole near 250 MHz, well above the crossover.} -560 300 0 0 0.25 0.25 {}
+current. 2.5 kOhm at the mirror's 1.37 V (ss, 3.0 V, 85 C)
+with the drains' 0.3 pF puts a pole near 210 MHz, well above
+the crossover.} -560 300 0 0 0.25 0.25 {}
 N 20 90 20 70 {lab=y}
 N 20 150 20 170 {lab=g}
 N -20 120 -40 120 {lab=p1}

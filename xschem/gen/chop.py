@@ -39,11 +39,12 @@ def chop1(path):
               ("iopin", "gb"), ("ipin", "p1"), ("ipin", "p2")])
     switches(s, [("MS1", "inp", "p1", "ga"), ("MS2", "inn", "p1", "gb"),
                  ("MS3", "inp", "p2", "gb"), ("MS4", "inn", "p2", "ga")],
-             "10u", "0.45u", 4)
-    s.text("10 um / 0.45 um in four fingers: about 300 Ohm at 0.95 V\n"
-           "with the gate at 3.0 V (ss, 85 C), which keeps the two switches'\n"
-           "thermal noise near 3.5 nV/rtHz. A wider switch injects more\n"
-           "charge, which raises the chopped offset and the ripple.", -560, 300)
+             "11u", "0.45u", 4)
+    s.text("11 um / 0.45 um in four fingers: 285 Ohm at 0.95 V with\n"
+           "the gate at 3.0 V (ss, 85 C), where it peaks, against 300 Ohm\n"
+           "for the two switches' thermal noise (3.5 nV/rtHz). A wider\n"
+           "switch injects more charge, which raises the chopped offset\n"
+           "and the ripple.", -560, 300)
     s.write(path)
 
 
@@ -57,8 +58,9 @@ def chop2(path):
              "2u", "0.45u", 1)
     s.text("2 um / 0.45 um: its channel charge lands on o1, the Miller\n"
            "node, at every swap, so it is kept small. It carries no DC\n"
-           "current, and its resistance with the drains' 0.3 pF puts a\n"
-           "pole near 250 MHz, well above the crossover.", -560, 300)
+           "current. 2.5 kOhm at the mirror's 1.37 V (ss, 3.0 V, 85 C)\n"
+           "with the drains' 0.3 pF puts a pole near 210 MHz, well above\n"
+           "the crossover.", -560, 300)
     s.write(path)
 
 
