@@ -10,10 +10,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := closedloop loop step noise thd offset power startup wake psrr cmrr function model
 JOBS    ?= $(shell nproc)
 
-LEAVES  := bias stage1 stage2 follower divider
+LEAVES  := bias stage1 stage2 follower divider clockgen
 XSCHEM  := $(LEAVES:%=build/xschem/%.spice)
 CELLS   := $(addprefix build/cells/,bias.spice core.spice follower.spice divider.spice)
 MACRO_CELLS := build/cells/zamlo_loop.spice build/cells/zamlo.spice
+CHOP_CELLS  := build/cells/clockgen.spice
 
 .PHONY: all cells schematics layout layout-png model model-twin model-noise model-thd1k gmid \
         crossings mismatch offset-fingers plots noise-groups follower-whatif test signoff tt check pending \
@@ -41,11 +42,13 @@ build/cells/%.spice: build/xschem/%.spice
 $(MACRO_CELLS) &: $(CELLS) netlist/macro.spice scripts/flat_netlist.py
 	$(PYTHON) scripts/flat_netlist.py build/cells $(CELLS) netlist/macro.spice
 
-cells: $(CELLS) $(MACRO_CELLS)
+cells: $(CELLS) $(MACRO_CELLS) $(CHOP_CELLS)
 
-# stage1's regular units are typed out; a test holds the committed sheet to it
+# stage1's regular units and clockgen are typed out; a test holds the
+# committed sheets to them
 schematics:
 	$(PYTHON) xschem/gen/stage1.py xschem
+	$(PYTHON) xschem/gen/clockgen.py xschem
 
 # ---------------------------------------------------------------------------
 # Layout
