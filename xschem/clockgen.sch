@@ -10,8 +10,8 @@ T {typed out by xschem/gen/clockgen.py} -560 -240 0 0 0.2 0.2 {}
 T {clk input, NOR with pd} -40 430 0 0 0.3 0.3 {}
 T {pd's PMOS on the vdd side: in power-down
 clk moves no node charged from vdd} 170 535 0 0 0.2 0.2 {}
-T {two 2u in series: clkn rises
-within 1 ns of clk} 170 675 0 0 0.2 0.2 {}
+T {two 2u in series: clkn rises within
+1 ns of clk's fall} 170 675 0 0 0.2 0.2 {}
 T {1u: clk's load stays a few fF} 170 815 0 0 0.2 0.2 {}
 T {holds clkn low in power-down} 170 955 0 0 0.2 0.2 {}
 T {clock inverter} 660 570 0 0 0.3 0.3 {}

@@ -35,8 +35,8 @@ def clockgen(path):
     note(s, x, y, "pd's PMOS on the vdd side: in power-down\n"
                   "clk moves no node charged from vdd")
     s.mos("pmos", x, y + ROW, "MGP2", "2u", "0.5u", 1, "c1", "clk", "clkn", "vdd")
-    note(s, x, y + ROW, "two 2u in series: clkn rises\n"
-                        "within 1 ns of clk")
+    note(s, x, y + ROW, "two 2u in series: clkn rises within\n"
+                        "1 ns of clk's fall")
     s.mos("nmos", x, y + 2 * ROW, "MGN1", "1u", "0.5u", 1, "clkn", "clk", "vss", "vss")
     note(s, x, y + 2 * ROW, "1u: clk's load stays a few fF")
     s.mos("nmos", x, y + 3 * ROW, "MGN2", "1u", "0.5u", 1, "clkn", "pd", "vss", "vss")
