@@ -10,10 +10,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := closedloop loop step noise thd offset power startup wake psrr cmrr function model
 JOBS    ?= $(shell nproc)
 
-LEAVES  := bias stage1 stage2 follower divider
+LEAVES  := bias stage1 stage2 follower divider clockgen
 XSCHEM  := $(LEAVES:%=build/xschem/%.spice)
 CELLS   := $(addprefix build/cells/,bias.spice core.spice follower.spice divider.spice)
 MACRO_CELLS := build/cells/zamlo_loop.spice build/cells/zamlo.spice
+
+CHOP_LEAVES := stage1_chop stage2_chop chop1 chop2
+CHOP_CELLS  := $(addprefix build/cells/chop/,zamlo_chop_loop.spice zamlo_chop.spice zamlo_loop.spice)
 
 .PHONY: all cells schematics layout layout-png model model-twin model-noise model-thd1k gmid \
         crossings mismatch offset-fingers plots noise-groups follower-whatif test signoff tt check pending \
@@ -41,11 +44,27 @@ build/cells/%.spice: build/xschem/%.spice
 $(MACRO_CELLS) &: $(CELLS) netlist/macro.spice scripts/flat_netlist.py
 	$(PYTHON) scripts/flat_netlist.py build/cells $(CELLS) netlist/macro.spice
 
-cells: $(CELLS) $(MACRO_CELLS)
+# the chopped channel: flat, and under zamlo_loop with clk held at vss
+build/cells/core_chop.spice: netlist/core_chop.spice $(CHOP_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	cat $^ > $@
 
-# stage1's regular units are typed out; a test holds the committed sheet to it
+$(CHOP_CELLS) &: $(CELLS) build/cells/core_chop.spice build/cells/clockgen.spice netlist/chop.spice \
+                 scripts/flat_netlist.py
+	$(PYTHON) scripts/flat_netlist.py --top zamlo_chop_loop --held zamlo_loop:clk=vss build/cells/chop \
+	    $(filter %.spice,$^)
+
+build/cells/chop/clockgen.spice: build/xschem/clockgen.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+cells: $(CELLS) $(MACRO_CELLS) $(CHOP_CELLS) build/cells/chop/clockgen.spice
+
+# regular units are typed out; a test holds the committed sheets to their scripts
 schematics:
 	$(PYTHON) xschem/gen/stage1.py xschem
+	$(PYTHON) xschem/gen/clockgen.py xschem
+	$(PYTHON) xschem/gen/chop.py xschem
 
 # ---------------------------------------------------------------------------
 # Layout
