@@ -363,3 +363,25 @@ now joins the four leaf blocks through opamp.spice with the loads measured
 on the macro, and each block's deck includes it first. The bias's start-up
 deck saves the bias's nodes under their own path (xdut.xl.xo.xb.nr), and
 the start-up post reads whichever of the two paths the raw file holds.
+
+27 CH1 above its resistance at ss, 3.0 V, 85 C
+----------------------------------------------
+
+CH1 was first drawn at the 10 um / 0.45 um of the plan's trial. An
+operating point of one switch with its channel at 0.95 V, the input's high
+peak, and its gate at 3.0 V read 314 Ohm at ss and 85 C, against the
+300 Ohm that keeps the two input switches' thermal noise near
+3.5 nV/rtHz. The switch was widened to 11 um, 285 Ohm there. The chopped
+offset at 250 kHz and tt moved from -18.7 uV to -21.1 uV with the wider
+switch's charge.
+
+28 Phase outputs kicked past the rails
+--------------------------------------
+
+clockgen's first output stage was a plain inverter with long channels, to
+slow the phases' edges. The sharp edge on its gate coupled through the
+long devices' gate-to-drain capacitance into the phase, which overshot
+the rails by 0.32 V before the slow edge began. The output stage is now a
+pair of short switches in series with always-on long-channel limiters
+(1.4 um / 5 um PMOS, 0.3 um / 5 um NMOS), whose gates never move, and the
+kick stays under 25 mV while the edges keep 13 ns to 19 ns.
