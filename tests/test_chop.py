@@ -61,14 +61,16 @@ def test_running_mean_of_a_square_wave_is_its_mean():
 
 def test_band_never_left_reads_zero():
     t = np.arange(0, 20e-6, STEP)
-    assert time_to_band(t, np.zeros_like(t), 1 / FCH, 6e-6, 18e-6, 0.0) == 0.0
+    assert time_to_band(t, np.zeros_like(t), 1 / FCH, 6e-6, 18e-6, 0.0) == (0.0, 0.0)
 
 
 def test_band_entered_late_reads_the_entry():
     t = np.arange(0, 40e-6, STEP)
     y = np.where(t < 20e-6, 10e-3, 0.0)
     # the running mean over 5 us falls through 1 mV at 24.5 us
-    assert time_to_band(t, y, 5e-6, 10e-6, 38e-6, 0.0) == pytest.approx(14.5e-6, abs=2e-9)
+    entry, step = time_to_band(t, y, 5e-6, 10e-6, 38e-6, 0.0)
+    assert entry == pytest.approx(14.5e-6, abs=2e-9)
+    assert step == pytest.approx(10e-3)
 
 
 def test_band_still_left_at_the_end_fails():
@@ -94,6 +96,7 @@ def test_no_ripple_and_a_small_step_change_nothing():
     line = timeline()
     result = figures(*record(line, ripple=0.0), line)
     assert result["mode_change_us"] == 0
+    assert result["mode_step_mv"] == pytest.approx(0.2, abs=1e-3)
 
 
 def test_a_spike_in_the_settling_periods_is_no_ripple():

@@ -75,16 +75,18 @@ def running_mean(t, y, span, times) -> np.ndarray:
     return (np.interp(times, t, area) - np.interp(times - span, t, area)) / span
 
 
-def time_to_band(t, y, span, start, stop, target, band=BAND, step=1e-9) -> float:
-    """Time from start after which the running mean stays within band of target."""
+def time_to_band(t, y, span, start, stop, target, band=BAND, step=1e-9) -> tuple[float, float]:
+    """Time from start after which the running mean stays within band of
+    target, and the running mean's largest distance from target."""
     times = np.arange(start, stop, step)
-    outside = np.abs(running_mean(t, y, span, times) - target) > band
+    distance = np.abs(running_mean(t, y, span, times) - target)
+    outside = distance > band
     if not outside.any():
-        return 0.0
+        return 0.0, float(distance.max())
     last = int(np.flatnonzero(outside)[-1])
     if last == len(times) - 1:
         raise ValueError("the running mean is still outside its band at the window's end")
-    return float(times[last + 1] - start)
+    return float(times[last + 1] - start), float(distance.max())
 
 
 def figures(t, out, common, current, line: Timeline) -> dict:
@@ -97,8 +99,8 @@ def figures(t, out, common, current, line: Timeline) -> dict:
 
     chopped = window_mean(t, error, start, stop)
     held = window_mean(t, error, line.t_pd - HELD_TAIL, line.t_pd)
-    entry = time_to_band(t, error, line.period, line.t_on, line.t_off, chopped)
-    leave = time_to_band(t, error, line.period, line.t_off, line.t_pd - HELD_TAIL, held)
+    entry, entry_step = time_to_band(t, error, line.period, line.t_on, line.t_off, chopped)
+    leave, leave_step = time_to_band(t, error, line.period, line.t_off, line.t_pd - HELD_TAIL, held)
 
     quiet = line.t_pd + np.ceil(20e-6 * line.fch - 1e-9) * line.period
     if t[-1] < quiet + 4 * line.period * (1 - 1e-9):
@@ -112,5 +114,6 @@ def figures(t, out, common, current, line: Timeline) -> dict:
         "mode_start_us": 1e6 * entry,
         "mode_stop_us": 1e6 * leave,
         "mode_change_us": 1e6 * max(entry, leave),
+        "mode_step_mv": 1e3 * max(entry_step, leave_step),
         "pd_current_ua": 1e6 * supply,
     }
