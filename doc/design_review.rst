@@ -1095,3 +1095,81 @@ gates are quickest, and the two phases' widths must agree within 0.5% of
 the period (25 ns at 200 kHz), which a symmetric cross-coupled NOR pair
 holds by construction. Both phases together move about 0.7 pC a period,
 0.14 uA at 200 kHz.
+
+12 The chopped mode as built
+----------------------------
+
+The chopped first stage was built on the schematic beside the signed-off
+core, as netlist/core_chop.spice over the xschem leaves stage1_chop, chop1
+(CH1), chop2 (CH2), stage2_chop and clockgen, and netlist/chop.spice joins
+it to the bias, the follower and the divider. signoff/chopped.toml runs
+the specification's rows on the channel with clk held low (p1 on) and the
+chopped mode's own rows on the channel with the clock running. The
+findings of the plan's review that bear on this step were met as the
+following table gives. Every figure is from ``signoff run
+signoff/chopped.toml`` on the schematic at commit dbaf5c7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 32 28
+
+   * - Finding
+     - Failing case
+     - As built
+     - Run or check
+   * - R32
+     - Both sides of CH2 keep their levels, so dV/A1 passes the choppers
+       and each swap draws C_x dV from o1.
+     - M7 is 18 um in place of 20 um, which raises its Vgs by about
+       30 mV. dV reads -15.7 mV to +9.9 mV over the locked corners and
+       ss, 3.0 V, 85 C and ff, 3.0 V, -40 C (-1.7 mV at tt), against
+       -26 mV to -42 mV before.
+     - offset_mean_chop, -31.9 uV at worst (slow, 250 kHz), and
+       ripple_chop, 32.7 mVpp at worst over 30 samples at tt.
+   * - R35
+     - A running clock would charge the switches' gates in power-down.
+     - pd is the third input of both of clockgen's set gates and of the
+       gate that clk drives first, so no node charged from vdd moves in
+       power-down.
+     - pd_current with clk at 250 kHz, 7.6 nA at worst (fast).
+   * - R37
+     - The switches' resistance peaks at ss, 3.0 V, 85 C, at their own
+       node's level.
+     - CH1 was read at 0.95 V and CH2 at the mirror's 1.37 V, each with
+       its gate at 3.0 V: 314 Ohm for CH1 at 10 um, so it was widened to
+       11 um (285 Ohm), and 2.5 kOhm for CH2 at 2 um (doc/failures.rst,
+       section 27).
+     - phase_margin with the clock held, 66.4° at worst (skew, 85 C),
+       and the noise rows of the chopped mode.
+   * - R39
+     - CH2's channel charge lands on o1 at every swap.
+     - CH2 stays at 2 um / 0.45 um, clockgen's phases do not overlap
+       (6.8 ns to 7.1 ns) and their edges are 13 ns to 19 ns.
+     - ripple_chop and clock_nonoverlap.
+   * - R40
+     - A CH1 wide enough for 70 Ohm injects too much charge.
+     - CH1's budget is 300 Ohm, met by 11 um.
+     - noise_1k_chop, offset_mean_chop and ripple_chop.
+
+The following table sets the hand budget of section 11 beside the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 36
+
+   * - Figure
+     - Budget
+     - Run on the schematic
+   * - Phase margin lost to the switches, worst
+     - about 9°, leaving 66°
+     - 66.4° at skew, 85 C (the signed-off extraction reads 74.9° at
+       worst on the grid)
+   * - Mean offset, chopped, worst
+     - 24 uV at 250 kHz
+     - -31.9 uV at slow, 250 kHz, where dV is -15.7 mV
+   * - Offset sigma, chopped, tt
+     - about 4 uV
+     - 3.30 uV over 30 samples, against 203 uV unchopped
+   * - Ripple, tt
+     - below the trial's 40 mVpp
+     - 22.8 mVpp to 32.7 mVpp over 30 samples
