@@ -13,9 +13,9 @@ import numpy as np
 import pytest
 
 from noise_groups import GroupError
-from zamlo.chop_noise import (FIT_FREQUENCIES, ChopNoiseError, Fit, chopped_estimate, demodulated,
-                              estimate, fit_spectrum, group_powers, read_fch, read_point,
-                              read_points, subgroup)
+from zamlo.chop_noise import (FIT_FREQUENCIES, ChopNoiseError, Fit, band_mean, chop_sign,
+                              chopped_estimate, demodulated, estimate, fit_spectrum, group_powers,
+                              noise_record, read_fch, read_point, read_points, subgroup, welch)
 
 FCH = 200e3
 GAIN = 10.0
@@ -261,6 +261,51 @@ def test_the_estimate_needs_every_fit_frequency(tmp_path):
     points = read_points(write_run(tmp_path, {}, frequencies=FIT_FREQUENCIES[:-1]))
     with pytest.raises(ChopNoiseError, match="no print at 100000 Hz"):
         chopped_estimate(points, FCH)
+
+
+# ---------------------------------------------------------------------------
+# Seeded record for the transient cross-check
+# ---------------------------------------------------------------------------
+
+STEP = 50e-9
+INSIDE = Fit(21e-18, 7.3e-13, 1.13)
+
+
+@pytest.fixture(scope="module")
+def record():
+    return noise_record(INSIDE, STEP, 2 ** 21, seed=1)
+
+
+def test_the_record_is_seeded(record):
+    assert np.array_equal(noise_record(INSIDE, STEP, 2 ** 21, seed=1), record)
+    assert not np.allclose(noise_record(INSIDE, STEP, 2 ** 21, seed=2), record)
+
+
+@pytest.mark.parametrize("low, high", [(20e3, 40e3), (300e3, 600e3), (2e6, 4e6)])
+def test_the_record_follows_its_fit(record, low, high):
+    frequencies, density = welch(record, STEP, 80000)
+    chosen = (frequencies >= low) & (frequencies <= high)
+    assert band_mean(frequencies, density, low, high) == pytest.approx(np.mean(INSIDE(frequencies[chosen])),
+                                                                     rel=0.05)
+
+
+def test_the_chopping_sign_follows_the_clock():
+    period = 1 / FCH
+    times = np.array([0.1, 0.3, 0.6, 0.9, 1.3, 1.8]) * period + 0.25 * period
+    assert list(chop_sign(times, FCH, 0.25 * period)) == [-1, -1, 1, 1, -1, 1]
+
+
+def test_a_chopped_record_lands_at_the_estimate():
+    count = 2 ** 22
+    chopped = noise_record(INSIDE, STEP, count, seed=1) * chop_sign(np.arange(count) * STEP, FCH, 1.25e-6)
+    frequencies, density = welch(chopped, STEP, 80000)
+    assert band_mean(frequencies, density, 500, 4000) == pytest.approx(demodulated(INSIDE, 1e3, FCH), rel=0.1)
+
+
+def test_a_band_on_the_first_bin_is_refused(record):
+    frequencies, density = welch(record, STEP, 80000)
+    with pytest.raises(ValueError, match="first bin"):
+        band_mean(frequencies, density, 250, 4000)
 
 
 # ---------------------------------------------------------------------------

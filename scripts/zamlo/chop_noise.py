@@ -314,3 +314,58 @@ def chopped_estimate(points: list, fch: float) -> Estimate:
 def nv(power: float) -> float:
     """A power density in V^2/Hz as nV/rtHz."""
     return math.sqrt(power) * 1e9
+
+
+# ---------------------------------------------------------------------------
+# Transient cross-check
+# ---------------------------------------------------------------------------
+
+def noise_record(fit: Fit, step: float, count: int, seed: int) -> np.ndarray:
+    """A seeded record (V) whose one-sided density is the fit, sampled every step."""
+    rng = np.random.default_rng(seed)
+    frequencies = np.fft.rfftfreq(count, step)
+    density = np.zeros_like(frequencies)
+    density[1:] = fit(frequencies[1:])
+    scale = np.sqrt(density * count / (2 * step))
+    spectrum = scale * (rng.standard_normal(len(scale)) + 1j * rng.standard_normal(len(scale))) / math.sqrt(2)
+    if count % 2 == 0:
+        spectrum[-1] = abs(spectrum[-1]) * math.sqrt(2)
+    return np.fft.irfft(spectrum, n=count)
+
+
+def chop_sign(time, fch: float, delay: float) -> np.ndarray:
+    """+1 while the clock is low and -1 while it is high, for a clock that rises at delay."""
+    phase = np.mod(np.asarray(time, dtype=float) - delay, 1 / fch) * fch
+    return np.where(phase < 0.5, -1.0, 1.0)
+
+
+def welch(signal, step: float, segment: int) -> tuple:
+    """One-sided density (V^2/Hz) by Hann segments with half overlap, each less its mean."""
+    signal = np.asarray(signal, dtype=float)
+    if len(signal) < segment:
+        raise ValueError(f"a record of {len(signal)} samples is shorter than one segment of {segment}")
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(segment) / segment)
+    starts = range(0, len(signal) - segment + 1, segment // 2)
+    power = np.zeros(segment // 2 + 1)
+    for start in starts:
+        piece = signal[start:start + segment]
+        power += np.abs(np.fft.rfft((piece - piece.mean()) * window)) ** 2
+    density = 2 * step * power / (len(starts) * np.sum(window ** 2))
+    density[0] /= 2
+    if segment % 2 == 0:
+        density[-1] /= 2
+    return np.fft.rfftfreq(segment, step), density
+
+
+def band_mean(frequencies, density, low: float, high: float) -> float:
+    """Mean density over a band that keeps two bins clear of DC.
+
+    Each segment's mean is taken out before its window, which lowers the
+    first bin, so the band must start at the second bin or above.
+    """
+    if low < 2 * frequencies[1]:
+        raise ValueError(f"a band from {low:g} Hz reaches the first bin of {frequencies[1]:g} Hz")
+    chosen = (frequencies >= low) & (frequencies <= high)
+    if not np.any(chosen):
+        raise ValueError(f"no bin between {low:g} Hz and {high:g} Hz")
+    return float(np.mean(density[chosen]))
