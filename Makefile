@@ -139,6 +139,17 @@ NOISE_TEMP  ?= 85
 noise-groups: cells layout
 	$(PYTHON) scripts/noise_groups.py --corner $(NOISE_POINT) --temp $(NOISE_TEMP) --view extracted
 
+# chopped mode at tt on the flat schematic: the transient cross-check of the
+# noise estimate into doc/chop_noise.rst (tens of minutes on one ngspice
+# thread), and the estimate against the unchopped noise in doc/chop_noise.png
+.PHONY: chop-noise chop-plot
+
+chop-noise: cells
+	$(PYTHON) scripts/chop_noise_check.py
+
+chop-plot: cells
+	$(PYTHON) scripts/chop_plot.py
+
 # schematic only: the kit has no isolated well for the follower's bulk
 follower-whatif: cells
 	$(PYTHON) scripts/follower_whatif.py

@@ -2,7 +2,6 @@ Zamlo chopped-mode noise estimate
 * ---------------------------------------------------------------------------
 * chop_noise.sp   per-device noise with the clock held, for the chopped estimate
 * ---------------------------------------------------------------------------
-.include netlist/chop.spice
 .include benches/fixture.spice
 
 * fch sets no device here: scripts/post_chop_noise.py reads it from chop_fch.txt

@@ -356,3 +356,20 @@ def test_the_post_script_refuses_a_run_with_a_file_missing(root, tmp_path, remov
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.strip()
+
+
+def test_the_pwl_source_replays_the_record_in_ngspice(tmp_path):
+    import chop_noise_check
+
+    record = noise_record(INSIDE, STEP, 200, seed=3)
+    chop_noise_check.write_source(record, tmp_path / "inside_noise.spice")
+    (tmp_path / "replay.sp").write_text("\n".join([
+        "PWL replay", ".include inside_noise.spice", "rload noise 0 1k",
+        ".tran {noise_step} {noise_stop} 0 {noise_step}",
+        ".control", "run", "set filetype=ascii", "wrdata replay.txt v(noise)", ".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", "replay.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stderr
+    times, values = np.loadtxt(tmp_path / "replay.txt", unpack=True)
+    assert times[-1] == pytest.approx(199 * STEP, rel=1e-9)
+    assert np.interp(np.arange(200) * STEP, times, values) == pytest.approx(record, rel=1e-5, abs=1e-12)

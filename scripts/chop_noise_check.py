@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# chop_noise_check.py   transient cross-check of the chopped noise estimate
+# ---------------------------------------------------------------------------
+# Usage: python3 scripts/chop_noise_check.py [--record-ms 20] [--config TOML]
+
+import argparse
+import datetime
+import math
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from zamlo.chop_noise import (DEFAULT_FCH, ChopNoiseError, band_mean, chop_sign, chopped_estimate,
+                              demodulated, noise_record, nv, point_at, read_fch, read_points, welch)
+from zamlo.rawfile import RawFileError, read_plot
+from zamlo.records import commit_name, heading, simple_table
+
+CONFIG = Path("sweeps/chop_noise.toml")
+RUNS   = Path("build/chop-noise")
+SOURCE = RUNS / "inside_noise.spice"
+DOC    = Path("doc/chop_noise.rst")
+CORNER = "tt"
+CELL   = "zamlo_chop"
+
+# timing of the record, and the deck's clock (first rise at a quarter period, 2 ns edges)
+FCH        = DEFAULT_FCH
+STEP       = 50e-9
+SETTLE     = 0.2e-3
+RECORD_MIN = 20e-3
+SEED       = 1
+CLOCK_RISE = 0.25 / FCH + 1e-9
+
+# Welch segments of 4 ms, averaged over 0.5 kHz to 4 kHz
+SEGMENT   = 4e-3
+BAND      = (500.0, 4000.0)
+GAIN      = 10.0
+TOLERANCE = 0.20
+
+
+class CheckError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def simulate(config: Path, bench: str) -> Path:
+    out = RUNS / bench
+    command = ["signoff", "sim", str(config), bench, "--corner", CORNER, "--out", str(out)]
+    print("chop_noise_check:", " ".join(command), flush=True)
+    started = time.time()
+    result = subprocess.run(command)
+    if result.returncode:
+        raise CheckError(f"signoff sim {bench} exited with {result.returncode}")
+    folder = out / "spec" / bench / CORNER
+    if not folder.is_dir():
+        raise CheckError(f"signoff sim {bench} left no run folder {folder}")
+    if (folder / "run.log").stat().st_mtime < started:
+        raise CheckError(f"{folder / 'run.log'} is older than this run")
+    return folder
+
+
+def write_source(record: np.ndarray, path: Path) -> None:
+    lines = [f"* {path.name}   seeded inside noise, written by scripts/chop_noise_check.py",
+             f".param noise_step = {STEP:.6g}",
+             f".param noise_stop = {(len(record) - 1) * STEP:.9g}",
+             "vnoise noise 0 pwl("]
+    lines += [f"+ {index * STEP:.9e} {value:.6e}" for index, value in enumerate(record)]
+    lines.append("+ )")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def transient_output(folder: Path, count: int) -> np.ndarray:
+    """out on the record's grid after the settling time, from the transient's raw file."""
+    try:
+        plot = read_plot(folder / "chop_transient.raw", "transient")
+    except (OSError, RawFileError) as error:
+        raise CheckError(f"the transient's raw file can't be read: {error}") from None
+    times, out = plot["time"].real, plot["v(out)"].real
+    grid = SETTLE + np.arange(count) * STEP
+    if times[-1] < grid[-1] * (1 - 1e-9):
+        raise CheckError(f"the transient stops at {times[-1] * 1e3:.3f} ms, before {grid[-1] * 1e3:.3f} ms")
+    return np.interp(grid, times, out)
+
+
+# ---------------------------------------------------------------------------
+# Record
+# ---------------------------------------------------------------------------
+
+def document(figures: dict, run: dict) -> str:
+    inside = figures["inside fit"]
+    settings = [
+        ["Corner and view", f"{CORNER} (3.3 V, 27 C), flat schematic of {CELL}"],
+        ["Clock", f"{FCH / 1e3:g} kHz, 2 ns edges"],
+        ["Inside fit, W", f"{nv(inside.white):.3f} nV/rtHz"],
+        ["Inside fit, K^0.5 at 1 Hz", f"{nv(inside.flicker):.1f} nV/rtHz"],
+        ["Inside fit, af", f"{inside.exponent:.4f}"],
+        ["Seed", f"{SEED}"],
+        ["PWL step", f"{STEP * 1e9:g} ns"],
+        ["Settling time, not analysed", f"{SETTLE * 1e3:g} ms"],
+        ["Record analysed", f"{run['record'] * 1e3:g} ms"],
+        ["Welch segments", f"{SEGMENT * 1e3:g} ms, Hann, half overlap"],
+        ["Band averaged", f"{BAND[0] / 1e3:g} kHz to {BAND[1] / 1e3:g} kHz"],
+        ["Transient's run time", f"{run['minutes']:.0f} min"],
+    ]
+    results = [
+        ["Estimate, inside part", f"{figures['estimate inside']:.3f}"],
+        ["Transient, input-referred", f"{figures['transient']:.3f}"],
+        ["The same record chopped in Python, no channel", f"{figures['replay']:.3f}"],
+        ["Estimate, outside part at 1 kHz", f"{figures['outside']:.3f}"],
+        ["Estimate at 1 kHz", f"{figures['estimate']:.3f}"],
+        ["Transient with the outside part added", f"{figures['transient total']:.3f}"],
+    ]
+    error = figures["error"]
+    verdict = "pass" if abs(error) <= TOLERANCE else "miss"
+    return "\n".join([
+        ".. Generated by scripts/chop_noise_check.py (make chop-noise). Do not edit by hand.",
+        "",
+        heading("Chopped noise, transient cross-check", "="),
+        "",
+        f"Made by ``make chop-noise`` on {run['stamp']} at commit {run['commit']}.",
+        "",
+        "The chopped noise estimate rests on one .noise run with the clock held, in which the "
+        "devices between the choppers (pair, mirror, CH2) are fitted as W + K/f^af and "
+        "demodulated by the chopping square wave, and the devices outside keep their own "
+        "spectrum. ngspice's devices are silent in a transient, so the cross-check adds a "
+        "seeded piecewise-linear source with the inside fit's spectrum in series with the "
+        "input and multiplies it in the bench by the chopping sign (+1 while clk is low), "
+        "which places it after CH1 as the pair's own noise sits. The transient's output then "
+        "holds no noise but that source's, so its input-referred density (out over the gain "
+        "of 10) is compared with the estimate's inside part. The outside part, which the transient does "
+        "not hold, is added to both only for the totals.",
+        "",
+        "The following table gives the run's settings.",
+        "",
+        simple_table(["Setting", "Value"], settings),
+        "",
+        "The following table gives the densities. The first three are means over the Welch "
+        "bins of the band above, over which the estimate's inside part changes by "
+        f"{100 * figures['flatness']:.2f}%.",
+        "",
+        simple_table(["Density", "nV/rtHz"], results),
+        "",
+        f"The transient lies {100 * error:+.1f}% from the estimate's inside part, against a "
+        f"tolerance of {100 * TOLERANCE:g}%, which is a **{verdict}**. The same record chopped "
+        f"in Python lies {100 * figures['replay error']:+.1f}% from it, which is the record's "
+        "own scatter about its spectrum.",
+        "",
+    ])
+
+
+def analyse(config: Path, record_length: float) -> tuple[dict, dict]:
+    folder = simulate(config, "chop_noise")
+    fch = read_fch(folder / "chop_fch.txt")
+    if not math.isclose(fch, FCH, rel_tol=1e-9):
+        raise CheckError(f"the estimate ran at fch = {fch:g} Hz, not {FCH:g} Hz")
+    points = read_points(folder)
+    estimate = chopped_estimate(points, fch)
+    inside = estimate.fits["inside"]
+
+    settle_count = round(SETTLE / STEP)
+    count = round(record_length / STEP)
+    record = noise_record(inside, STEP, settle_count + count + 1, SEED)
+    write_source(record, SOURCE)
+
+    started = time.time()
+    transient = transient_output(simulate(config, "chop_transient"), count)
+    minutes = (time.time() - started) / 60
+
+    segment = round(SEGMENT / STEP)
+    frequencies, density = welch(transient / GAIN, STEP, segment)
+    measured = band_mean(frequencies, density, *BAND)
+
+    grid = SETTLE + np.arange(count) * STEP
+    chopped = record[settle_count:settle_count + count] * chop_sign(grid, FCH, CLOCK_RISE)
+    replay = band_mean(*welch(chopped, STEP, segment), *BAND)
+
+    chosen = frequencies[(frequencies >= BAND[0]) & (frequencies <= BAND[1])]
+    expected = demodulated(inside, chosen, fch)
+    outside = point_at(points, 1e3).side("outside")
+    figures = {
+        "inside fit": inside,
+        "estimate inside": nv(float(np.mean(expected))),
+        "transient": nv(measured),
+        "replay": nv(replay),
+        "outside": nv(outside),
+        "estimate": nv(estimate.chopped(1e3)),
+        "transient total": nv(measured + outside),
+        "flatness": float(expected.max() / expected.min() - 1),
+    }
+    figures["error"] = figures["transient"] / figures["estimate inside"] - 1
+    figures["replay error"] = figures["replay"] / figures["estimate inside"] - 1
+    return figures, {"record": count * STEP, "minutes": minutes}
+
+
+def main(argv: list | None = None) -> int:
+    parser = argparse.ArgumentParser(description="Transient cross-check of the chopped noise estimate")
+    parser.add_argument("--record-ms", type=float, default=RECORD_MIN * 1e3,
+                        help="record analysed; below 20 ms a trial that writes no record")
+    parser.add_argument("--config", type=Path, default=CONFIG)
+    args = parser.parse_args(argv)
+    record_length = args.record_ms * 1e-3
+    try:
+        commit = commit_name(DOC, CheckError)
+        stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+        figures, run = analyse(args.config, record_length)
+    except (CheckError, ChopNoiseError, ValueError) as error:
+        print(f"chop_noise_check: {error}", file=sys.stderr)
+        return 1
+
+    verdict = "pass" if abs(figures["error"]) <= TOLERANCE else "miss"
+    print(f"  estimate, inside part    {figures['estimate inside']:7.3f} nV/rtHz")
+    print(f"  transient                {figures['transient']:7.3f} nV/rtHz ({100 * figures['error']:+.1f}%, {verdict})")
+    print(f"  record chopped in Python {figures['replay']:7.3f} nV/rtHz ({100 * figures['replay error']:+.1f}%)")
+    if record_length < RECORD_MIN * (1 - 1e-9):
+        print(f"  a trial of {args.record_ms:g} ms: {DOC} is left as it is")
+        return 0
+    DOC.write_text(document(figures, {**run, "commit": commit, "stamp": stamp}))
+    print(f"  {DOC} rewritten")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
