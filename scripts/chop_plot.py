@@ -86,7 +86,6 @@ def main(argv: list | None = None) -> int:
         stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
         points = read_points(simulate())
         caption = (f"signoff sim {CONFIG} {BENCH} --corner {CORNER}, commit {commit}, {stamp}. "
-                   "The chopped curve is an estimate from the held-clock run. "
                    "Drawn by scripts/chop_plot.py (make chop-plot).")
         draw(points, args.fch, caption)
     except (PlotError, ChopNoiseError, ValueError) as error:
