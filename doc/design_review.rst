@@ -1107,7 +1107,9 @@ the specification's rows on the channel with clk held low (p1 on) and the
 chopped mode's own rows on the channel with the clock running. The
 findings of the plan's review that bear on this step were met as the
 following table gives. Every figure is from ``signoff run
-signoff/chopped.toml`` on the schematic at commit dbaf5c7.
+signoff/chopped.toml`` on the schematic at commit dbaf5c7, and the noise
+estimates from ``signoff sim signoff/chopped.toml chop_noise`` at commit
+01562fc.
 
 .. list-table::
    :header-rows: 1
@@ -1173,3 +1175,9 @@ The following table sets the hand budget of section 11 beside the runs.
    * - Ripple, tt
      - below the trial's 40 mVpp
      - 22.8 mVpp to 32.7 mVpp over 30 samples
+   * - Noise at 10 Hz, chopped (estimate)
+     - 7.0 nV/rtHz at tt, 8.2 nV/rtHz at sf, 85 C
+     - 6.87 nV/rtHz at tt, 7.88 nV/rtHz at skew
+   * - Noise at 1 kHz, chopped (estimate)
+     - 6.5 nV/rtHz at tt, 7.4 nV/rtHz at sf, 85 C
+     - 6.48 nV/rtHz at tt, 7.04 nV/rtHz at skew
