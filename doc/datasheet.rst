@@ -318,6 +318,107 @@ Common-mode rejection    1 MHz                    56.57   56.49   56.63   56.66
 
 Both curves from 100 Hz to 10 MHz are in section 9.
 
+5.3 Chopped mode
+~~~~~~~~~~~~~~~~
+
+A chopped mode moves the flicker noise and the offset of the pair and the
+mirror to the chopping frequency fch. It is a first cut on the schematic,
+in the cell zamlo_chop, beside the signed-off core, and is not yet drawn
+or placed in the macro. CH1 swaps the pair's gates between inp and inn,
+and CH2 swaps which of the pair's drain nodes (x and y) joins the mirror's
+gate and which joins o1, so the pair's and the mirror's errors change sign
+at each swap while the signal keeps its own. clockgen makes the two
+non-overlapping phases p1 and p2 from a 3.3 V clock at clk. With clk held
+at either level one phase stays on and the channel runs unchopped, and pd
+holds both phases low. A chip whose logic runs at 1.2 V drives clk through
+a level shifter outside the channel. The following table gives the parts
+that chopping adds.
+
+===========  ================================  ==================================================
+Part         Type, W / L (um)                  Reason
+===========  ================================  ==================================================
+CH1          four NMOS, 11 / 0.45              285 Ohm at 0.95 V and ss, 3.0 V, 85 C, so the two
+                                               switches in the input path add about 3.5 nV/rtHz
+CH2          four NMOS, 2 / 0.45               its channel charge lands on o1 at each swap, so it
+                                               is kept small; it carries no DC current
+M7           NMOS 18 / 1 (20 / 1 unchopped)    V(o1) meets the mirror's Vgs, since the surviving
+                                               offset and the swap spikes scale with the difference
+clockgen     hv NOR gates, limited drivers     non-overlap of 6.8 ns to 7.1 ns, edges of 13 ns to
+                                               19 ns into 80 fF a phase
+===========  ================================  ==================================================
+
+The following table gives the chopped mode's rows at fch = 200 kHz unless
+stated, from ``signoff run signoff/chopped.toml`` on the schematic. The
+offset and the ripple are read over whole clock periods after the loop
+has settled. The mode change is read from a running mean of out over one
+clock period, after the clock starts and after it stops. The noise rows
+are estimates (see below). These rows are the project's own and are not
+locked.
+
+==========================================  ========  ===============  ========  ========  ========  ========
+Row                                         Unit      Limit            tt        slow      fast      skew
+==========================================  ========  ===============  ========  ========  ========  ========
+Noise at 10 Hz, estimate (noise_10_chop)    nV/rtHz   at most 9        6.87      5.91      7.66      7.88
+Noise at 1 kHz, estimate (noise_1k_chop)    nV/rtHz   at most 9        6.48      5.65      6.98      7.04
+Mean offset at 100 kHz, no mismatch         uV        -60 to 60        -9.9      -20.3     3.2       0.7
+Mean offset at 250 kHz, no mismatch         uV        -60 to 60        -22.3     -31.9     -9.9      -11.7
+Offset sigma, 30 samples                    uV        at most 10       3.30
+Ripple at out, worst of 30 samples          mVpp      at most 50       32.7
+Gain at 10 kHz (gain_chop)                  dB        19.9 to 20.1     19.999    19.999    19.998    19.998
+Mode change (mode_change)                   us        at most 10       0         0         0         0
+Supply current, pd high, clk at 250 kHz     uA        at most 1        0.0008    0.0006    0.0076    0.0044
+Least non-overlap of p1 and p2              ns        at least 2       6.78      6.88      7.09      6.86
+Width error of p1 against p2                %         at most 0.5      0.027     0.028     0.027     0.022
+==========================================  ========  ===============  ========  ========  ========  ========
+
+The running mean of out moved by at most 0.09 mV when the clock started or
+stopped, so it never left the 1 mV band. With the clock held, every row of
+the specification holds at every locked corner with the switches in the
+path. The phase margin falls to 66.4 deg at worst (skew, 85 C), the noise
+at 100 kHz reads 8.16 nV/rtHz at worst (slow, 85 C) and the unchopped
+offset sigma 0.203 mV. The chopped offset sigma is 61 times lower than the
+unchopped one in the same 30 samples.
+
+Two offsets survive chopping, and both scale with dV = V(o1) - V(g),
+which reads -15.7 mV to +9.9 mV over the corners. The output side of CH2
+sits at V(o1) and the diode side at V(g) in both phases, so dV/A1 keeps
+its sign, and each swap moves the drains' charge C_x dV through o1. The
+injected charge of CH1, which flows in the unequal source resistances of
+inp (100 Ohm) and inn (the divider's 900 Ohm), adds a part that grows with
+fch. The mean offset is therefore largest at slow and 250 kHz.
+
+The output carries a ripple at fch and its harmonics, spikes at each swap
+from CH2's charge on o1 and the chopped residue of the mismatch offset,
+22.8 mVpp to 32.7 mVpp over 30 samples at tt. The converter that follows
+the channel must reject fch and its odd harmonics, for example with fch
+at a null of its decimation filter. The chopped mode's signal band is DC
+to about fch/20, 10 kHz at 200 kHz, and the 100 kHz THD row belongs to
+the unchopped mode.
+
+ngspice has no periodic noise analysis, so the chopped noise is an
+estimate from one ``.noise`` run of zamlo_chop with its clock held, at
+10 Hz, 100 Hz, 1 kHz, 10 kHz and 100 kHz (benches/chop_noise.sp). The
+devices between the choppers (the pair, the mirror and CH2) and the rest
+are each fitted as a white floor W plus K/f^af. The inside group is
+demodulated by the chopping square wave, whose odd harmonics k carry a
+weight of 8/(pi k)^2, so its white floor passes unchanged and its flicker
+term lands at baseband at about 0.85 K/fch for af = 1. The rest keeps its
+own spectrum. The estimate holds no noise folded by the switches' sampling,
+no settling of the swaps and no noise of the clock, and it refers
+the outside flicker of the bias, the tail and the second stage at their
+unchopped level. At tt the inside group fits W = 4.54 nV/rtHz and a flicker
+term of 854 nV/rtHz at 1 Hz (af = 1.13), and the outside group
+W = 4.57 nV/rtHz (CH1 2.41, the divider 3.86) with 9.0 nV/rtHz at 1 Hz.
+A transient cross-check outside CI (``make chop-noise``, doc/chop_noise.rst)
+plays the inside group's fitted spectrum as a seeded source after CH1 in
+a 20 ms record.
+
+The following plot gives the unchopped noise and the chopped estimate at
+tt from 1 Hz to 100 kHz (``make chop-plot``, schematic).
+
+.. image:: chop_noise.png
+   :width: 600
+
 6 Behavioural model
 -------------------
 

@@ -1175,6 +1175,11 @@ The following table sets the hand budget of section 11 beside the runs.
    * - Ripple, tt
      - below the trial's 40 mVpp
      - 22.8 mVpp to 32.7 mVpp over 30 samples
+   * - CH2's thermal noise at the input, tt
+     - 1.6 nV/rtHz, through the mirror's gate
+     - 0.006 nV/rtHz. The diode loop holds V(g) at the pair's current,
+       so a voltage in series with the diode side moves only y. The
+       budget overstated it
    * - Noise at 10 Hz, chopped (estimate)
      - 7.0 nV/rtHz at tt, 8.2 nV/rtHz at sf, 85 C
      - 6.87 nV/rtHz at tt, 7.88 nV/rtHz at skew
