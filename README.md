@@ -8,6 +8,8 @@ A pin pd (a 3.3 V CMOS input, high stops the channel) turns every current off, t
 
 The channel is delivered as one drawn macro, zamlo, of 296.5 um by 161.0 um (47,736 um2) with its pins vdd, vss, inp, out, ref and pd on metal at its edges, and a LEF abstract.
 
+A chopped mode for the 1/f noise and the offset of a sensor front end is built as a first cut on the schematic, in the cell zamlo_chop with a clock input clk (section 2.6). It is not yet drawn or placed in the macro.
+
 ## 1 Block diagram
 
 ```
@@ -43,6 +45,12 @@ The cells are listed in the following table. bias, stage2, follower and divider 
 | opamp | netlist/opamp.spice | vdd vss inp inn out pd |
 | zamlo_loop | netlist/macro.spice, flattened by scripts/flat_netlist.py; drawn by layout/zamlo.py | vdd vss inp inn fb out ref pd |
 | zamlo | netlist/zamlo.spice (zamlo_loop with fb joined to inn), flattened likewise; drawn by layout/zamlo.py, with build/lef/zamlo.lef | vdd vss inp out ref pd |
+| stage1_chop | xschem/stage1_chop.sch, typed out by xschem/gen/chop.py | vdd vss ga gb vbp x y g |
+| chop1, chop2 | xschem/chop1.sch and chop2.sch (CH1 and CH2), typed out by xschem/gen/chop.py | vss inp inn ga gb p1 p2; vss x y g o1 p1 p2 |
+| stage2_chop | xschem/stage2_chop.sch, by hand (stage2 with M7 at 18 um) | vdd vss o1 vbp o2 pd |
+| clockgen | xschem/clockgen.sch, typed out by xschem/gen/clockgen.py | vdd vss clk pd p1 p2 |
+| core_chop | netlist/core_chop.spice | vdd vss inp inn vbp o2 pd p1 p2 |
+| zamlo_chop_loop, zamlo_chop | netlist/chop.spice, flattened by scripts/flat_netlist.py, which also writes the same channel with clk held at vss as build/cells/chop/zamlo_loop.spice | vdd vss inp inn fb out ref pd clk; vdd vss inp out ref pd clk |
 
 ## 2 Results
 
@@ -87,6 +95,7 @@ signoff/bias.toml, core.toml, divider.toml, follower.toml and macro.toml ended S
 | rz_long_margin | the same patch | not caught as sign-off counts a catch | phase_margin has no value at any corner, and sign-off counts a row with no value as no catch |
 | core_no_ties | tests/faults/core_no_ties.patch, the substrate ties left out | drc in signoff/core.toml | 8 LU.b errors |
 | macro_o2_open | tests/faults/macro_o2_open.patch, the macro's o2 strap cut short below the follower | lvs in signoff/macro.toml | 21 nets in the layout against 20 in the schematic, o2 split in two |
+| chop_ch1_phase | tests/faults/chop_ch1_phase.patch, CH1's gates tied to the held clock's levels, so the signal is inverted in every p2 phase | gain_chop in signoff/chopped.toml | 14.04 dB to 14.26 dB at the four corners |
 
 signoff/pending, the list of unmet figures and parts not built, holds one row: the fault rz_long_margin, with a reason that starts with 'tool:' (doc/failures.rst, section 13).
 
@@ -194,6 +203,27 @@ The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` 
 ![Supply and common-mode rejection](doc/plots/rejection.png)
 ![Power-down entry and wake-up](doc/plots/wake.png)
 
+### 2.6 Chopped mode
+
+The chopped mode is a first cut on the schematic beside the signed-off core. CH1 swaps the pair's gates between inp and inn, and CH2 swaps which of the pair's drain nodes joins the mirror's gate and which joins o1, so that the flicker noise and the offset of the pair and the mirror move to the chopping frequency fch while the signal keeps its sign. clockgen makes two non-overlapping phases from a 3.3 V clock at clk. A clock held at either level leaves one phase on, which is the unchopped mode, and pd holds both phases low. M7 is 18 um in place of 20 um, so that V(o1) meets the mirror's Vgs, because the offset that survives chopping scales with their difference. signoff/chopped.toml runs every row of the specification on the channel with clk held low, and the chopped mode's own rows with the clock running, at the four locked corners on the schematic. The following table gives the chopped mode's rows from `signoff run signoff/chopped.toml` at commit dbaf5c7 and the noise estimate from `signoff sim signoff/chopped.toml chop_noise` at commit 01562fc, at fch = 200 kHz unless stated. The rows are the project's own and are not locked, and the datasheet's section 5.3 gives every corner.
+
+| Row | Limit | tt | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|---|
+| Noise at 10 Hz, estimate from .noise | at most 9 | 6.87 | 7.88 | nV/rtHz | skew | met on the schematic |
+| Noise at 1 kHz, estimate from .noise | at most 9 | 6.48 | 7.04 | nV/rtHz | skew | met on the schematic |
+| Mean offset, no mismatch, 100 kHz and 250 kHz | -60 to 60 | -22.3 | -31.9 | uV | slow, 250 kHz | met on the schematic |
+| Offset sigma, 30 samples | at most 10 | 3.30 | 3.30 | uV | tt | met on the schematic |
+| Ripple at out with the swap spikes, worst sample | at most 50 | 32.7 | 32.7 | mVpp | tt | met on the schematic |
+| Gain at 10 kHz | 19.9 to 20.1 | 19.999 | 19.998 | dB | skew | met on the schematic |
+| Mode change, running mean of out within 1 mV | at most 10 | 0 | 0 | us | every corner | met on the schematic |
+| Supply current with pd high and clk at 250 kHz | at most 1 | 0.0008 | 0.0076 | uA | fast | met on the schematic |
+| Least non-overlap of p1 and p2 | at least 2 | 6.78 | 6.78 | ns | tt | met on the schematic |
+| Width error of p1 against p2 | at most 0.5 | 0.027 | 0.028 | % | slow, 250 kHz | met on the schematic |
+
+With the clock held every row of the specification is met at every corner, the phase margin falls to 66.4 deg at worst (skew, 85 C), against 75.4 deg on the signed-off macro, and the offset sigma reads 0.203 mV against the chopped 3.30 uV of the same samples. The noise rows are estimates, because ngspice has no periodic noise analysis: one .noise run with the clock held is fitted, device group by device group, as a white floor and a flicker term, and the devices between the choppers are demodulated by the chopping square wave. `make chop-noise` holds the estimate against a 20 ms transient with a seeded source of the inside devices' spectrum (doc/chop_noise.rst), and `make chop-plot` draws the unchopped noise and the chopped estimate (doc/chop_noise.png). The output carries a ripple at fch and its harmonics, which the converter that follows must reject. The planted fault of this part ties CH1's gates to the held clock's levels, so that CH1 stops swapping while CH2 goes on, and gain_chop catches it. The model bench does not run in this configuration, because the Verilog-A model has no chopped first stage, so model_bw stands in signoff/pending for signoff/chopped.toml.
+
+![Chopped noise estimate](doc/chop_noise.png)
+
 ## 3 Set-up and use
 
 Two commands do all of the set-up on a fresh machine of this project's kind and then run the work. The first runs every bench of the channel once at the typical corner on the macro's extraction, in one `signoff sim` call on the machine's cores (the main job). It took 168 s on 8 cores at commit 44256c6, with the cells, layouts and model already built. The second builds everything, draws the four blocks and the macro, runs the tests and the sign-off on every configuration in signoff/, and prints signoff/pending.
@@ -212,7 +242,7 @@ The other make targets are:
 | Target | What it does |
 |---|---|
 | `cells` | xschem netlists and the cell files that sign-off reads, in build/cells |
-| `schematics` | types out xschem/stage1.sch from xschem/gen/stage1.py |
+| `schematics` | types out xschem/stage1.sch, clockgen.sch and the chopped first stage's sheets from their scripts in xschem/gen |
 | `layout` | draws the bias, core, follower and divider into build/gds with KLayout ($PYTHON_EXE) from the kit's PCells, reading every size and net from the netlisted schematics, then the macro (zamlo_loop.gds, zamlo.gds) and its LEF (build/lef/zamlo.lef) |
 | `layout-png` | redraws doc/BLOCK_layout.png of each block and doc/zamlo_layout.png of the macro from their GDS (outside CI) |
 | `model` | compiles model/zamlo_opamp.va with OpenVAF into build/model/zamlo_opamp.osdi |
@@ -257,13 +287,13 @@ The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics, and in xschem/gen the script that types out stage1 |
+| xschem/ | leaf schematics, and in xschem/gen the scripts that type out stage1, clockgen and the chopped first stage's sheets |
 | netlist/ | hand-written SPICE above the leaves |
 | layout/ | drawing.py, the primitives that the block scripts share; bias.py, core.py, follower.py and divider.py, which draw the four blocks; zamlo.py, which draws the macro and its LEF; png.py, which draws their pictures |
 | benches/ | ngspice decks, one for each bench of the sign-off, the bodies that they share, the drawn blocks' own decks, the decks of the datasheet curves (benches/plots) and the follower what-if deck (benches/whatif) |
 | model/ | the Verilog-A model of the op-amp, zamlo_opamp.va |
 | scripts/ | netlisting, gm/ID tables, post scripts, run checks, the crossing runs, the model bench and its records, and the measurement package scripts/zamlo |
-| signoff/ | the sign-off configurations (zamlo.toml for the channel, macro.toml for the drawn macro, and bias.toml, core.toml, follower.toml and divider.toml for the drawn blocks), the locked limits (byte-for-byte copies of all six) and the pending list |
+| signoff/ | the sign-off configurations (zamlo.toml for the channel, macro.toml for the drawn macro, bias.toml, core.toml, follower.toml and divider.toml for the drawn blocks, and chopped.toml for the chopped mode on the schematic), the locked limits (byte-for-byte copies of all six) and the pending list |
 | sweeps/ | the crossing grid, mismatch, finger-split offset, noise-group, plot and follower what-if configurations, outside signoff/ so that CI doesn't run them |
 | tests/ | pytest cases, the decks and files that make their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc/ | the datasheet (datasheet.rst), the review of the plan (design_review.rst), the design failures met (failures.rst), the crossing and mismatch records (crossings.rst, generated by scripts/crossings.py), the model-only records (model_records.rst, generated by scripts/model_records.py), the follower what-if (follower_whatif.rst, generated by scripts/follower_whatif.py), the noise by device group (noise_groups.rst, generated by scripts/noise_groups.py), the offset by finger split (offset_fingers.rst, generated by scripts/offset_fingers.py), the datasheet curves (plots/, generated by scripts/plots.py) and the pictures of the drawn blocks (BLOCK_layout.png, generated by layout/png.py) |
