@@ -7,6 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from zamlo.signals import check_fields
+
 HOLD_GAP      = 1.0     # periods between clk edges that make a hold
 SETTLE        = 1.0     # periods of start-up left out of the running figures
 RUN_TAIL      = 0.25    # periods after a hold's first edge that its transition may take
@@ -33,16 +35,7 @@ class Record:
     supply_current: np.ndarray  # into vdd, positive
 
     def __post_init__(self):
-        shape = np.shape(self.time)
-        for name, values in vars(self).items():
-            values = np.asarray(values, dtype=float)
-            if values.ndim != 1 or values.shape != shape:
-                raise ClockgenError(f"{name} has shape {values.shape}, time has {shape}")
-            if not np.all(np.isfinite(values)):
-                raise ClockgenError(f"{name} holds NaN or infinite values")
-            setattr(self, name, values)
-        if len(self.time) < 2 or np.any(np.diff(self.time) <= 0):
-            raise ClockgenError("time is not strictly increasing")
+        check_fields(self, ClockgenError)
 
     @property
     def vdd(self) -> float:

@@ -19,6 +19,21 @@ THD_HARMONICS = 5
 # Record checks and window
 # ---------------------------------------------------------------------------
 
+def check_fields(record, error) -> None:
+    """Turn each field of a dataclass record into a finite 1-D float array on
+    the record's time, which must rise strictly; raise error otherwise."""
+    shape = np.shape(record.time)
+    for name, values in vars(record).items():
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.shape != shape:
+            raise error(f"{name} has shape {values.shape}, time has {shape}")
+        if not np.all(np.isfinite(values)):
+            raise error(f"{name} holds NaN or infinite values")
+        setattr(record, name, values)
+    if len(record.time) < 2 or np.any(np.diff(record.time) <= 0):
+        raise error("time is not strictly increasing")
+
+
 def _as_record(t, *signals) -> list[np.ndarray]:
     labels = ["time"] + [f"signal {index}" for index in range(1, len(signals) + 1)]
     arrays = []

@@ -9,6 +9,7 @@ import numpy as np
 
 from zamlo.reference import in_band
 from zamlo.settle import settling_time
+from zamlo.signals import check_fields
 
 PD_CURRENT_DELAY = 20e-6    # after pd rises
 PD_CURRENT_SPAN  = 4e-6
@@ -33,16 +34,7 @@ class Record:
     o1: np.ndarray
 
     def __post_init__(self):
-        shape = np.shape(self.time)
-        for name, values in vars(self).items():
-            values = np.asarray(values, dtype=float)
-            if values.ndim != 1 or values.shape != shape:
-                raise WakeError(f"{name} has shape {values.shape}, time has {shape}")
-            if not np.all(np.isfinite(values)):
-                raise WakeError(f"{name} holds NaN or infinite values")
-            setattr(self, name, values)
-        if len(self.time) < 2 or np.any(np.diff(self.time) <= 0):
-            raise WakeError("time is not strictly increasing")
+        check_fields(self, WakeError)
 
 
 def edges(record: Record) -> tuple[list, list]:

@@ -7,7 +7,7 @@
 # rerun it (make schematics); a test holds the committed sheet to it.
 import sys
 
-from stage1 import Sheet, ports
+from stage1 import start
 
 ROW = 140
 
@@ -21,12 +21,9 @@ def group(sheet, x, y, title):
 
 
 def clockgen(path):
-    s = Sheet()
-    s.lines.append("L 4 -560 -260 3500 -260 {}")
-    s.text("clockgen.sch  two non-overlapping phases from clk", -560, -300, 0.4)
-    s.text("typed out by xschem/gen/clockgen.py", -560, -240, 0.2)
-    ports(s, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "clk"),
-              ("ipin", "pd"), ("opin", "p1"), ("opin", "p2")])
+    s = start("clockgen.sch  two non-overlapping phases from clk", "clockgen.py",
+              [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "clk"),
+               ("ipin", "pd"), ("opin", "p1"), ("opin", "p2")], width=3500)
 
     # gated clock input
     x, y = 0, 560

@@ -60,6 +60,16 @@ class Sheet:
                 handle.write(line + "\n")
 
 
+def start(title, script, ports_list, width=1500):
+    """A sheet with its title rule, the script that types it out and its ports."""
+    sheet = Sheet()
+    sheet.lines.append(f"L 4 -560 -260 {width} -260 {{}}")
+    sheet.text(title, -560, -300, 0.4)
+    sheet.text(f"typed out by xschem/gen/{script}", -560, -240, 0.2)
+    ports(sheet, ports_list)
+    return sheet
+
+
 def ports(sheet, entries, x=-520, y=-60, step=40):
     for number, (kind, net) in enumerate(entries, start=1):
         sheet.port(kind, x, y + (number - 1) * step, net, number)
@@ -114,12 +124,9 @@ def pair_and_mirror(s, gate_a, gate_b, drain_a, drain_b, mirror_gate):
 
 
 def stage1(path):
-    s = Sheet()
-    s.lines.append("L 4 -560 -260 1500 -260 {}")
-    s.text("stage1.sch  PMOS input pair with NMOS mirror load", -560, -300, 0.4)
-    s.text("typed out by xschem/gen/stage1.py", -560, -240, 0.2)
-    ports(s, [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"),
-              ("ipin", "inn"), ("ipin", "vbp"), ("opin", "o1")])
+    s = start("stage1.sch  PMOS input pair with NMOS mirror load", "stage1.py",
+              [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"),
+               ("ipin", "inn"), ("ipin", "vbp"), ("opin", "o1")])
     pair_and_mirror(s, "inp", "inn", "o1", "d1", "d1")
     s.write(path)
 
