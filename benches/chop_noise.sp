@@ -1,6 +1,6 @@
 Zamlo chopped-mode noise estimate
 * ---------------------------------------------------------------------------
-* chop_noise.sp   per-device noise with the clock held, for the chopped estimate
+* chop_noise.sp   per-device noise with the clock held
 * ---------------------------------------------------------------------------
 .include benches/fixture.spice
 

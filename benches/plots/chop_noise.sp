@@ -1,6 +1,6 @@
 Zamlo chopped-mode noise spectrum for the datasheet
 * ---------------------------------------------------------------------------
-* chop_noise.sp   per-device noise with the clock held, 1 Hz to 100 kHz
+* chop_noise.sp   per-device noise, clock held, 1 Hz to 100 kHz
 * ---------------------------------------------------------------------------
 .include benches/fixture.spice
 
