@@ -362,14 +362,21 @@ Noise at 10 Hz, estimate (noise_10_chop)    nV/rtHz   at most 9        6.87     
 Noise at 1 kHz, estimate (noise_1k_chop)    nV/rtHz   at most 9        6.48      5.65      6.98      7.04
 Mean offset at 100 kHz, no mismatch         uV        -60 to 60        -9.9      -20.3     3.2       0.7
 Mean offset at 250 kHz, no mismatch         uV        -60 to 60        -22.3     -31.9     -9.9      -11.7
-Offset sigma, 30 samples                    uV        at most 10       3.30
-Ripple at out, worst of 30 samples          mVpp      at most 50       32.7
+Offset sigma, 30 samples                    uV        at most 10       3.30      2.66      4.44      4.81
+Ripple at out, worst of 30 samples          mVpp      at most 50       32.7      33.9      33.4      30.0
 Gain at 10 kHz (gain_chop)                  dB        19.9 to 20.1     19.999    19.999    19.998    19.998
 Mode change (mode_change)                   us        at most 10       0         0         0         0
 Supply current, pd high, clk at 250 kHz     uA        at most 1        0.0008    0.0006    0.0076    0.0044
 Least non-overlap of p1 and p2              ns        at least 2       6.78      6.88      7.09      6.86
 Width error of p1 against p2                %         at most 0.5      0.027     0.028     0.027     0.022
 ==========================================  ========  ===============  ========  ========  ========  ========
+
+Sign-off takes a row's 30 samples at the typical corner, so the offset
+sigma and the ripple run at tt in ``signoff run signoff/chopped.toml``.
+Their figures at slow, fast and skew come from ``signoff sim
+signoff/chopped.toml chop --corner NAME`` at commit f32cf8c on the
+schematic, outside CI, and signoff/pending lists them as not run there by
+the sign-off.
 
 The running mean of out moved by at most 0.09 mV when the clock started or
 stopped, so it never left the 1 mV band. With the clock held, every row of
@@ -389,7 +396,8 @@ fch. The mean offset is therefore largest at slow and 250 kHz.
 
 The output carries a ripple at fch and its harmonics, spikes at each swap
 from CH2's charge on o1 and the chopped residue of the mismatch offset,
-22.8 mVpp to 32.7 mVpp over 30 samples at tt. The converter that follows
+22.8 mVpp to 32.7 mVpp over 30 samples at tt and at most 33.9 mVpp at
+slow. The converter that follows
 the channel must reject fch and its odd harmonics, for example with fch
 at a null of its decimation filter. The chopped mode's signal band is DC
 to about fch/20, 10 kHz at 200 kHz, and the 100 kHz THD row belongs to
@@ -427,12 +435,12 @@ vss, inp, inn, out and pd, compiled by OpenVAF (``make model``) into
 build/model/zamlo_opamp.osdi, which ngspice loads with ``pre_osdi``. It can
 replace the subcircuit opamp in a system simulation and closes the loop with
 the kit's divider and the load as the transistors do. Its input stage is
-itail tanh(gm1 267.8      201.2      354.1      345.3      vos) / itail) into a first pole (r1, c1).
+itail tanh(gm1 (vinp - vinn - vos) / itail) into a first pole (r1, c1).
 Half of that signal passes a pole at fm, for the mirror, which leaves a
 doublet with its zero at 2 fm. A second transconductance gm2 into r2 and c2
-with a feedforward zero fz follows. The output follows through gout, with the second- and third-order
-terms a2 and a3 of the follower into the rated load and the divider, softly
-limited between vol and voh, behind rout. The input noise is white noise
+with a feedforward zero fz follows. The output follows through gout, with
+the second- and third-order terms a2 and a3 of the follower into the rated
+load and the divider, softly limited between vol and voh, behind rout. The input noise is white noise
 en_white with flicker noise en_flicker_1k at 1 kHz falling as 1/f^af. A
 white noise en_stage2 at the second stage's input, with a pole of its own
 at fc_stage2, carries the rise of the input-referred noise above the loop's
