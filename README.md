@@ -205,15 +205,15 @@ The curves below are drawn by `make plots` from `signoff sim sweeps/plots.toml` 
 
 ### 2.6 Chopped mode
 
-The chopped mode is a first cut on the schematic beside the signed-off core. CH1 swaps the pair's gates between inp and inn, and CH2 swaps which of the pair's drain nodes joins the mirror's gate and which joins o1, so that the flicker noise and the offset of the pair and the mirror move to the chopping frequency fch while the signal keeps its sign. clockgen makes two non-overlapping phases from a 3.3 V clock at clk. A clock held at either level leaves one phase on, which is the unchopped mode, and pd holds both phases low. M7 is 18 um in place of 20 um, so that V(o1) meets the mirror's Vgs, because the offset that survives chopping scales with their difference. signoff/chopped.toml runs every row of the specification on the channel with clk held low, and the chopped mode's own rows with the clock running, at the four locked corners on the schematic. The following table gives the chopped mode's rows from `signoff run signoff/chopped.toml` at commit dbaf5c7 and the noise estimate from `signoff sim signoff/chopped.toml chop_noise` at commit 01562fc, at fch = 200 kHz unless stated. The rows are the project's own and are not locked, and the datasheet's section 5.3 gives every corner.
+The chopped mode is a first cut on the schematic beside the signed-off core. CH1 swaps the pair's gates between inp and inn, and CH2 swaps which of the pair's drain nodes joins the mirror's gate and which joins o1, so that the flicker noise and the offset of the pair and the mirror move to the chopping frequency fch while the signal keeps its sign. clockgen makes two non-overlapping phases from a 3.3 V clock at clk. A clock held at either level leaves one phase on, which is the unchopped mode, and pd holds both phases low. M7 is 18 um in place of 20 um, so that V(o1) meets the mirror's Vgs, because the offset that survives chopping scales with their difference. signoff/chopped.toml runs every row of the specification on the channel with clk held low, and the chopped mode's own rows with the clock running, at the four locked corners on the schematic. The following table gives the chopped mode's rows from `signoff run signoff/chopped.toml` at commit dbaf5c7 and the noise estimate from `signoff sim signoff/chopped.toml chop_noise` at commit 01562fc, at fch = 200 kHz unless stated. Sign-off takes a row's 30 samples at tt, so the offset sigma and the ripple at slow, fast and skew come from `signoff sim signoff/chopped.toml chop --corner NAME` at commit f32cf8c, outside CI, and stand in signoff/pending as not run there by the sign-off. The rows are the project's own and are not locked, and the datasheet's section 5.3 gives every corner.
 
 | Row | Limit | tt | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
 | Noise at 10 Hz, estimate from .noise | at most 9 | 6.87 | 7.88 | nV/rtHz | skew | met on the schematic |
 | Noise at 1 kHz, estimate from .noise | at most 9 | 6.48 | 7.04 | nV/rtHz | skew | met on the schematic |
 | Mean offset, no mismatch, 100 kHz and 250 kHz | -60 to 60 | -22.3 | -31.9 | uV | slow, 250 kHz | met on the schematic |
-| Offset sigma, 30 samples | at most 10 | 3.30 | 3.30 | uV | tt | met on the schematic |
-| Ripple at out with the swap spikes, worst sample | at most 50 | 32.7 | 32.7 | mVpp | tt | met on the schematic |
+| Offset sigma, 30 samples | at most 10 | 3.30 | 4.81 | uV | skew, outside CI | met on the schematic |
+| Ripple at out with the swap spikes, worst sample | at most 50 | 32.7 | 33.9 | mVpp | slow, outside CI | met on the schematic |
 | Gain at 10 kHz | 19.9 to 20.1 | 19.999 | 19.998 | dB | skew | met on the schematic |
 | Mode change, running mean of out within 1 mV | at most 10 | 0 | 0 | us | every corner | met on the schematic |
 | Supply current with pd high and clk at 250 kHz | at most 1 | 0.0008 | 0.0076 | uA | fast | met on the schematic |
