@@ -385,3 +385,19 @@ the rails by 0.32 V before the slow edge began. The output stage is now a
 pair of short switches in series with always-on long-channel limiters
 (1.4 um / 5 um PMOS, 0.3 um / 5 um NMOS), whose gates never move, and the
 kick stays under 25 mV while the edges keep 13 ns to 19 ns.
+
+29 The chopped noise cross-check's transient past its time limit
+----------------------------------------------------------------
+
+``make chop-noise`` first ran the 20.2 ms record as one transient with the
+record in a PWL source of 404,001 points. After 157 minutes on one ngspice
+thread it had not ended, against the bench's limit of 180 minutes, and
+the run was stopped. A trial of 0.7 ms had taken under 5 minutes, so the
+time grew faster than the record. ngspice's PWL source searches its points
+from the first at every evaluation: on a resistor alone, 40,400 points at
+50 ns steps took 12.3 s and 121,200 points 98.4 s, eight times as long
+for three times the record. The record is now played by XSPICE's
+filesource, which reads it once in order (404,000 points on the same
+resistor in 4.6 s), and runs as eight pieces of 2.5 ms in parallel, each
+from 0.2 ms before its start on the record's own samples, whose outputs
+are joined.

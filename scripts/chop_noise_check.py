@@ -2,7 +2,14 @@
 # ---------------------------------------------------------------------------
 # chop_noise_check.py   transient cross-check of the chopped noise estimate
 # ---------------------------------------------------------------------------
-# Usage: python3 scripts/chop_noise_check.py [--record-ms 20] [--config TOML]
+# Usage: python3 scripts/chop_noise_check.py [--record-ms 20] [--piece-ms 2.5] [--config TOML]
+#
+# The record runs as pieces of --piece-ms in parallel (signoff sim --at
+# piece=0,1,...), each from SETTLE before its start on the record's own
+# samples, and their outputs are joined. The source is XSPICE's filesource,
+# which reads the record once in order: ngspice's PWL source searches its
+# points from the first at every evaluation, so its time grows with the
+# square of the record's length (doc/failures.rst, section 29).
 
 import argparse
 import datetime
@@ -22,6 +29,7 @@ from zamlo.records import commit_name, heading, simple_table
 CONFIG = Path("sweeps/chop_noise.toml")
 RUNS   = Path("build/chop-noise")
 SOURCE = RUNS / "inside_noise.spice"
+DATA   = RUNS / "inside_noise.txt"
 DOC    = Path("doc/chop_noise.rst")
 CORNER = "tt"
 CELL   = "zamlo_chop"
@@ -31,6 +39,7 @@ FCH        = DEFAULT_FCH
 STEP       = 50e-9
 SETTLE     = 0.2e-3
 RECORD_MIN = 20e-3
+PIECE      = 2.5e-3
 SEED       = 1
 CLOCK_RISE = 0.25 / FCH + 1e-9
 
@@ -49,44 +58,82 @@ class CheckError(Exception):
 # Runs
 # ---------------------------------------------------------------------------
 
-def simulate(config: Path, bench: str) -> Path:
-    out = RUNS / bench
-    command = ["signoff", "sim", str(config), bench, "--corner", CORNER, "--out", str(out)]
-    print("chop_noise_check:", " ".join(command), flush=True)
-    started = time.time()
-    result = subprocess.run(command)
-    if result.returncode:
-        raise CheckError(f"signoff sim {bench} exited with {result.returncode}")
-    folder = out / "spec" / bench / CORNER
+def fresh(folder: Path, started: float) -> Path:
     if not folder.is_dir():
-        raise CheckError(f"signoff sim {bench} left no run folder {folder}")
+        raise CheckError(f"signoff sim left no run folder {folder}")
     if (folder / "run.log").stat().st_mtime < started:
         raise CheckError(f"{folder / 'run.log'} is older than this run")
     return folder
 
 
-def write_source(record: np.ndarray, path: Path) -> None:
-    lines = [f"* {path.name}   seeded inside noise, written by scripts/chop_noise_check.py",
-             f".param noise_step = {STEP:.6g}",
-             f".param noise_stop = {(len(record) - 1) * STEP:.9g}",
-             "vnoise noise 0 pwl("]
-    lines += [f"+ {index * STEP:.9e} {value:.6e}" for index, value in enumerate(record)]
-    lines.append("+ )")
+def simulate(config: Path, bench: str, pieces: int = 0) -> list:
+    """The run folders of a bench at the corner, one for each piece when pieces > 0."""
+    out = RUNS / bench
+    command = ["signoff", "sim", str(config), bench, "--corner", CORNER, "--out", str(out)]
+    if pieces:
+        command += ["--at", "piece=" + ",".join(str(piece) for piece in range(pieces))]
+    print("chop_noise_check:", " ".join(command), flush=True)
+    started = time.time()
+    result = subprocess.run(command)
+    if result.returncode:
+        raise CheckError(f"signoff sim {bench} exited with {result.returncode}")
+    runs = out / "spec" / bench
+    if not pieces:
+        return [fresh(runs / CORNER, started)]
+    found = {}
+    for folder in runs.glob(f"{CORNER}_piece_*"):
+        try:
+            found[float(folder.name.removeprefix(f"{CORNER}_piece_"))] = folder
+        except ValueError:
+            raise CheckError(f"a run folder {folder} names no piece") from None
+    if sorted(found) != list(range(pieces)):
+        raise CheckError(f"signoff sim {bench} left the pieces {sorted(found)}, not 0 to {pieces - 1}")
+    return [fresh(found[piece], started) for piece in range(pieces)]
+
+
+def write_source(record: np.ndarray, path: Path, piece: float, settle: float = SETTLE,
+                 step: float = STEP) -> None:
+    """The record as a data file and an include that plays it for the deck's piece.
+
+    Piece k plays the record from k * piece on, for settle + piece, so that
+    its part after the settling time follows piece k - 1's.
+    """
+    data = path.with_suffix(".txt")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    data.write_text("".join(f"{index * step:.9e} {value:.6e}\n" for index, value in enumerate(record)))
+    path.write_text("\n".join([
+        f"* {path.name}   seeded inside noise, written by scripts/chop_noise_check.py",
+        f"* with its record in {data.name}",
+        f".param noise_step  = {step:.6g}",
+        f".param noise_piece = {piece:.9g}",
+        f".param noise_stop  = {settle + piece:.9g}",
+        "anoise %v([noise]) noise_record",
+        f'.model noise_record filesource (file="{data.resolve()}" amploffset=[0] amplscale=[1]',
+        "+ timeoffset={-piece*noise_piece} timescale=1 timerelative=false amplstep=false)",
+        ""]))
 
 
-def transient_output(folder: Path, count: int) -> np.ndarray:
-    """out on the record's grid after the settling time, from the transient's raw file."""
-    try:
-        plot = read_plot(folder / "chop_transient.raw", "transient")
-    except (OSError, RawFileError) as error:
-        raise CheckError(f"the transient's raw file can't be read: {error}") from None
-    times, out = plot["time"].real, plot["v(out)"].real
+def transient_output(folders: list, count: int) -> np.ndarray:
+    """out on the record's grid after the settling time, each piece's in turn."""
     grid = SETTLE + np.arange(count) * STEP
-    if times[-1] < grid[-1] * (1 - 1e-9):
-        raise CheckError(f"the transient stops at {times[-1] * 1e3:.3f} ms, before {grid[-1] * 1e3:.3f} ms")
-    return np.interp(grid, times, out)
+    joined = []
+    for folder in folders:
+        try:
+            plot = read_plot(folder / "chop_transient.raw", "transient")
+        except (OSError, RawFileError) as error:
+            raise CheckError(f"the transient's raw file in {folder} can't be read: {error}") from None
+        times, out = plot["time"].real, plot["v(out)"].real
+        if times[-1] < grid[-1] * (1 - 1e-9):
+            raise CheckError(f"the transient in {folder} stops at {times[-1] * 1e3:.3f} ms, "
+                             f"before {grid[-1] * 1e3:.3f} ms")
+        joined.append(np.interp(grid, times, out))
+    return np.concatenate(joined)
+
+
+def whole_periods(length: float, what: str) -> None:
+    periods = length * FCH
+    if length <= 0 or abs(periods - round(periods)) > 1e-6:
+        raise CheckError(f"{what} of {length * 1e3:g} ms is not a whole number of clock periods")
 
 
 # ---------------------------------------------------------------------------
@@ -103,11 +150,12 @@ def document(figures: dict, run: dict) -> str:
         ["Inside fit, af", f"{inside.exponent:.4f}"],
         ["Seed", f"{SEED}"],
         ["PWL step", f"{STEP * 1e9:g} ns"],
-        ["Settling time, not analysed", f"{SETTLE * 1e3:g} ms"],
-        ["Record analysed", f"{run['record'] * 1e3:g} ms"],
+        ["Settling time of each piece, not analysed", f"{SETTLE * 1e3:g} ms"],
+        ["Record analysed", f"{run['record'] * 1e3:g} ms, as {run['pieces']} pieces of "
+                            f"{run['piece'] * 1e3:g} ms run in parallel"],
         ["Welch segments", f"{SEGMENT * 1e3:g} ms, Hann, half overlap"],
         ["Band averaged", f"{BAND[0] / 1e3:g} kHz to {BAND[1] / 1e3:g} kHz"],
-        ["Transient's run time", f"{run['minutes']:.0f} min"],
+        ["Transient's run time, all pieces", f"{run['minutes']:.0f} min"],
     ]
     results = [
         ["Estimate, inside part", f"{figures['estimate inside']:.3f}"],
@@ -132,7 +180,12 @@ def document(figures: dict, run: dict) -> str:
         "spectrum. ngspice's devices are silent in a transient, so the cross-check adds a "
         "seeded piecewise-linear source with the inside fit's spectrum in series with the "
         "input and multiplies it in the bench by the chopping sign (+1 while clk is low), "
-        "which places it after CH1 as the pair's own noise sits. The transient's output then "
+        "which places it after CH1 as the pair's own noise sits. The record runs as pieces in "
+        "parallel, each from the settling time before its start on the record's own samples, "
+        "and the pieces' outputs are joined, so the output's grid is that of one run. The source "
+        "is XSPICE's filesource, which sets no breakpoints at the record's points, so the "
+        "simulator may step across one; that smooths the record only near 1/step. "
+        "The transient's output then "
         "holds no noise but that source's, so its input-referred density (out over the gain "
         "of 10) is compared with the estimate's inside part. The outside part, which the transient does "
         "not hold, is added to both only for the totals.",
@@ -155,8 +208,14 @@ def document(figures: dict, run: dict) -> str:
     ])
 
 
-def analyse(config: Path, record_length: float) -> tuple[dict, dict]:
-    folder = simulate(config, "chop_noise")
+def analyse(config: Path, record_length: float, piece_length: float) -> tuple[dict, dict]:
+    whole_periods(SETTLE, "the settling time")
+    whole_periods(piece_length, "a piece")
+    pieces = round(record_length / piece_length)
+    if pieces < 1 or abs(pieces * piece_length - record_length) > 1e-9 * record_length:
+        raise CheckError(f"a record of {record_length * 1e3:g} ms is not a whole number of "
+                         f"pieces of {piece_length * 1e3:g} ms")
+    [folder] = simulate(config, "chop_noise")
     fch = read_fch(folder / "chop_fch.txt")
     if not math.isclose(fch, FCH, rel_tol=1e-9):
         raise CheckError(f"the estimate ran at fch = {fch:g} Hz, not {FCH:g} Hz")
@@ -165,12 +224,13 @@ def analyse(config: Path, record_length: float) -> tuple[dict, dict]:
     inside = estimate.fits["inside"]
 
     settle_count = round(SETTLE / STEP)
-    count = round(record_length / STEP)
+    piece_count = round(piece_length / STEP)
+    count = pieces * piece_count
     record = noise_record(inside, STEP, settle_count + count + 1, SEED)
-    write_source(record, SOURCE)
+    write_source(record, SOURCE, piece_length)
 
     started = time.time()
-    transient = transient_output(simulate(config, "chop_transient"), count)
+    transient = transient_output(simulate(config, "chop_transient", pieces), piece_count)
     minutes = (time.time() - started) / 60
 
     segment = round(SEGMENT / STEP)
@@ -196,20 +256,22 @@ def analyse(config: Path, record_length: float) -> tuple[dict, dict]:
     }
     figures["error"] = figures["transient"] / figures["estimate inside"] - 1
     figures["replay error"] = figures["replay"] / figures["estimate inside"] - 1
-    return figures, {"record": count * STEP, "minutes": minutes}
+    return figures, {"record": count * STEP, "minutes": minutes, "pieces": pieces, "piece": piece_length}
 
 
 def main(argv: list | None = None) -> int:
     parser = argparse.ArgumentParser(description="Transient cross-check of the chopped noise estimate")
     parser.add_argument("--record-ms", type=float, default=RECORD_MIN * 1e3,
                         help="record analysed; below 20 ms a trial that writes no record")
+    parser.add_argument("--piece-ms", type=float, default=PIECE * 1e3,
+                        help="length of each piece, run in parallel after its own settling time")
     parser.add_argument("--config", type=Path, default=CONFIG)
     args = parser.parse_args(argv)
     record_length = args.record_ms * 1e-3
     try:
         commit = commit_name(DOC, CheckError)
         stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-        figures, run = analyse(args.config, record_length)
+        figures, run = analyse(args.config, record_length, args.piece_ms * 1e-3)
     except (CheckError, ChopNoiseError, ValueError) as error:
         print(f"chop_noise_check: {error}", file=sys.stderr)
         return 1

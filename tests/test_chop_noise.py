@@ -358,18 +358,21 @@ def test_the_post_script_refuses_a_run_with_a_file_missing(root, tmp_path, remov
     assert result.stderr.strip()
 
 
-def test_the_pwl_source_replays_the_record_in_ngspice(tmp_path):
+def test_the_source_replays_a_piece_of_the_record_in_ngspice(tmp_path):
     import chop_noise_check
 
     record = noise_record(INSIDE, STEP, 200, seed=3)
-    chop_noise_check.write_source(record, tmp_path / "inside_noise.spice")
+    chop_noise_check.write_source(record, tmp_path / "inside_noise.spice", piece=80 * STEP,
+                                  settle=39 * STEP)
     (tmp_path / "replay.sp").write_text("\n".join([
-        "PWL replay", ".include inside_noise.spice", "rload noise 0 1k",
+        "Record replay", ".param piece = 1", ".include inside_noise.spice", "rload noise 0 1k",
         ".tran {noise_step} {noise_stop} 0 {noise_step}",
         ".control", "run", "set filetype=ascii", "wrdata replay.txt v(noise)", ".endc", ".end", ""]))
     result = subprocess.run(["ngspice", "-b", "replay.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=60)
     assert result.returncode == 0, result.stderr
     times, values = np.loadtxt(tmp_path / "replay.txt", unpack=True)
-    assert times[-1] == pytest.approx(199 * STEP, rel=1e-9)
-    assert np.interp(np.arange(200) * STEP, times, values) == pytest.approx(record, rel=1e-5, abs=1e-12)
+    assert times[-1] == pytest.approx(119 * STEP, rel=1e-9)
+    # piece 1 starts at the record's point 80, between points as the record's straight line
+    expected = np.interp(times + 80 * STEP, np.arange(200) * STEP, record)
+    assert values == pytest.approx(expected, rel=1e-5, abs=1e-6 * np.max(np.abs(record)))

@@ -4,8 +4,10 @@ Zamlo chopped-mode transient noise cross-check
 * ---------------------------------------------------------------------------
 .include benches/fixture.spice
 
-* vnoise (node noise) and the record's step and stop time, written by
-* scripts/chop_noise_check.py
+* anoise (node noise), which plays the record from piece * noise_piece on,
+* and the record's step and a piece's stop time, written by
+* scripts/chop_noise_check.py; signoff sim --at piece=0,1,... runs the pieces
+.param piece = 0
 .include build/chop-noise/inside_noise.spice
 
 .param fch   = 200k
