@@ -2,14 +2,17 @@
 # ---------------------------------------------------------------------------
 # chop_noise_check.py   transient cross-check of the chopped noise estimate
 # ---------------------------------------------------------------------------
-# Usage: python3 scripts/chop_noise_check.py [--record-ms 20] [--piece-ms 2.5] [--config TOML]
+# Usage: python3 scripts/chop_noise_check.py [--record-ms 20] [--piece-ms 2.5] [--config TOML] [--reuse]
 #
 # The record runs as pieces of --piece-ms in parallel (signoff sim --at
 # piece=0,1,...), each from SETTLE before its start on the record's own
 # samples, and their outputs are joined. The source is XSPICE's filesource,
 # which reads the record once in order: ngspice's PWL source searches its
 # points from the first at every evaluation, so its time grows with the
-# square of the record's length (doc/failures.rst, section 29).
+# square of the record's length (doc/failures.rst, section 29). When a
+# piece stops short, the pieces before it are analysed and written as a
+# partial record, and the check exits with 1. --reuse analyses the run
+# folders of the last call again without simulating.
 
 import argparse
 import datetime
@@ -58,28 +61,40 @@ class CheckError(Exception):
 # Runs
 # ---------------------------------------------------------------------------
 
-def fresh(folder: Path, started: float) -> Path:
+def fresh(folder: Path, started: float | None) -> Path:
+    """A run folder, which must be younger than started unless runs are reused."""
     if not folder.is_dir():
         raise CheckError(f"signoff sim left no run folder {folder}")
-    if (folder / "run.log").stat().st_mtime < started:
+    if started is not None and (folder / "run.log").stat().st_mtime < started:
         raise CheckError(f"{folder / 'run.log'} is older than this run")
     return folder
 
 
-def simulate(config: Path, bench: str, pieces: int = 0) -> list:
-    """The run folders of a bench at the corner, one for each piece when pieces > 0."""
+def simulate(config: Path, bench: str, pieces: int = 0, reuse: bool = False) -> tuple[list, str]:
+    """The run folders of a bench at the corner, one for each piece when pieces > 0,
+    and what failed in signoff sim ('' when nothing did).
+
+    A failed run without pieces raises; with pieces, the pieces are read as far
+    as they got.
+    """
     out = RUNS / bench
-    command = ["signoff", "sim", str(config), bench, "--corner", CORNER, "--out", str(out)]
-    if pieces:
-        command += ["--at", "piece=" + ",".join(str(piece) for piece in range(pieces))]
-    print("chop_noise_check:", " ".join(command), flush=True)
-    started = time.time()
-    result = subprocess.run(command)
-    if result.returncode:
-        raise CheckError(f"signoff sim {bench} exited with {result.returncode}")
     runs = out / "spec" / bench
+    started, failure = None, ""
+    if reuse:
+        print(f"chop_noise_check: the runs in {runs} are read as they stand", flush=True)
+    else:
+        command = ["signoff", "sim", str(config), bench, "--corner", CORNER, "--out", str(out)]
+        if pieces:
+            command += ["--at", "piece=" + ",".join(str(piece) for piece in range(pieces))]
+        print("chop_noise_check:", " ".join(command), flush=True)
+        started = time.time()
+        result = subprocess.run(command)
+        if result.returncode:
+            failure = f"signoff sim {bench} exited with {result.returncode}"
+            if not pieces:
+                raise CheckError(failure)
     if not pieces:
-        return [fresh(runs / CORNER, started)]
+        return [fresh(runs / CORNER, started)], failure
     found = {}
     for folder in runs.glob(f"{CORNER}_piece_*"):
         try:
@@ -88,7 +103,7 @@ def simulate(config: Path, bench: str, pieces: int = 0) -> list:
             raise CheckError(f"a run folder {folder} names no piece") from None
     if sorted(found) != list(range(pieces)):
         raise CheckError(f"signoff sim {bench} left the pieces {sorted(found)}, not 0 to {pieces - 1}")
-    return [fresh(found[piece], started) for piece in range(pieces)]
+    return [fresh(found[piece], started) for piece in range(pieces)], failure
 
 
 def write_source(record: np.ndarray, path: Path, piece: float, settle: float = SETTLE,
@@ -113,21 +128,36 @@ def write_source(record: np.ndarray, path: Path, piece: float, settle: float = S
         ""]))
 
 
-def transient_output(folders: list, count: int) -> np.ndarray:
-    """out on the record's grid after the settling time, each piece's in turn."""
+def stop_reason(folder: Path) -> str:
+    """ngspice's own words on why a run ended early, from its log."""
+    try:
+        lines = (folder / "run.log").read_text(errors="replace").splitlines()
+    except OSError as error:
+        return f"its log can't be read: {error}"
+    said = [line.strip() for line in lines if "doAnalyses" in line or "Timestep too small" in line]
+    return said[-1] if said else "its log gives no reason"
+
+
+def transient_output(folders: list, count: int) -> tuple[np.ndarray, int, str]:
+    """out on the record's grid after the settling time, each piece's in turn, up to
+    the first piece that stops short; with the count of whole pieces and what stopped."""
     grid = SETTLE + np.arange(count) * STEP
-    joined = []
-    for folder in folders:
+    joined, stopped = [], ""
+    for index, folder in enumerate(folders):
         try:
             plot = read_plot(folder / "chop_transient.raw", "transient")
         except (OSError, RawFileError) as error:
-            raise CheckError(f"the transient's raw file in {folder} can't be read: {error}") from None
+            stopped = f"piece {index}'s raw file can't be read: {error}"
+            break
         times, out = plot["time"].real, plot["v(out)"].real
         if times[-1] < grid[-1] * (1 - 1e-9):
-            raise CheckError(f"the transient in {folder} stops at {times[-1] * 1e3:.3f} ms, "
-                             f"before {grid[-1] * 1e3:.3f} ms")
+            stopped = (f"piece {index} stopped at {times[-1] * 1e3:.5f} ms of its "
+                       f"{grid[-1] * 1e3:g} ms ({stop_reason(folder)})")
+            break
         joined.append(np.interp(grid, times, out))
-    return np.concatenate(joined)
+    if not joined:
+        raise CheckError(f"no piece of the record is whole: {stopped}")
+    return np.concatenate(joined), len(joined), stopped
 
 
 def whole_periods(length: float, what: str) -> None:
@@ -149,13 +179,14 @@ def document(figures: dict, run: dict) -> str:
         ["Inside fit, K^0.5 at 1 Hz", f"{nv(inside.flicker):.1f} nV/rtHz"],
         ["Inside fit, af", f"{inside.exponent:.4f}"],
         ["Seed", f"{SEED}"],
-        ["PWL step", f"{STEP * 1e9:g} ns"],
+        ["Record step", f"{STEP * 1e9:g} ns"],
         ["Settling time of each piece, not analysed", f"{SETTLE * 1e3:g} ms"],
-        ["Record analysed", f"{run['record'] * 1e3:g} ms, as {run['pieces']} pieces of "
-                            f"{run['piece'] * 1e3:g} ms run in parallel"],
+        ["Record analysed", f"{run['record'] * 1e3:g} ms, the first {run['done']} of {run['pieces']} "
+                            f"pieces of {run['piece'] * 1e3:g} ms run in parallel"],
         ["Welch segments", f"{SEGMENT * 1e3:g} ms, Hann, half overlap"],
         ["Band averaged", f"{BAND[0] / 1e3:g} kHz to {BAND[1] / 1e3:g} kHz"],
-        ["Transient's run time, all pieces", f"{run['minutes']:.0f} min"],
+        ["Transient's run time, all pieces", "not timed (runs reused)" if run["minutes"] is None
+                                             else f"{run['minutes']:.0f} min"],
     ]
     results = [
         ["Estimate, inside part", f"{figures['estimate inside']:.3f}"],
@@ -167,12 +198,27 @@ def document(figures: dict, run: dict) -> str:
     ]
     error = figures["error"]
     verdict = "pass" if abs(error) <= TOLERANCE else "miss"
+    partial = []
+    if run["stopped"]:
+        verdict += " on a partial record"
+        partial = [
+            f"**This record is partial.** Of the {run['pieces']} pieces, {run['stopped']}, so "
+            f"only the first {run['done']}, {run['record'] * 1e3:g} ms against the "
+            f"{RECORD_MIN * 1e3:g} ms that the cross-check asks, are analysed; the pieces after "
+            "it are left out, since the Welch segments need a record without a gap. "
+            "``make chop-noise`` failed on this run.",
+            "",
+        ]
     return "\n".join([
         ".. Generated by scripts/chop_noise_check.py (make chop-noise). Do not edit by hand.",
         "",
         heading("Chopped noise, transient cross-check", "="),
         "",
-        f"Made by ``make chop-noise`` on {run['stamp']} at commit {run['commit']}.",
+        (f"Analysed on {run['stamp']} at commit {run['commit']} by ``python3 "
+         "scripts/chop_noise_check.py --reuse`` from the run folders that the last ``make "
+         "chop-noise`` left in build/chop-noise, without simulating again."
+         if run["minutes"] is None else
+         f"Made by ``make chop-noise`` on {run['stamp']} at commit {run['commit']}."),
         "",
         "The chopped noise estimate rests on one .noise run with the clock held, in which the "
         "devices between the choppers (pair, mirror, CH2) are fitted as W + K/f^af and "
@@ -190,6 +236,7 @@ def document(figures: dict, run: dict) -> str:
         "of 10) is compared with the estimate's inside part. The outside part, which the transient does "
         "not hold, is added to both only for the totals.",
         "",
+        *partial,
         "The following table gives the run's settings.",
         "",
         simple_table(["Setting", "Value"], settings),
@@ -208,14 +255,14 @@ def document(figures: dict, run: dict) -> str:
     ])
 
 
-def analyse(config: Path, record_length: float, piece_length: float) -> tuple[dict, dict]:
+def analyse(config: Path, record_length: float, piece_length: float, reuse: bool = False) -> tuple[dict, dict]:
     whole_periods(SETTLE, "the settling time")
     whole_periods(piece_length, "a piece")
     pieces = round(record_length / piece_length)
     if pieces < 1 or abs(pieces * piece_length - record_length) > 1e-9 * record_length:
         raise CheckError(f"a record of {record_length * 1e3:g} ms is not a whole number of "
                          f"pieces of {piece_length * 1e3:g} ms")
-    [folder] = simulate(config, "chop_noise")
+    [folder], _ = simulate(config, "chop_noise", reuse=reuse)
     fch = read_fch(folder / "chop_fch.txt")
     if not math.isclose(fch, FCH, rel_tol=1e-9):
         raise CheckError(f"the estimate ran at fch = {fch:g} Hz, not {FCH:g} Hz")
@@ -230,8 +277,12 @@ def analyse(config: Path, record_length: float, piece_length: float) -> tuple[di
     write_source(record, SOURCE, piece_length)
 
     started = time.time()
-    transient = transient_output(simulate(config, "chop_transient", pieces), piece_count)
-    minutes = (time.time() - started) / 60
+    folders, failure = simulate(config, "chop_transient", pieces, reuse)
+    minutes = None if reuse else (time.time() - started) / 60
+    transient, done, stopped = transient_output(folders, piece_count)
+    if failure and not stopped:
+        raise CheckError(f"{failure}, though every piece reached its end")
+    count = done * piece_count
 
     segment = round(SEGMENT / STEP)
     frequencies, density = welch(transient / GAIN, STEP, segment)
@@ -256,7 +307,8 @@ def analyse(config: Path, record_length: float, piece_length: float) -> tuple[di
     }
     figures["error"] = figures["transient"] / figures["estimate inside"] - 1
     figures["replay error"] = figures["replay"] / figures["estimate inside"] - 1
-    return figures, {"record": count * STEP, "minutes": minutes, "pieces": pieces, "piece": piece_length}
+    return figures, {"record": count * STEP, "minutes": minutes, "pieces": pieces, "piece": piece_length,
+                     "done": done, "stopped": stopped}
 
 
 def main(argv: list | None = None) -> int:
@@ -266,12 +318,14 @@ def main(argv: list | None = None) -> int:
     parser.add_argument("--piece-ms", type=float, default=PIECE * 1e3,
                         help="length of each piece, run in parallel after its own settling time")
     parser.add_argument("--config", type=Path, default=CONFIG)
+    parser.add_argument("--reuse", action="store_true",
+                        help="analyse the run folders of the last call again without simulating")
     args = parser.parse_args(argv)
     record_length = args.record_ms * 1e-3
     try:
         commit = commit_name(DOC, CheckError)
         stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-        figures, run = analyse(args.config, record_length, args.piece_ms * 1e-3)
+        figures, run = analyse(args.config, record_length, args.piece_ms * 1e-3, args.reuse)
     except (CheckError, ChopNoiseError, ValueError) as error:
         print(f"chop_noise_check: {error}", file=sys.stderr)
         return 1
@@ -285,6 +339,10 @@ def main(argv: list | None = None) -> int:
         return 0
     DOC.write_text(document(figures, {**run, "commit": commit, "stamp": stamp}))
     print(f"  {DOC} rewritten")
+    if run["stopped"]:
+        print(f"chop_noise_check: a partial record of {run['record'] * 1e3:g} ms: {run['stopped']}",
+              file=sys.stderr)
+        return 1
     return 0
 
 

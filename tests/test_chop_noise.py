@@ -376,3 +376,21 @@ def test_the_source_replays_a_piece_of_the_record_in_ngspice(tmp_path):
     # piece 1 starts at the record's point 80, between points as the record's straight line
     expected = np.interp(times + 80 * STEP, np.arange(200) * STEP, record)
     assert values == pytest.approx(expected, rel=1e-5, abs=1e-6 * np.max(np.abs(record)))
+
+
+def test_a_piece_that_stops_short_gives_ngspices_reason(tmp_path):
+    import chop_noise_check
+
+    (tmp_path / "run.log").write_text("No. of Data Rows : 10\n"
+                                      "doAnalyses: TRAN:  Timestep too small; time = 0.002\n"
+                                      "run simulation(s) aborted\n")
+    assert chop_noise_check.stop_reason(tmp_path).startswith("doAnalyses: TRAN:  Timestep too small")
+    (tmp_path / "run.log").write_text("nothing said\n")
+    assert chop_noise_check.stop_reason(tmp_path) == "its log gives no reason"
+
+
+def test_a_record_with_no_whole_piece_fails(tmp_path):
+    import chop_noise_check
+
+    with pytest.raises(chop_noise_check.CheckError, match="no piece of the record is whole"):
+        chop_noise_check.transient_output([tmp_path], 10)

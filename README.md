@@ -256,7 +256,7 @@ The other make targets are:
 | `noise-groups` | the input noise at 1 kHz by device group at one grid point on the macro's extraction (outside CI; `NOISE_POINT` and `NOISE_TEMP`, by default ss_bcs_3v6 and 85), written into doc/noise_groups.rst |
 | `offset-fingers` | the offset sigma at skew with 100 samples on the schematic, on a copy with every pair and mirror finger an instance of its own, and on the macro's extraction (outside CI), written into doc/offset_fingers.rst |
 | `follower-whatif` | the follower with its bulk at ground and at its source on the schematic at the four locked corners (outside CI), written into doc/follower_whatif.rst |
-| `chop-noise` | the transient cross-check of the chopped noise estimate at tt on the flat schematic of zamlo_chop (outside CI, tens of minutes on one ngspice thread), written into doc/chop_noise.rst |
+| `chop-noise` | the transient cross-check of the chopped noise estimate at tt on the flat schematic of zamlo_chop (outside CI): a 20 ms record in eight pieces of 2.5 ms, one ngspice thread each, written into doc/chop_noise.rst |
 | `chop-plot` | the chopped noise estimate against the unchopped noise from 1 Hz to 100 kHz at tt (outside CI), drawn into doc/chop_noise.png |
 
 ## 4 Benches
