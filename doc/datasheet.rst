@@ -419,7 +419,13 @@ term of 854 nV/rtHz at 1 Hz (af = 1.13), and the outside group
 W = 4.57 nV/rtHz (CH1 2.41, the divider 3.86) with 9.0 nV/rtHz at 1 Hz.
 A transient cross-check outside CI (``make chop-noise``, doc/chop_noise.rst)
 plays the inside group's fitted spectrum as a seeded source after CH1 in
-a 20 ms record.
+a 20 ms record, run as eight pieces of 2.5 ms. In its run at commit
+0159b41 on the schematic, piece 6 stopped 24 us before its end, where
+ngspice's time step collapsed at a clock edge in clockgen (node clkd), so
+the check failed. The first six pieces, 15 ms of the 20 ms asked, gave
+4.580 nV/rtHz from 0.5 kHz to 4 kHz against the estimate's 4.609 nV/rtHz
+for the inside part, -0.6 % against a tolerance of 20 %. A whole 20 ms
+record stands in signoff/pending.
 
 The following plot gives the unchopped noise and the chopped estimate at
 tt from 1 Hz to 100 kHz (``make chop-plot``, schematic).

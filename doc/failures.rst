@@ -401,3 +401,15 @@ filesource, which reads it once in order (404,000 points on the same
 resistor in 4.6 s), and runs as eight pieces of 2.5 ms in parallel, each
 from 0.2 ms before its start on the record's own samples, whose outputs
 are joined.
+
+30 A piece of the chopped noise record stopped at a clock edge
+--------------------------------------------------------------
+
+In the run of ``make chop-noise`` at commit 0159b41, piece 6 of the eight
+stopped at 2.67625 ms of its 2.7 ms, at a rise of clk, with ngspice's time
+step cut to 6.25e-20 s at clockgen's node clkd. The other seven pieces,
+the same deck with other stretches of the record, ran to their ends, and
+none of the chopped rows' runs in signoff/chopped.toml has stopped so.
+Its cause was not found: no run has isolated it yet. The record was
+analysed over the first six pieces (15 ms), which is short of the 20 ms
+asked, so the check failed and a whole record stands in signoff/pending.

@@ -220,7 +220,7 @@ The chopped mode is a first cut on the schematic beside the signed-off core. CH1
 | Least non-overlap of p1 and p2 | at least 2 | 6.78 | 6.78 | ns | tt | met on the schematic |
 | Width error of p1 against p2 | at most 0.5 | 0.027 | 0.028 | % | slow, 250 kHz | met on the schematic |
 
-With the clock held every row of the specification is met at every corner, the phase margin falls to 66.4 deg at worst (skew, 85 C), against 75.4 deg on the signed-off macro, and the offset sigma reads 0.203 mV against the chopped 3.30 uV of the same samples. The noise rows are estimates, because ngspice has no periodic noise analysis: one .noise run with the clock held is fitted, device group by device group, as a white floor and a flicker term, and the devices between the choppers are demodulated by the chopping square wave. `make chop-noise` holds the estimate against a 20 ms transient with a seeded source of the inside devices' spectrum (doc/chop_noise.rst), and `make chop-plot` draws the unchopped noise and the chopped estimate (doc/chop_noise.png). The output carries a ripple at fch and its harmonics, which the converter that follows must reject. The planted fault of this part ties CH1's gates to the held clock's levels, so that CH1 stops swapping while CH2 goes on, and gain_chop catches it. The model bench does not run in this configuration, because the Verilog-A model has no chopped first stage, so model_bw stands in signoff/pending for signoff/chopped.toml.
+With the clock held every row of the specification is met at every corner, the phase margin falls to 66.4 deg at worst (skew, 85 C), against 75.4 deg on the signed-off macro, and the offset sigma reads 0.203 mV against the chopped 3.30 uV of the same samples. The noise rows are estimates, because ngspice has no periodic noise analysis: one .noise run with the clock held is fitted, device group by device group, as a white floor and a flicker term, and the devices between the choppers are demodulated by the chopping square wave. `make chop-noise` holds the estimate against a 20 ms transient with a seeded source of the inside devices' spectrum (doc/chop_noise.rst). In its run at commit 0159b41 one of its eight pieces stopped 24 us short at a clock edge in clockgen, so the check failed; the first 15 ms gave 4.580 nV/rtHz against the estimate's 4.609 nV/rtHz for the inside devices at 0.5 kHz to 4 kHz, and a whole record stands in signoff/pending. `make chop-plot` draws the unchopped noise and the chopped estimate (doc/chop_noise.png). The output carries a ripple at fch and its harmonics, which the converter that follows must reject. The planted fault of this part ties CH1's gates to the held clock's levels, so that CH1 stops swapping while CH2 goes on, and gain_chop catches it. The model bench does not run in this configuration, because the Verilog-A model has no chopped first stage, so model_bw stands in signoff/pending for signoff/chopped.toml.
 
 ![Chopped noise estimate](doc/chop_noise.png)
 
