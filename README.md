@@ -82,7 +82,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with i
 | Common-mode rejection of the op-amp at 1 kHz | at least 80 | 88.9 | dB | skew | macro | met |
 | Model against transistors, input noise integrated from 1 kHz to 10 MHz | at most 10 | 0.94 | % | skew | model on the leaf extractions against the macro | met |
 
-signoff/bias.toml, core.toml, divider.toml, follower.toml and macro.toml ended SIGNOFF PASS in that run, and signoff/zamlo.toml ended SIGNOFF OPEN: every row passed, and the one item that failed is the fault rz_long_margin, which stands in signoff/pending (see below). The stretch rows gate nothing and are met at every locked corner. The offset sigma reads 0.187 mV on the macro where the four extracted blocks read 0.161 mV: the flat macro holds its devices in another order and under other names, so with the same seeds the 30 samples are other draws, and a 30-sample sigma has a spread of about 13 %. The planted faults and what caught them in that run are given in the following table.
+signoff/bias.toml, core.toml, divider.toml, follower.toml and macro.toml ended SIGNOFF PASS in that run, and signoff/zamlo.toml ended SIGNOFF OPEN: every row passed, and the one item that failed is the fault rz_long_margin, which stands in signoff/pending (see below). `.ci/run` at commit 0122370 on 2026-12-26 gave the same verdicts, and signoff/chopped.toml ended SIGNOFF OPEN with every row passed but model_bw, which stands in signoff/pending. The stretch rows gate nothing and are met at every locked corner. The offset sigma reads 0.187 mV on the macro where the four extracted blocks read 0.161 mV: the flat macro holds its devices in another order and under other names, so with the same seeds the 30 samples are other draws, and a 30-sample sigma has a spread of about 13 %. The planted faults and what caught them in that run are given in the following table.
 
 | Fault | Patch | Caught by | Figure under the fault |
 |---|---|---|---|
@@ -97,7 +97,7 @@ signoff/bias.toml, core.toml, divider.toml, follower.toml and macro.toml ended S
 | macro_o2_open | tests/faults/macro_o2_open.patch, the macro's o2 strap cut short below the follower | lvs in signoff/macro.toml | 21 nets in the layout against 20 in the schematic, o2 split in two |
 | chop_ch1_phase | tests/faults/chop_ch1_phase.patch, CH1's gates tied to the held clock's levels, so the signal is inverted in every p2 phase | gain_chop in signoff/chopped.toml | 14.04 dB to 14.26 dB at the four corners |
 
-signoff/pending, the list of unmet figures and parts not built, holds one row: the fault rz_long_margin, with a reason that starts with 'tool:' (doc/failures.rst, section 13).
+signoff/pending, the list of unmet figures and parts not built, holds the fault rz_long_margin, with a reason that starts with 'tool:' (doc/failures.rst, section 13), the row model_bw of signoff/chopped.toml, three rows of the chopped mode (section 2.6: its mismatch rows at slow, fast and skew, which sign-off runs at tt only, its parts not yet drawn, and the whole 20 ms record of its noise cross-check), and the time of `.ci/run` (section 4).
 
 ### 2.1 Drawn blocks
 
@@ -279,7 +279,7 @@ Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spic
 | function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 50.07 to 52.44 | 203.9 |
 | model | command bench scripts/model_bench.py: open loop, step, follower sweep, .noise from 10 Hz to 10 MHz and THD of the transistors, fits, then the model closed loop | 4 corners | 69.29 to 81.11 | 296.6 |
 
-The model bench is a command bench: its decks include sign-off's header and netlist (the macro and the four leaf extractions) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations of zamlo.toml's rows add up to 2,335 s of one core. The macro's extraction holds every finger as a device of its own and 2,571 fF of wiring capacitance, so each transient takes several times as long as on the schematic. In that run the rows of zamlo.toml took 330 s on 8 cores and its seven planted faults 683 s. The whole of `.ci/run` took 19 min 30 s (1,170 s) on 8 cores in a clean clone with an empty HOME, at commit fc0874d, against the 30 minutes that CI aims at, with 364 tests passed. Later commits changed only documents, with `make test` passing after them.
+The model bench is a command bench: its decks include sign-off's header and netlist (the macro and the four leaf extractions) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations of zamlo.toml's rows add up to 2,335 s of one core. The macro's extraction holds every finger as a device of its own and 2,571 fF of wiring capacitance, so each transient takes several times as long as on the schematic. In that run the rows of zamlo.toml took 330 s on 8 cores and its seven planted faults 683 s. The whole of `.ci/run` took 19 min 30 s (1,170 s) on 8 cores in a clean clone with an empty HOME, at commit fc0874d, with 364 tests passed. At commit 0122370, with the chopped configuration added, it took 54 min 19 s (3,259 s) in the same way, with 468 tests passed, which is over the 30 minutes that CI aims at, and signoff/pending lists it. In that run every bench run of zamlo.toml took 2.2 to 2.4 times as long as in the table above (thd 139.6 s to 154.8 s, wake 204.7 s to 226.9 s, step 66.1 s to 74.8 s, model 161.1 s to 163.1 s a run), though neither the channel nor its benches had changed; its rows took 770 s and its seven faults 1,638 s, against 330 s and 683 s before. signoff/chopped.toml took 350 s for its rows and 113 s for its fault. Later commits changed only documents and signoff/pending.
 
 The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV/rtHz at 27 C, which is 4kTR, in a deck outside sign-off. The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The wake bench holds each wake-up's final reference current to the same band and gives a wake-up outside it the window's length (25 us) as its wake time, which fails the row. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
 
