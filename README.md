@@ -279,7 +279,7 @@ Every bench is a plain ngspice deck in benches/ that includes netlist/opamp.spic
 | function | .tran from a supply ramp, 10 kHz sine, fundamentals in scripts/post_function.py | 4 corners | 50.07 to 52.44 | 203.9 |
 | model | command bench scripts/model_bench.py: open loop, step, follower sweep, .noise from 10 Hz to 10 MHz and THD of the transistors, fits, then the model closed loop | 4 corners | 69.29 to 81.11 | 296.6 |
 
-The model bench is a command bench: its decks include sign-off's header and netlist (the macro and the four leaf extractions) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations of zamlo.toml's rows add up to 2,335 s of one core. The macro's extraction holds every finger as a device of its own and 2,571 fF of wiring capacitance, so each transient takes several times as long as on the schematic. In that run the rows of zamlo.toml took 330 s on 8 cores and its seven planted faults 683 s. The whole of `.ci/run` took 19 min 30 s (1,170 s) on 8 cores in a clean clone with an empty HOME, at commit fc0874d, with 364 tests passed. At commit 0122370, with the chopped configuration added, it took 54 min 19 s (3,259 s) in the same way, with 468 tests passed, which is over the 30 minutes that CI aims at, and signoff/pending lists it. In that run every bench run of zamlo.toml took 2.2 to 2.4 times as long as in the table above (thd 139.6 s to 154.8 s, wake 204.7 s to 226.9 s, step 66.1 s to 74.8 s, model 161.1 s to 163.1 s a run), though neither the channel nor its benches had changed; its rows took 770 s and its seven faults 1,638 s, against 330 s and 683 s before. signoff/chopped.toml took 350 s for its rows and 113 s for its fault. Later commits changed only documents and signoff/pending.
+The model bench is a command bench: its decks include sign-off's header and netlist (the macro and the four leaf extractions) and nothing from build/cells, and it exits non-zero when a simulation or a fit fails. scripts/check_runs.py reads its header in place of a deck. The simulations of zamlo.toml's rows add up to 2,335 s of one core. The macro's extraction holds every finger as a device of its own and 2,571 fF of wiring capacitance, so each transient takes several times as long as on the schematic. In that run the rows of zamlo.toml took 330 s on 8 cores and its seven planted faults 683 s. The whole of `.ci/run` took 19 min 30 s (1,170 s) on 8 cores in a clean clone with an empty HOME, at commit fc0874d, with 364 tests passed. At commit 0122370, with the chopped configuration added, it took 54 min 19 s (3,259 s) in the same way, with 468 tests passed, which is over the 30 minutes that CI aims at, and signoff/pending lists it. In that run every bench run of zamlo.toml took 2.2 to 2.4 times as long as in the table above (thd 139.6 s to 154.8 s, wake 204.7 s to 226.9 s, step 66.1 s to 74.8 s, model 161.1 s to 163.1 s a run), though neither the channel nor its benches had changed. One step run at tt alone on the machine after that run, with nothing beside it, took 65.5 s (`signoff sim signoff/zamlo.toml step --corner tt` in the same clone), against 31.3 s to 37.2 s with seven runs beside it at fc0874d, so the machine ran each simulation at about half the earlier speed. Its rows took 770 s and its seven faults 1,638 s, against 330 s and 683 s before. signoff/chopped.toml took 350 s for its rows and 113 s for its fault. Later commits changed only documents and signoff/pending.
 
 The divider's rsil units make noise in .noise: a single 1 kOhm unit gave 4.07 nV/rtHz at 27 C, which is 4kTR, in a deck outside sign-off. The start-up branch carries 0.42 uA to 0.50 uA once the bias runs, from an operating point at the three corners outside sign-off with the same device sizes, below the 1 uA that the plan allows. The wake bench holds each wake-up's final reference current to the same band and gives a wake-up outside it the window's length (25 us) as its wake time, which fails the row. The startup and offset benches read the reference current across the bias resistor and hold it to a band of 10 uA to 40 uA around its designed 21 uA. A sample with a dead bias prints no offset, so its run fails. A dead bias in the startup bench gets the record's length (40 us) as its start time, which fails the row.
 
