@@ -32,7 +32,6 @@ from zamlo.records import commit_name, heading, simple_table
 CONFIG = Path("sweeps/chop_noise.toml")
 RUNS   = Path("build/chop-noise")
 SOURCE = RUNS / "inside_noise.spice"
-DATA   = RUNS / "inside_noise.txt"
 DOC    = Path("doc/chop_noise.rst")
 CORNER = "tt"
 CELL   = "zamlo_chop"
@@ -272,8 +271,7 @@ def analyse(config: Path, record_length: float, piece_length: float, reuse: bool
 
     settle_count = round(SETTLE / STEP)
     piece_count = round(piece_length / STEP)
-    count = pieces * piece_count
-    record = noise_record(inside, STEP, settle_count + count + 1, SEED)
+    record = noise_record(inside, STEP, settle_count + pieces * piece_count + 1, SEED)
     write_source(record, SOURCE, piece_length)
 
     started = time.time()
@@ -282,14 +280,14 @@ def analyse(config: Path, record_length: float, piece_length: float, reuse: bool
     transient, done, stopped = transient_output(folders, piece_count)
     if failure and not stopped:
         raise CheckError(f"{failure}, though every piece reached its end")
-    count = done * piece_count
+    analysed = done * piece_count
 
     segment = round(SEGMENT / STEP)
     frequencies, density = welch(transient / GAIN, STEP, segment)
     measured = band_mean(frequencies, density, *BAND)
 
-    grid = SETTLE + np.arange(count) * STEP
-    chopped = record[settle_count:settle_count + count] * chop_sign(grid, FCH, CLOCK_RISE)
+    grid = SETTLE + np.arange(analysed) * STEP
+    chopped = record[settle_count:settle_count + analysed] * chop_sign(grid, FCH, CLOCK_RISE)
     replay = band_mean(*welch(chopped, STEP, segment), *BAND)
 
     chosen = frequencies[(frequencies >= BAND[0]) & (frequencies <= BAND[1])]
@@ -307,7 +305,7 @@ def analyse(config: Path, record_length: float, piece_length: float, reuse: bool
     }
     figures["error"] = figures["transient"] / figures["estimate inside"] - 1
     figures["replay error"] = figures["replay"] / figures["estimate inside"] - 1
-    return figures, {"record": count * STEP, "minutes": minutes, "pieces": pieces, "piece": piece_length,
+    return figures, {"record": analysed * STEP, "minutes": minutes, "pieces": pieces, "piece": piece_length,
                      "done": done, "stopped": stopped}
 
 
