@@ -70,16 +70,18 @@ vdd     supply     3.0 V to 3.6 V
 vss     supply     ground, also the bulk of every NMOS and of the substrate
 inp     input      signal input, at 0.9 V common mode
 out     output     amplified output, 0.9 V at idle, 1 Vpp into the rated load
-ref     input      return of the feedback divider, held at 0.9 V by the user
-pd      input      power-down, 3.3 V CMOS, high stops the channel
+ref     input      return of the feedback divider, 0.9 V from 8 Ohm or less
+pd      input      power-down, rail to rail: vss runs, vdd stops the channel
 ======  =========  ===========================================================
 
 The op-amp alone (subcircuit opamp, and the Verilog-A model) has the pins
-vdd, vss, inp, inn, out and pd. pd drives one hv inverter in the bias, whose
-threshold a DC sweep of pd on the extracted bias, in a deck outside
-sign-off, put at 1.33 V (slow) to 1.70 V (skew), 0.44 to 0.47 of the supply.
-A chip whose logic runs at 1.2 V drives pd through a level shifter outside
-the channel.
+vdd, vss, inp, inn, out and pd. pd drives the bias inverter (MIP, MIN),
+whose output pdb drives MPU alone, and the gates of the other power-down
+devices of section 5.1 directly. Its NMOS pull-downs conduct once pd passes
+an NMOS threshold, far below half the supply, so the channel starts to turn
+off there. pd must be held at vss to run and driven to vdd to stop. A chip
+whose logic runs at 1.2 V drives pd through a level shifter outside the
+channel.
 
 4 Operating conditions
 ----------------------
@@ -93,14 +95,24 @@ Condition                       Value                              Unit
 Supply                          3.0 to 3.6                         V
 Temperature                     -40 to 85                          C
 Input and ref common mode       0.9                                V
-Source impedance                100                                Ohm
+Source impedance at inp         100                                Ohm
+Source impedance at ref         at most 8                          Ohm
 Rated load                      10 kOhm in parallel with 5 pF, to
                                 0.9 V
 Output swing                    1                                  Vpp
 Supply ramp at power-up         10 us from 0 V, or slower
-pd threshold                    1.33 to 1.70 (0.44 to 0.47 of the  V
-                                supply)
+pd, to run and to stop          vss and vdd
 ==============================  =================================  =======
+
+ref is the bottom of the feedback divider, so the impedance Zref of its
+source adds to the lower unit R, and the gain is 1 + 9R / (R + Zref).
+With ref ideal the gain reads 19.998 dB at worst (section 5), so Zref may
+cost 0.098 dB before the gain row's 19.9 dB. Zref reaches that at 1.26 %
+of R, which is 12.6 Ohm with R at its typical 1 kOhm. The kit's rsil model
+puts R at 0.68 kOhm at bcs passives and -40 C (a sheet resistance 14 %
+below typical and 3100 ppm/K), where the limit falls to 8.6 Ohm, so ref
+must be driven from 8 Ohm or less. A shared reference buffer of some tens
+of ohms, or a resistive divider, misses the gain row.
 
 The locked corners of sign-off are tt (tt, typical passives, 3.3 V, 27 C),
 slow (ss, wcs passives, 3.0 V, -40 C), fast (ff, bcs passives, 3.6 V, 85 C)
@@ -238,11 +250,13 @@ THD at 100 kHz, transistors                   dBc     -75.72     -75.00     -75.
 5.1 Power-down
 ~~~~~~~~~~~~~~
 
-With pd high, one hv inverter in the bias makes pdb, and the devices of the
-following table stop every current. vbp at vdd turns off every PMOS source,
-vbn at vss every NMOS sink, and the start-up branch is cut. o2 at vss turns
-M8 off, and out rests at ref through the divider. o1 is held at vss, so
-that o2's fall, coupled through Cc, does not drive it below the rail.
+With pd high, the devices of the following table stop every current. pd
+drives the gates of MIP, MIN, MSC, MPN, MPS, MCL, MPO, MPF, MEN and MEP
+directly, and MPU from the inverter's output pdb. vbp at vdd turns off
+every PMOS source, vbn at vss every NMOS sink, and the start-up branch is
+cut. o2 at vss turns M8 off, and out rests at ref through the divider. o1
+is held at vss, so that o2's fall, coupled through Cc, does not drive it
+below the rail.
 
 ==========  =========  ============================  ==============================================
 Device      Block      Type, W / L (um)              Job in power-down
@@ -378,10 +392,12 @@ signoff/chopped.toml chop --corner NAME`` at commit f32cf8c on the
 schematic, outside CI, and signoff/pending lists them as not run there by
 the sign-off.
 
-The running mean of out moved by at most 0.09 mV when the clock started or
-stopped, so it never left the 1 mV band. With the clock held, every row of
-the specification holds at every locked corner with the switches in the
-path. The phase margin falls to 66.4 deg at worst (skew, 85 C), the noise
+When the clock starts or stops, out steps by ten times the difference of
+the unchopped and the chopped offsets, and its running mean settles within
+the 1 mV band of its new level (mode_change). With mismatch the unchopped
+offset dominates, so the step is about 2 mV for an offset of one sigma.
+With the clock held, every row of the specification holds at every locked
+corner with the switches in the path. The phase margin falls to 66.4 deg at worst (skew, 85 C), the noise
 at 100 kHz reads 8.16 nV/rtHz at worst (slow, 85 C) and the unchopped
 offset sigma 0.203 mV. The chopped offset sigma is 61 times lower than the
 unchopped one in the same 30 samples.
@@ -454,8 +470,10 @@ crossover, which comes from the bias's noise on vbp and vbn reaching out
 through M6 and the follower's sink and rolls off with the bias lines near
 3 MHz. With V(pd) above half of V(vdd) the input stage and the output drive
 turn off through a smooth switch of width pd_width, and out is left to the
-load through roff. The pair's gate capacitance (cin_diff and cin_cm) is kept, because it loads the
-divider's tap and sets about 8 % of the closed-loop bandwidth.
+load through roff. The model switches at half the supply, unlike the
+channel, which starts to turn off once pd passes an NMOS threshold
+(section 3). The pair's gate capacitance (cin_diff and cin_cm) is kept,
+because it loads the divider's tap and sets about 8 % of the closed-loop bandwidth.
 
 The model bench (scripts/model_bench.py, the command bench model of
 signoff/zamlo.toml) fits every parameter at each locked corner from

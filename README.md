@@ -1,10 +1,10 @@
 # Zamlo
 
-Zamlo is a low-noise, non-inverting gain-of-10 amplifier channel for the analog front end of a sensor interface chip, in IHP SG13G2 with sg13_hv devices. It lifts a single-ended sensor signal before the chip's converter, runs from 3.0 V to 3.6 V and from -40 C to 85 C, and drives 10 kOhm in parallel with 5 pF. The input, the output, the divider's return and the load's return sit at 0.9 V (vcm), which the bench supplies.
+Zamlo is a low-noise, non-inverting gain-of-10 amplifier channel for the analog front end of a sensor interface chip, in IHP SG13G2 with sg13_hv devices. It lifts a single-ended sensor signal before the chip's converter, runs from 3.0 V to 3.6 V and from -40 C to 85 C, and drives 10 kOhm in parallel with 5 pF. The input, the output, the divider's return and the load's return sit at 0.9 V (vcm), which the bench supplies. ref, the divider's return, must be driven from 8 Ohm or less, since its source impedance adds to the divider's lower 1 kOhm unit (datasheet, section 4).
 
 The op-amp is the classic two-stage CMOS op-amp with a source-follower buffer, carried from its 1 um original to SG13G2. A PMOS pair in moderate inversion, sized for low 1/f noise, drives an NMOS mirror. An NMOS common-source stage with a PMOS load follows, compensated by a 2.65 pF cap_cmim in series with a rppd nulling resistor at 1.16 times the bias resistor. An NMOS follower with its bulk at ground drives the output. Ten matched 1 kOhm rsil units close the loop with a feedback factor of 0.1, and a constant-gm beta multiplier in the same rppd as the nulling resistor biases every stage, so the zero tracks 1/gm of the second stage.
 
-A pin pd (a 3.3 V CMOS input, high stops the channel) turns every current off, to a few nA of leakage, and out then rests at ref through the divider. When pd falls the channel wakes within about 4 us, with out kept within 0.4 V to 1.4 V.
+A pin pd, rail to rail (held at vss to run, driven to vdd to stop), turns every current off, to a few nA of leakage, and out then rests at ref through the divider. pd drives NMOS pull-downs directly, so the channel starts to turn off once pd passes an NMOS threshold, far below half the supply. When pd falls the channel wakes within about 4 us, with out kept within 0.4 V to 1.4 V.
 
 The channel is delivered as one drawn macro, zamlo, of 296.5 um by 161.0 um (47,736 um2) with its pins vdd, vss, inp, out, ref and pd on metal at its edges, and a LEF abstract.
 
