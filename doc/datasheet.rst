@@ -77,11 +77,10 @@ pd      input      power-down, rail to rail: vss runs, vdd stops the channel
 The op-amp alone (subcircuit opamp, and the Verilog-A model) has the pins
 vdd, vss, inp, inn, out and pd. pd drives the bias inverter (MIP, MIN),
 whose output pdb drives MPU alone, and the gates of the other power-down
-devices of section 5.1 directly. Its NMOS pull-downs conduct once pd passes
-an NMOS threshold, far below half the supply, so the channel starts to turn
-off there. pd must be held at vss to run and driven to vdd to stop. A chip
-whose logic runs at 1.2 V drives pd through a level shifter outside the
-channel.
+devices of section 5.1 directly. The NMOS pull-downs among them conduct
+once pd passes an NMOS threshold, far below half the supply, so the channel
+starts to turn off there. A chip whose logic runs at 1.2 V drives pd
+through a level shifter outside the channel.
 
 4 Operating conditions
 ----------------------
@@ -397,10 +396,10 @@ the unchopped and the chopped offsets, and its running mean settles within
 the 1 mV band of its new level (mode_change). With mismatch the unchopped
 offset dominates, so the step is about 2 mV for an offset of one sigma.
 With the clock held, every row of the specification holds at every locked
-corner with the switches in the path. The phase margin falls to 66.4 deg at worst (skew, 85 C), the noise
-at 100 kHz reads 8.16 nV/rtHz at worst (slow, 85 C) and the unchopped
-offset sigma 0.203 mV. The chopped offset sigma is 61 times lower than the
-unchopped one in the same 30 samples.
+corner with the switches in the path. The phase margin falls to 66.4 deg at
+worst (skew, 85 C), the noise at 100 kHz reads 8.16 nV/rtHz at worst
+(slow, 85 C) and the unchopped offset sigma 0.203 mV. The chopped offset
+sigma is 61 times lower than the unchopped one in the same 30 samples.
 
 Two offsets survive chopping, and both scale with dV = V(o1) - V(g),
 which reads -15.7 mV to +9.9 mV over the corners. The output side of CH2
@@ -473,7 +472,8 @@ turn off through a smooth switch of width pd_width, and out is left to the
 load through roff. The model switches at half the supply, unlike the
 channel, which starts to turn off once pd passes an NMOS threshold
 (section 3). The pair's gate capacitance (cin_diff and cin_cm) is kept,
-because it loads the divider's tap and sets about 8 % of the closed-loop bandwidth.
+because it loads the divider's tap and sets about 8 % of the closed-loop
+bandwidth.
 
 The model bench (scripts/model_bench.py, the command bench model of
 signoff/zamlo.toml) fits every parameter at each locked corner from
